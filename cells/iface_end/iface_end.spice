@@ -1,0 +1,3 @@
+* iface_end row end slice
+.subckt iface_end VDDH VDDL VSS
+.ends

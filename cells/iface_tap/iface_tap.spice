@@ -1,0 +1,3 @@
+* iface_tap tap slice
+.subckt iface_tap VDDH VDDL VSS
+.ends

@@ -1,0 +1,137 @@
+# Slice frame
+
+import klayout.db as db
+
+from .kit import rule
+from .pcells.shapes import draw, label
+from .pcells.taps import ntap1, ptap1
+
+SITE = 0.48
+HEIGHT = 11.34
+TRACK_M1 = 0.42
+RAIL_WIDTH = 0.44
+
+# Metal1 supply rails and track, as (bottom, top)
+VSS_RAIL = (-RAIL_WIDTH / 2, RAIL_WIDTH / 2)
+VDDL_RAIL = (HEIGHT - RAIL_WIDTH / 2, HEIGHT + RAIL_WIDTH / 2)
+VDDH_TRACK = (6.72 - RAIL_WIDTH / 2, 6.72 + RAIL_WIDTH / 2)
+
+# NWell bands; the VDDL band straddles the top edge as the kit's rows do
+VDDH_WELL = (3.60, 7.40)
+VDDL_WELL = (9.20, HEIGHT + 0.39)
+
+# Activ bands of each device kind
+HV_NMOS_BAND = (0.95, 2.95)
+HV_PMOS_BAND = (4.22, 6.28)
+LV_NMOS_BAND = (7.71, 8.89)
+LV_PMOS_BAND = (9.51, 10.90)
+
+# Ties sit centred on their rail or track, as the kit's cells draw them
+TAP_HEIGHT = 0.30
+
+# Every ThickGateOx edge keeps half of TGO.e from the outline
+TGO_MARGIN = 0.43
+
+# Signal pins are Metal2 on the vertical tracks at multiples of one site
+PIN_LAYER = "Metal2"
+PIN_PITCH = SITE
+
+SUPPLIES = {"VSS": VSS_RAIL, "VDDL": VDDL_RAIL, "VDDH": VDDH_TRACK}
+WELL_PORTS = {"VNWH": VDDH_WELL, "VNWL": VDDL_WELL}
+SUBSTRATE_PORT = "VSUB"
+
+
+class FrameError(Exception):
+    pass
+
+
+def check_width(width):
+    sites = width / SITE
+    if width <= 0 or abs(sites - round(sites)) > 1e-6:
+        raise FrameError(f"width {width} um is not a whole number of {SITE} um sites")
+    return int(round(sites))
+
+
+def new_cell(layout, name, width):
+    # Create the cell with its placement boundary
+    check_width(width)
+    cell = layout.create_cell(name)
+    draw(cell, "prBoundary.boundary", 0, 0, width, HEIGHT)
+    return cell
+
+
+def pin(cell, name, layer_name, x1, y1, x2, y2, text_x=None, text_y=None):
+    # Draw a pin shape with its label, as the kit's cells carry them
+    draw(cell, f"{layer_name}.pin", x1, y1, x2, y2)
+    x = (x1 + x2) / 2 if text_x is None else text_x
+    y = (y1 + y2) / 2 if text_y is None else text_y
+    text_layer = f"{layer_name}.pin" if layer_name == "NWell" else f"{layer_name}.text"
+    label(cell, text_layer, name, x, y)
+
+
+def supplies(cell, width, vddh_from=0.0, vddh_to=None):
+    # Draw both rails and the VDDH track with their pins
+    vddh_to = width if vddh_to is None else vddh_to
+    for name, (bottom, top) in SUPPLIES.items():
+        x1, x2 = (vddh_from, vddh_to) if name == "VDDH" else (0.0, width)
+        draw(cell, "Metal1", x1, bottom, x2, top)
+        pin(cell, name, "Metal1", x1, bottom, x2, top)
+
+
+def wells(cell, width, vddh_from=0.0, vddh_to=None):
+    vddh_to = width if vddh_to is None else vddh_to
+    draw(cell, "NWell", vddh_from, VDDH_WELL[0], vddh_to, VDDH_WELL[1])
+    draw(cell, "NWell", 0.0, VDDL_WELL[0], width, VDDL_WELL[1])
+
+
+def well_ports(cell, width):
+    # Label both wells and the substrate of a slice without ties
+    x = width / 2
+    for name, (bottom, top) in WELL_PORTS.items():
+        y = (max(bottom, 0) + min(top, HEIGHT)) / 2
+        pin(cell, name, "NWell", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    label(cell, "Substrate.text", SUBSTRATE_PORT, x, (VSS_RAIL[1] + HV_NMOS_BAND[0]) / 2)
+
+
+def thick_oxide(cell, width, y1, y2, x1=None, x2=None):
+    # Draw a ThickGateOx island, refusing one that comes too near the outline
+    x1 = TGO_MARGIN if x1 is None else x1
+    x2 = width - TGO_MARGIN if x2 is None else x2
+    if min(x1, y1, width - x2, HEIGHT - y2) < TGO_MARGIN - 1e-6:
+        raise FrameError(f"ThickGateOx ({x1}, {y1}; {x2}, {y2}) is nearer than {TGO_MARGIN} um to the outline")
+    draw(cell, "ThickGateOx", x1, y1, x2, y2)
+
+
+def track_x(index):
+    return index * PIN_PITCH
+
+
+def signal_pin(cell, name, index, y1, y2, text_y=None):
+    # Draw a Metal2 pin on a vertical track
+    half = rule("Mn_a") / 2
+    x = track_x(index)
+    draw(cell, "Metal2", x - half, y1, x + half, y2)
+    pin(cell, name, "Metal2", x - half, y1, x + half, y2, text_y=text_y)
+
+
+def write(layout, cell, path):
+    layout.write(str(path))
+    return path
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def rail_taps(cell, x1, x2):
+    # Tie the substrate under VSS and the VDDL well under its rail
+    half = TAP_HEIGHT / 2
+    ptap1(cell, x1, -half, x2, half)
+    ntap1(cell, x1, HEIGHT - half, x2, HEIGHT + half)
+
+
+def vddh_tap(cell, x1, x2):
+    centre = sum(VDDH_TRACK) / 2
+    ntap1(cell, x1, centre - TAP_HEIGHT / 2, x2, centre + TAP_HEIGHT / 2)

@@ -1,0 +1,163 @@
+# LEF abstract writer
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import frame
+from .kit import layer
+from .library import SUPPLY_USE, cell_info
+
+ROOT = Path(__file__).resolve().parent.parent
+METALS = ("Metal1", "Metal2")
+
+
+class AbstractError(Exception):
+    pass
+
+
+def _region(layout, cell, name):
+    number, datatype = layer(name)
+    index = layout.find_layer(number, datatype)
+    region = db.Region()
+    if index is not None:
+        region.insert(cell.begin_shapes_rec(index))
+    return region.merged()
+
+
+def _nets(layout, cell):
+    # Find each labelled net's metal through Metal1, Via1 and Metal2
+    connect = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    regions = {}
+    for name in ("Metal1", "Via1", "Metal2"):
+        number, datatype = layer(name)
+        regions[name] = connect.make_layer(layout.layer(number, datatype), name)
+    for name in METALS:
+        number, datatype = layer(f"{name}.text")
+        labels = connect.make_text_layer(layout.layer(number, datatype), f"{name}_label")
+        connect.connect(regions[name], labels)
+    connect.connect(regions["Metal1"])
+    connect.connect(regions["Metal2"])
+    connect.connect(regions["Metal1"], regions["Via1"])
+    connect.connect(regions["Via1"], regions["Metal2"])
+    connect.extract_netlist()
+
+    pins = {}
+    circuit = connect.netlist().circuit_by_name(cell.name)
+    for net in circuit.each_net():
+        if not net.name:
+            continue
+        shapes = {metal: connect.shapes_of_net(net, regions[metal], True) for metal in METALS}
+        pins.setdefault(net.name, {metal: db.Region() for metal in METALS})
+        for metal in METALS:
+            pins[net.name][metal] += shapes[metal]
+    return pins
+
+
+def _rects(region, dbu):
+    boxes = region.merged().decompose_trapezoids_to_region(db.TrapezoidDecompositionMode.TD_htrapezoids.to_i())
+    for polygon in sorted(boxes.each(), key=lambda item: (item.bbox().bottom, item.bbox().left)):
+        if not polygon.is_box():
+            raise AbstractError(f"non-rectangular piece {polygon} in an abstract")
+        bbox = polygon.bbox()
+        yield f"{bbox.left * dbu:g} {bbox.bottom * dbu:g} {bbox.right * dbu:g} {bbox.top * dbu:g}"
+
+
+def _direction(name, info):
+    if name in SUPPLY_USE:
+        return "INOUT", SUPPLY_USE[name]
+    if name in info.inputs:
+        return "INPUT", "SIGNAL"
+    if name in info.outputs:
+        return "OUTPUT", "SIGNAL"
+    raise AbstractError(f"label {name} is neither a supply nor a pin of the cell table")
+
+
+def abstract(gds, name):
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    if cell is None:
+        raise AbstractError(f"{gds} has no cell {name}")
+    info = cell_info(name)
+    dbu = layout.dbu
+    boundary = _region(layout, cell, "prBoundary.boundary").bbox()
+    if boundary.empty():
+        raise AbstractError(f"{name} has no prBoundary")
+    width = boundary.width() * dbu
+    sites = frame.check_width(width)
+
+    pins = _nets(layout, cell)
+    missing = [pin for pin in list(SUPPLY_USE) + list(info.signals) if pin not in pins]
+    if missing:
+        raise AbstractError(f"{name} has no metal label for {', '.join(missing)}")
+
+    lines = [
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {sites * frame.SITE:g} BY {frame.HEIGHT:g} ;",
+        "  SYMMETRY X Y ;",
+        "  SITE iface_site ;",
+    ]
+    covered = {metal: db.Region() for metal in METALS}
+    for pin in sorted(pins, key=lambda item: (item not in info.signals, item)):
+        direction, use = _direction(pin, info)
+        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use != "SIGNAL":
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for metal in METALS:
+            region = pins[pin][metal]
+            if region.is_empty():
+                continue
+            covered[metal] += region
+            lines.append(f"      LAYER {metal} ;")
+            lines += [f"        RECT {rect} ;" for rect in _rects(region, dbu)]
+        lines += ["    END", f"  END {pin}"]
+
+    obstruction = []
+    for metal in METALS:
+        rest = _region(layout, cell, metal) - covered[metal]
+        if not rest.is_empty():
+            obstruction.append(f"    LAYER {metal} ;")
+            obstruction += [f"      RECT {rect} ;" for rect in _rects(rest, dbu)]
+    if obstruction:
+        lines += ["  OBS", *obstruction, "  END"]
+    lines.append(f"END {name}")
+    return "\n".join(lines) + "\n"
+
+
+HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+
+
+def site():
+    return (HEADER + "SITE iface_site\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+            f"  SIZE {frame.SITE:g} BY {frame.HEIGHT:g} ;\nEND iface_site\n\nEND LIBRARY\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write LEF abstracts of built cells")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "lef"))
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "iface_site.lef").write_text(site())
+    for name in args.cells:
+        try:
+            text = abstract(Path(args.gds) / f"{name}.gds", name)
+        except (AbstractError, frame.FrameError, KeyError, RuntimeError) as error:
+            print(f"error: {name}: {error}", file=sys.stderr)
+            return 1
+        (out / f"{name}.lef").write_text(HEADER + text + "\nEND LIBRARY\n")
+        print(f"wrote {out / name}.lef")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
