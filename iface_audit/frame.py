@@ -17,14 +17,14 @@ VDDL_RAIL = (HEIGHT - RAIL_WIDTH / 2, HEIGHT + RAIL_WIDTH / 2)
 VDDH_TRACK = (6.72 - RAIL_WIDTH / 2, 6.72 + RAIL_WIDTH / 2)
 
 # NWell bands; the VDDL band straddles the top edge as the kit's rows do
-VDDH_WELL = (3.60, 7.40)
+VDDH_WELL = (3.80, 7.40)
 VDDL_WELL = (9.20, HEIGHT + 0.39)
 
 # Activ bands of each device kind
-HV_NMOS_BAND = (0.95, 2.95)
-HV_PMOS_BAND = (4.22, 6.28)
+HV_NMOS_BAND = (0.95, 2.75)
+HV_PMOS_BAND = (4.42, 6.28)
 LV_NMOS_BAND = (7.71, 8.89)
-LV_PMOS_BAND = (9.51, 10.90)
+LV_PMOS_BAND = (9.51, 10.86)
 
 # Ties sit centred on their rail or track, as the kit's cells draw them
 TAP_HEIGHT = 0.30
@@ -35,6 +35,10 @@ TGO_MARGIN = 0.43
 # Signal pins are Metal2 on the vertical tracks at multiples of one site
 PIN_LAYER = "Metal2"
 PIN_PITCH = SITE
+
+# End slices join VDDH between rows on a full-height Metal2 strap
+END_STRAP_TRACK = 5
+END_STRAP_WIDTH = 0.40
 
 SUPPLIES = {"VSS": VSS_RAIL, "VDDL": VDDL_RAIL, "VDDH": VDDH_TRACK}
 WELL_PORTS = {"VNWH": VDDH_WELL, "VNWL": VDDL_WELL}
@@ -106,6 +110,10 @@ def track_x(index):
     return index * PIN_PITCH
 
 
+def end_strap_x():
+    return track_x(END_STRAP_TRACK)
+
+
 def signal_pin(cell, name, index, y1, y2, text_y=None):
     # Draw a Metal2 pin on a vertical track
     half = rule("Mn_a") / 2
@@ -127,11 +135,12 @@ def new_layout():
 
 def rail_taps(cell, x1, x2):
     # Tie the substrate under VSS and the VDDL well under its rail
+    # Contacts sit at site centres, so that rows sharing a rail at any site offset or flip put them on each other.
     half = TAP_HEIGHT / 2
-    ptap1(cell, x1, -half, x2, half)
-    ntap1(cell, x1, HEIGHT - half, x2, HEIGHT + half)
+    ptap1(cell, x1, -half, x2, half, SITE)
+    ntap1(cell, x1, HEIGHT - half, x2, HEIGHT + half, SITE)
 
 
 def vddh_tap(cell, x1, x2):
     centre = sum(VDDH_TRACK) / 2
-    ntap1(cell, x1, centre - TAP_HEIGHT / 2, x2, centre + TAP_HEIGHT / 2)
+    ntap1(cell, x1, centre - TAP_HEIGHT / 2, x2, centre + TAP_HEIGHT / 2, rule("Cnt_a") + rule("Cnt_b"))

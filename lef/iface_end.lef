@@ -18,6 +18,7 @@ MACRO iface_end
         RECT 2.255 6.405 2.545 7.035 ;
         RECT 2.2 6.5 2.255 6.94 ;
         RECT 2.545 6.5 2.88 6.94 ;
+        RECT 2.08 6.64 2.2 6.8 ;
       LAYER Metal2 ;
         RECT 2.2 0 2.6 11.34 ;
     END

@@ -7,24 +7,22 @@ from iface_audit.pcells.shapes import draw
 
 WIDTH = 6 * frame.SITE
 TIE_INSET = 0.24
-STRAP_TRACK = 5
-STRAP_WIDTH = 0.40
 
 
 def build(layout):
     # Close the VDDH well one NW.b1 from the outer edge at x = 0
     well_edge = rule("NW_b1")
-    strap_x = frame.track_x(STRAP_TRACK)
+    strap_x = frame.end_strap_x()
     cell = frame.new_cell(layout, "iface_end", WIDTH)
     frame.wells(cell, WIDTH, vddh_from=well_edge)
-    frame.supplies(cell, WIDTH, vddh_from=strap_x - STRAP_WIDTH / 2)
+    frame.supplies(cell, WIDTH, vddh_from=strap_x - frame.END_STRAP_WIDTH / 2)
 
     # Tie all three
     frame.rail_taps(cell, TIE_INSET, WIDTH - TIE_INSET)
-    frame.vddh_tap(cell, well_edge + rule("NW_e") + 0.06, WIDTH - TIE_INSET)
+    frame.vddh_tap(cell, well_edge + rule("NW_e"), WIDTH - TIE_INSET)
 
     # Join VDDH to the full-height strap
-    half = STRAP_WIDTH / 2
+    half = frame.END_STRAP_WIDTH / 2
     draw(cell, "Metal2", strap_x - half, 0.0, strap_x + half, frame.HEIGHT)
     frame.pin(cell, "VDDH", "Metal2", strap_x - half, 0.0, strap_x + half, frame.HEIGHT)
     track_y = sum(frame.VDDH_TRACK) / 2

@@ -1,0 +1,169 @@
+# Frame check
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import frame
+from .kit import layer, rule, um
+from .library import cell_info
+
+ROOT = Path(__file__).resolve().parent.parent
+TOLERANCE = 1
+
+
+class FrameCheckError(Exception):
+    pass
+
+
+def _region(layout, cell, name):
+    number, datatype = layer(name)
+    index = layout.find_layer(number, datatype)
+    region = db.Region()
+    if index is not None:
+        region.insert(cell.begin_shapes_rec(index))
+    return region.merged()
+
+
+def _labels(layout, cell, name):
+    number, datatype = layer(name)
+    index = layout.find_layer(number, datatype)
+    found = []
+    if index is not None:
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found.append((shape.text.string, shape.text.x, shape.text.y))
+    return found
+
+
+def _band(x1, y1, x2, y2):
+    return db.Region(db.Box(um(x1), um(y1), um(x2), um(y2)))
+
+
+def _covers(region, band):
+    return (band - region).is_empty()
+
+
+def check(layout, cell):
+    # Return the frame findings of one cell, each a short sentence
+    name = cell.name
+    info = cell_info(name)
+    findings = []
+
+    boundary = _region(layout, cell, "prBoundary.boundary").bbox()
+    if boundary.empty():
+        raise FrameCheckError(f"{name} has no prBoundary")
+    width = boundary.width() / 1000
+    if boundary.left != 0 or boundary.bottom != 0 or boundary.top != um(frame.HEIGHT):
+        findings.append(f"outline {boundary} is not (0,0) to (W,{frame.HEIGHT})")
+    try:
+        sites = frame.check_width(width)
+    except frame.FrameError as error:
+        findings.append(str(error))
+        sites = int(width / frame.SITE)
+
+    # Rails and VDDH track
+    metal1 = _region(layout, cell, "Metal1")
+    texts = _labels(layout, cell, "Metal1.text")
+    vddh_from = frame.end_strap_x() - frame.END_STRAP_WIDTH / 2 if info.kind == "end" else 0.0
+    for supply, (bottom, top) in frame.SUPPLIES.items():
+        x1 = vddh_from if supply == "VDDH" else 0.0
+        if not _covers(metal1, _band(x1, bottom, width, top)):
+            findings.append(f"{supply} Metal1 does not cover x {x1:g} to {width:g}, y {bottom:g} to {top:g}")
+        inside = [text for text in texts if text[0] == supply
+                  and um(bottom) <= text[2] <= um(top)]
+        if not inside:
+            findings.append(f"no {supply} label on its Metal1")
+
+    # Well bands
+    nwell = _region(layout, cell, "NWell")
+    well_from = rule("NW_b1") if info.kind == "end" else 0.0
+    bands = _band(well_from, frame.VDDH_WELL[0], width, frame.VDDH_WELL[1])
+    bands += _band(0.0, frame.VDDL_WELL[0], width, frame.VDDL_WELL[1])
+    if not (bands - nwell).is_empty():
+        findings.append("NWell does not fill both bands across the width")
+    if not (nwell - bands.merged()).is_empty():
+        findings.append(f"NWell outside the bands at {(nwell - bands).bbox()}")
+
+    # ThickGateOx margins
+    margin = um(frame.TGO_MARGIN)
+    for polygon in _region(layout, cell, "ThickGateOx").each():
+        bbox = polygon.bbox()
+        least = min(bbox.left, bbox.bottom, boundary.right - bbox.right, boundary.top - bbox.top)
+        if least < margin:
+            findings.append(f"ThickGateOx {bbox} lies {least / 1000:g} um from the outline, under {frame.TGO_MARGIN:g}")
+
+    # Signal pins on Metal2 tracks
+    pins = _region(layout, cell, "Metal2.pin")
+    pin_labels = {text[0]: text for text in _labels(layout, cell, "Metal2.text")}
+    pitch = um(frame.PIN_PITCH)
+    for signal in info.signals:
+        if signal not in pin_labels:
+            findings.append(f"pin {signal} has no Metal2 label")
+            continue
+        _, x, y = pin_labels[signal]
+        shapes = [polygon.bbox() for polygon in pins.each() if polygon.bbox().contains(db.Point(x, y))]
+        if not shapes:
+            findings.append(f"pin {signal} label lies on no Metal2 pin shape")
+            continue
+        centre = shapes[0].center().x
+        index = round(centre / pitch)
+        if abs(centre - index * pitch) > TOLERANCE or not 1 <= index <= sites - 1:
+            findings.append(f"pin {signal} at x {centre / 1000:g} is off the inner Metal2 tracks")
+        half = um(frame.HEIGHT / 2)
+        if signal in info.inputs and y >= half:
+            findings.append(f"input {signal} is labelled in the top half")
+        if signal in info.outputs and y <= half:
+            findings.append(f"output {signal} is labelled in the bottom half")
+
+    # Well and substrate ports
+    well_texts = {text[0]: text for text in _labels(layout, cell, "NWell.pin")}
+    substrate = [text[0] for text in _labels(layout, cell, "Substrate.text")]
+    if info.well_ports:
+        for port, (bottom, top) in frame.WELL_PORTS.items():
+            text = well_texts.get(port)
+            if text is None or not um(bottom) <= text[2] <= um(top):
+                findings.append(f"well port {port} is not labelled in its band")
+        if substrate != [frame.SUBSTRATE_PORT]:
+            findings.append(f"substrate port label is {substrate}, not {frame.SUBSTRATE_PORT}")
+    elif well_texts or substrate:
+        findings.append("a tied slice carries well or substrate port labels")
+    return findings
+
+
+def check_file(gds, name):
+    path = Path(gds)
+    if not path.is_file():
+        raise FrameCheckError(f"no layout at {path}")
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    if cell is None:
+        raise FrameCheckError(f"{path} has no cell {name}")
+    return check(layout, cell)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check built cells against the slice frame")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
+    args = parser.parse_args(argv)
+    failed = False
+    for name in args.cells:
+        try:
+            findings = check_file(Path(args.gds) / f"{name}.gds", name)
+        except Exception as error:
+            print(f"{name}: cannot check: {error}")
+            failed = True
+            continue
+        print(f"{name}: frame {'clean' if not findings else f'{len(findings)} findings'}")
+        for finding in findings:
+            print(f"  {finding}")
+        failed = failed or bool(findings)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,67 @@
+# Well gap cases
+
+import argparse
+from pathlib import Path
+
+from iface_audit import frame
+from iface_audit.kit import rule
+from iface_audit.pcells import sg13_hv_pmos, sg13_lv_pmos, via1
+from iface_audit.pcells.shapes import draw
+
+WIDTH = 10 * frame.SITE
+GAP = 1.0
+
+
+def _wells(cell, gap):
+    # Draw the VDDH band and a VDDL band that starts one gap above it
+    top = frame.VDDH_WELL[1]
+    draw(cell, "NWell", 0, frame.VDDH_WELL[0], WIDTH, top)
+    draw(cell, "NWell", 0, top + gap, WIDTH, frame.VDDL_WELL[1])
+    frame.supplies(cell, WIDTH)
+    frame.rail_taps(cell, 0.24, 1.44)
+    frame.vddh_tap(cell, 0.24, 1.44)
+
+
+def ties_only(layout, gap=GAP):
+    # Both bands tied to their own supply, nothing else
+    cell = frame.new_cell(layout, "well_gap_ties", WIDTH)
+    _wells(cell, gap)
+    return cell
+
+
+def joined(layout, gap=GAP):
+    # The same bands with a PMOS in each whose drains meet on Metal2
+    cell = frame.new_cell(layout, "well_gap_joined", WIDTH)
+    _wells(cell, gap)
+    high = sg13_hv_pmos(cell, 2.4, frame.HV_PMOS_BAND[0], 1.0, rule("Gat_a4"))
+    frame.thick_oxide(cell, WIDTH, high.y1 - 0.62, high.y2 + 0.52, high.x1 - 0.62, high.x2 + 0.62)
+    shift = rule("Gat_a4") - rule("Gat_a2")
+    low = sg13_lv_pmos(cell, 2.4 + shift, frame.LV_PMOS_BAND[1] - 1.0, 1.0, rule("Gat_a2"))
+
+    # Join the sources to their supplies
+    draw(cell, "Metal1", high.sd_x[0] - 0.08, high.y2, high.sd_x[0] + 0.08, frame.VDDH_TRACK[0])
+    draw(cell, "Metal1", low.sd_x[0] - 0.08, low.y2, low.sd_x[0] + 0.08, frame.VDDL_RAIL[0])
+
+    # Join the drains on Metal2
+    x = high.sd_x[1]
+    via1(cell, x, high.y1 + 0.3, metal1_horizontal=False)
+    via1(cell, low.sd_x[1], low.y1 + 0.3, metal1_horizontal=False)
+    draw(cell, "Metal2", x - 0.1, high.y1 + 0.2, x + 0.1, low.y1 + 0.4)
+    return cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the well gap cases")
+    parser.add_argument("out")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for make in (ties_only, joined):
+        layout = frame.new_layout()
+        cell = make(layout)
+        layout.write(str(out / f"{cell.name}.gds"))
+        print(f"wrote {out / cell.name}.gds")
+
+
+if __name__ == "__main__":
+    main()

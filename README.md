@@ -1,0 +1,43 @@
+# iface-audit
+
+iface-audit holds extra KLayout QA decks for dual-supply cells on IHP SG13G2 (1.2 V VDDL core, 3.3 V VDDH I/O), and a small library of level-shifter and isolation slices that proves them. The slices are drawn by the project's own generators on its own PCells, and signed off with `signoff`.
+
+| Folder | Holds |
+|---|---|
+| iface_audit/ | the Python package: kit access, PCells, slice frame, cell builder, frame check, LEF writer |
+| cells/NAME/ | each cell's schematic, layout generator and Verilog |
+| char/benches/ | ngspice benches |
+| lef/ | committed LEF abstracts and the site |
+| signoff/ | configuration, locked specification and the pending list |
+| tests/ | pytest tests, case generators in tests/cases/ |
+| doc/ | frame, design review |
+
+## Tools you need
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off |
+| KLayout with its Python module in $PYTHON_EXE | generators, abstracts, the kit's DRC deck |
+| Magic, netgen, ngspice | through signoff |
+| the IHP SG13G2 kit under $PDK_ROOT | layers, rule values, models |
+
+Every script sets `PDK=ihp-sg13g2` itself, whatever your environment says.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make audit` | builds every cell from source, writes its LEF abstract and checks it against the slice frame |
+| `make test` | `make audit`, the pytest tests and `signoff run signoff/iface.toml` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which holds every figure not yet met and every cell, deck, row and fault of the plan not built yet.
+
+## Working on one cell
+
+| Command | What it does |
+|---|---|
+| `make cell CELL=NAME` | builds one cell, its LEF and its frame check in seconds |
+| `signoff run signoff/iface.toml --only drc,lvs,lef` | the kit's DRC, LVS and the LEF check on every cell in about a minute |
+| `signoff sim signoff/iface.toml lsup_1 --corner typ_1p20V_3p30V_25C` | one bench at one corner |
+
+After a change of layout, copy build/lef/NAME.lef to lef/ and commit it: signoff compares the committed LEF with the rebuilt one.
