@@ -89,7 +89,19 @@ def abstract(gds, name):
     width = boundary.width() * dbu
     sites = frame.check_width(width)
 
+    known = set(SUPPLY_USE) | set(info.signals)
+    for metal in METALS:
+        number, datatype = layer(f"{metal}.text")
+        index = layout.find_layer(number, datatype)
+        texts = [] if index is None else [shape.text.string for shape in cell.shapes(index).each() if shape.is_text()]
+        unknown = sorted(set(texts) - known)
+        if unknown:
+            raise AbstractError(f"{name} has labels {', '.join(unknown)} on {metal} that are neither supplies nor pins")
+
     pins = _nets(layout, cell)
+    shorted = [pin for pin in pins if "," in pin]
+    if shorted:
+        raise AbstractError(f"{name} joins labels on one net: {', '.join(shorted)}")
     missing = [pin for pin in list(SUPPLY_USE) + list(info.signals) if pin not in pins]
     if missing:
         raise AbstractError(f"{name} has no metal label for {', '.join(missing)}")

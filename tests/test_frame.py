@@ -133,3 +133,34 @@ def test_rule_has_no_default():
     with pytest.raises(kit.KitError, match="NW_zz"):
         kit.rule("NW_zz")
     assert kit.rule("NW_b1") == 1.8
+
+
+def _tap_with(extra):
+    width = 3 * frame.SITE
+    layout = frame.new_layout()
+    cell = frame.new_cell(layout, "iface_tap", width)
+    extra(cell, width)
+    return check(layout, cell)
+
+
+def test_rail_just_short_fails():
+    def short_rail(cell, width):
+        frame.wells(cell, width)
+        frame.supplies(cell, width - 0.005)
+    findings = _tap_with(short_rail)
+    assert any("VSS Metal1 does not cover" in finding for finding in findings)
+    assert any("VDDH Metal1 does not cover" in finding for finding in findings)
+
+
+def test_well_edge_just_moved_fails():
+    def low_well(cell, width):
+        frame.supplies(cell, width)
+        draw(cell, "NWell", 0, frame.VDDH_WELL[0] + 0.005, width, frame.VDDH_WELL[1])
+        draw(cell, "NWell", 0, frame.VDDL_WELL[0], width, frame.VDDL_WELL[1])
+    assert any("fill both bands" in finding for finding in _tap_with(low_well))
+
+    def wide_well(cell, width):
+        frame.supplies(cell, width)
+        draw(cell, "NWell", 0, frame.VDDH_WELL[0] - 0.005, width, frame.VDDH_WELL[1])
+        draw(cell, "NWell", 0, frame.VDDL_WELL[0], width, frame.VDDL_WELL[1])
+    assert any("outside the bands" in finding for finding in _tap_with(wide_well))
