@@ -18,7 +18,7 @@ venv: $(VENV)/ready
 
 $(VENV)/ready:
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install --quiet pytest
+	$(PYTHON) -m pip install --quiet pytest docutils
 	touch $@
 
 gds: venv

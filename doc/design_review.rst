@@ -1,0 +1,71 @@
+Design review
+=============
+
+This table follows each finding of the plan's design review (the design review of
+the architecture, by its finding number) and each case of the second review of the
+plan to the test or run that shows it handled. A part that is not built yet names
+its row in signoff/pending.
+
+Runs named below:
+
+=========== ===================================================================
+Run         What it is
+=========== ===================================================================
+signoff     ``signoff run signoff/iface.toml`` (``make test`` runs it)
+pytest      ``make pytest``, the tests in tests/
+frame       ``make audit``, the frame check of every built cell
+=========== ===================================================================
+
+Findings of the design review
+-----------------------------
+
+======= ================================================ ==================================== ==========
+Finding Handled by                                       Shown by                             State
+======= ================================================ ==================================== ==========
+O1      supply nets as sources, never conduits           domains deck on iface_lsup_1         open, plan:deck:domains
+O2      ThickGateOx islands 0.43 um inside the outline   signoff, abutment of every slice     handled
+                                                         pair in every flip; pytest,
+                                                         test_frame (an edge 0.005 um short
+                                                         fails)
+O3      end slices tie all three, taps in every row      iface_end in signoff drc and         end slice built; routed
+                                                         abutment; the routed block's drc     block open, iface:routed
+O4      a well with no P+ is tied to its band's supply   domains deck well tie check          open, plan:deck:domains
+O5      the cross corner                                 signoff, spec rows lsup_1_tplh and   delays handled; Liberty
+                                                         lsup_1_tphl at all four corners,     and lowest VDDL open,
+                                                         cross corner included                plan:char:library
+L1      fill slices in Release 1                         routed block drc and lvs             open, plan:cell:iface_fill_1
+L2      the deck fails on a missing seed                 domains deck cases                   open, plan:deck:domains
+L3      each P+ region against its well's tie            domains deck case                    open, plan:deck:domains
+L4      the kit deck may not see the well gap            pytest, test_well_gap: the kit deck  recorded in the frame
+                                                         flags tied bands 1.0 um apart and    guide; the project's
+                                                         says nothing once channels join      check is open,
+                                                         them                                 plan:review:L4
+B1      characterisation budget                          CI's printed run count and time      open, plan:char:library
+B2      bisection of the lowest VDDL                     bench on a case with a known limit   open, plan:char:library
+B3      separate simulate and write steps                the faults' build time in signoff    open, plan:char:library
+B4      ``make cell`` and ``signoff run --only``         README, working on one cell          handled
+======= ================================================ ==================================== ==========
+
+Cases of the second review
+--------------------------
+
+======= ================================================ ==================================== ==========
+Case    What held, and the fix                           Shown by                             State
+======= ================================================ ==================================== ==========
+1       a gap in a placed row cuts the VDDH track and    the routed block, once built         open,
+        well; every gap must be filled and the routed                                         plan:flow:routed
+        VDDH must be one net with every well tied
+2       a slice without ties had floating wells. Each    signoff, stretch row                 fixed
+        function slice now brings out VNWH, VNWL and     lsup_1_floating_well_sag: a
+        VSUB; benches tie them, taps tie them in rows,   floating VDDH well sags 0.49 to
+        and signoff's lvs matches every body to them     1.01 V below VDDH over the four
+                                                         corners; pytest, test_frame
+                                                         (a slice without well labels fails)
+3       an input with no stated domain escapes the lv    domains deck cases                   open,
+        exposure check; every input needs a domain, a                                         plan:deck:domains
+        block takes it from the slice pins it feeds and
+        flags a conflict
+4       the isolation cells need their Liberty           views deck, isolation cells          open,
+        attributes and dont_use                                                               plan:cell:iface_isolo_1,
+                                                                                              plan:deck:views
+======= ================================================ ==================================== ==========

@@ -1,0 +1,96 @@
+Slice frame
+===========
+
+Every slice of iface-audit is a row cell (LEF CLASS CORE) on the project's site
+``iface_site``. Rows are stacked mirrored, so VSS and VDDL are shared between rows,
+while each row keeps its own VDDH track and VDDH well. The numbers below are the
+ones that every generator draws from (``iface_audit/frame.py``). ``make audit``
+checks every built cell against them, and signoff's drc and abutment checks prove
+them in the kit's deck, every slice beside every other in every flip (run:
+``signoff run signoff/iface.toml``, checks drc and abutment).
+
+Site and supplies
+-----------------
+
+=============== ===============================================================
+Item            Value
+=============== ===============================================================
+Site            ``iface_site``, 0.48 um by 11.34 um (27 Metal1 tracks of 0.42 um)
+Slice width     a whole number of sites
+VSS rail        Metal1, 0.44 um, centred on y = 0, shared with the row below
+VDDL rail       Metal1, 0.44 um, centred on y = 11.34, shared with the row above
+VDDH track      Metal1, 0.44 um, centred on y = 6.72, from side edge to side edge
+=============== ===============================================================
+
+Wells and devices
+-----------------
+
+================ ==============================================================
+Item             Value (y, um)
+================ ==============================================================
+VDDH NWell band  3.80 to 7.40, from side edge to side edge
+VDDL NWell band  9.20 to 11.73, across the top edge as the kit's rows do
+Well gap         1.80 of PWell between the bands (NW.b1)
+hv NMOS Activ    0.95 to 2.75
+hv PMOS Activ    4.42 to 6.28, in the VDDH band
+lv NMOS Activ    7.71 to 8.89, in the well gap
+lv PMOS Activ    9.51 to 10.86, in the VDDL band
+ThickGateOx      islands whose every edge lies at least 0.43 um (half of TGO.e)
+                 inside the outline
+================ ==============================================================
+
+An hv PMOS that runs from VDDL belongs in the VDDL band, never in the VDDH band.
+
+Pins and ports
+--------------
+
+=============== ===============================================================
+Item            Value
+=============== ===============================================================
+Signal pins     Metal2, 0.20 um wide, centred on x = k times 0.48 um with k from
+                1 to the number of sites less one, so that Metal3 reaches them
+Inputs          labelled in the bottom half (below y = 5.67)
+Outputs         labelled in the top half
+Well ports      a slice without ties labels its VDDH well VNWH and its VDDL well
+                VNWL on the NWell pin layer, and its substrate VSUB on the
+                Substrate text layer. Benches tie them to their supplies, tap and
+                end slices tie them in a row.
+=============== ===============================================================
+
+Ties, taps and ends
+-------------------
+
+=============== ===============================================================
+Item            Value
+=============== ===============================================================
+Ties            ptap1 and ntap1 Activ 0.30 um tall, centred on the VSS rail, the
+                VDDL rail and the VDDH track. Rail ties put their contacts on site
+                centres, so that rows sharing a rail at any site offset or flip
+                put contacts on contacts.
+Function slices no ties
+``iface_tap``   3 sites, ties VSS, the VDDL well and the VDDH well
+Tap pitch       in every row a tie at most 28 um from the last one
+``iface_end``   6 sites, ties all three, starts the VDDH well 1.80 um (NW.b1)
+                from its outer edge at x = 0, and carries a Metal2 VDDH strap
+                0.40 um wide on track 5 over the full height, joined to the VDDH
+                track, so that the end columns join VDDH between rows
+=============== ===============================================================
+
+Well gap in the kit's deck
+--------------------------
+
+The kit's DRC deck joins source and drain through Activ, so two wells on different
+supplies can look like one net to its NW.b1 rule (design review L4). The case
+generator ``tests/cases/well_gap.py`` draws the two bands 1.0 um apart and
+``tests/test_well_gap.py`` runs the kit's main deck on it.
+
+========================================================= ======================
+Case                                                      Kit deck says
+========================================================= ======================
+Bands tied to VDDH and VDDL, nothing else                 NW.b1 (and NBL.c, NBL.d)
+The same bands with one PMOS in each, drains joined       nothing
+========================================================= ======================
+
+So the kit's deck does not hold the 1.80 um gap in a real slice, where channels
+join every supply. The project's well-spacing check in the domains deck holds it;
+until that deck is built, the gap rests on the frame check above.

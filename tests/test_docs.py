@@ -1,0 +1,26 @@
+# Guides against the frame
+
+import docutils.core
+import pytest
+
+from iface_audit import build, frame
+
+DOCS = sorted((build.ROOT / "doc").glob("*.rst"))
+
+
+@pytest.mark.parametrize("path", DOCS, ids=lambda path: path.name)
+def test_guide_parses(path):
+    docutils.core.publish_string(path.read_text(), writer_name="null",
+                                 settings_overrides={"report_level": 2, "halt_level": 2})
+
+
+def test_frame_guide_gives_the_frame():
+    text = (build.ROOT / "doc" / "frame.rst").read_text()
+    bands = [frame.VDDH_WELL, frame.VDDL_WELL, frame.HV_NMOS_BAND, frame.HV_PMOS_BAND,
+             frame.LV_NMOS_BAND, frame.LV_PMOS_BAND]
+    for low, high in bands:
+        assert f"{low:.2f} to {high:.2f}" in text
+    assert f"centred on y = {sum(frame.VDDH_TRACK) / 2:.2f}" in text
+    assert f"{frame.RAIL_WIDTH:.2f} um" in text
+    assert f"{frame.TGO_MARGIN:.2f} um" in text
+    assert f"{frame.SITE:.2f} um by {frame.HEIGHT:.2f} um" in text
