@@ -8,13 +8,13 @@ from .pcells.taps import ntap1, ptap1
 
 SITE = 0.48
 HEIGHT = 11.34
-TRACK_M1 = 0.42
 RAIL_WIDTH = 0.44
 
 # Metal1 supply rails and track, as (bottom, top)
 VSS_RAIL = (-RAIL_WIDTH / 2, RAIL_WIDTH / 2)
 VDDL_RAIL = (HEIGHT - RAIL_WIDTH / 2, HEIGHT + RAIL_WIDTH / 2)
-VDDH_TRACK = (6.72 - RAIL_WIDTH / 2, 6.72 + RAIL_WIDTH / 2)
+VDDH_TRACK_Y = 6.72
+VDDH_TRACK = (VDDH_TRACK_Y - RAIL_WIDTH / 2, VDDH_TRACK_Y + RAIL_WIDTH / 2)
 
 # NWell bands; the VDDL band straddles the top edge as the kit's rows do
 VDDH_WELL = (3.80, 7.40)
@@ -118,13 +118,8 @@ def signal_pin(cell, name, index, y1, y2, text_y=None):
     # Draw a Metal2 pin on a vertical track
     half = rule("Mn_a") / 2
     x = track_x(index)
-    draw(cell, "Metal2", x - half, y1, x + half, y2)
-    pin(cell, name, "Metal2", x - half, y1, x + half, y2, text_y=text_y)
-
-
-def write(layout, cell, path):
-    layout.write(str(path))
-    return path
+    draw(cell, PIN_LAYER, x - half, y1, x + half, y2)
+    pin(cell, name, PIN_LAYER, x - half, y1, x + half, y2, text_y=text_y)
 
 
 def new_layout():
@@ -142,5 +137,6 @@ def rail_taps(cell, x1, x2):
 
 
 def vddh_tap(cell, x1, x2):
-    centre = sum(VDDH_TRACK) / 2
-    ntap1(cell, x1, centre - TAP_HEIGHT / 2, x2, centre + TAP_HEIGHT / 2, rule("Cnt_a") + rule("Cnt_b"))
+    # Contacts at the least pitch; this tie is inside the cell and meets no other row
+    half = TAP_HEIGHT / 2
+    ntap1(cell, x1, VDDH_TRACK_Y - half, x2, VDDH_TRACK_Y + half, rule("Cnt_a") + rule("Cnt_b"))

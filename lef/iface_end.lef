@@ -15,7 +15,7 @@ MACRO iface_end
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.255 6.405 2.545 7.035 ;
+        RECT 2.255 6.41 2.545 7.03 ;
         RECT 2.2 6.5 2.255 6.94 ;
         RECT 2.545 6.5 2.88 6.94 ;
         RECT 2.08 6.64 2.2 6.8 ;

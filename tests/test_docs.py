@@ -20,7 +20,7 @@ def test_frame_guide_gives_the_frame():
              frame.LV_NMOS_BAND, frame.LV_PMOS_BAND]
     for low, high in bands:
         assert f"{low:.2f} to {high:.2f}" in text
-    assert f"centred on y = {sum(frame.VDDH_TRACK) / 2:.2f}" in text
+    assert f"centred on y = {frame.VDDH_TRACK_Y:.2f}" in text
     assert f"{frame.RAIL_WIDTH:.2f} um" in text
     assert f"{frame.TGO_MARGIN:.2f} um" in text
     assert f"{frame.SITE:.2f} um by {frame.HEIGHT:.2f} um" in text

@@ -49,7 +49,7 @@ def _written(tmp_path, name, extra):
 
 
 def test_unknown_label_fails(tmp_path):
-    gds = _written(tmp_path, "iface_tap", lambda cell: label(cell, "Metal1.text", "VDD_H", 0.7, sum(frame.VDDH_TRACK) / 2))
+    gds = _written(tmp_path, "iface_tap", lambda cell: label(cell, "Metal1.text", "VDD_H", 0.7, frame.VDDH_TRACK_Y))
     with pytest.raises(lef.AbstractError, match="VDD_H"):
         lef.abstract(gds, "iface_tap")
 
@@ -65,6 +65,6 @@ def test_missing_pin_label_fails(tmp_path):
 
 
 def test_two_labels_on_one_net_fail(tmp_path):
-    gds = _written(tmp_path, "iface_tap", lambda cell: label(cell, "Metal1.text", "VSS", 0.7, sum(frame.VDDH_TRACK) / 2))
+    gds = _written(tmp_path, "iface_tap", lambda cell: label(cell, "Metal1.text", "VSS", 0.7, frame.VDDH_TRACK_Y))
     with pytest.raises(lef.AbstractError, match="joins labels"):
         lef.abstract(gds, "iface_tap")

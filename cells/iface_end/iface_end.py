@@ -25,7 +25,7 @@ def build(layout):
     half = frame.END_STRAP_WIDTH / 2
     draw(cell, "Metal2", strap_x - half, 0.0, strap_x + half, frame.HEIGHT)
     frame.pin(cell, "VDDH", "Metal2", strap_x - half, 0.0, strap_x + half, frame.HEIGHT)
-    track_y = sum(frame.VDDH_TRACK) / 2
-    for offset in (-0.21, 0.21):
-        via1(cell, strap_x, track_y + offset)
+    offset = (rule("V1_a") + rule("V1_b")) / 2
+    for y in (frame.VDDH_TRACK_Y - offset, frame.VDDH_TRACK_Y + offset):
+        via1(cell, strap_x, y)
     return cell

@@ -77,7 +77,7 @@ def hv_pair(cell, x, nmos, pmos):
     n = sg13_hv_nmos(cell, x, N_TOP - nmos.finger, nmos.finger, nmos.l, nmos.ng)
     p = sg13_hv_pmos(cell, x, P_BOTTOM, pmos.finger, pmos.l, pmos.ng)
     sources_to(cell, n, 0.0)
-    sources_to(cell, p, sum(frame.VDDH_TRACK) / 2)
+    sources_to(cell, p, frame.VDDH_TRACK_Y)
     return n, p
 
 
