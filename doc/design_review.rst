@@ -43,7 +43,11 @@ L4      the kit deck may not see the well gap            pytest, test_well_gap: 
 B1      characterisation budget                          CI's printed run count and time      open, plan:char:library
 B2      bisection of the lowest VDDL                     bench on a case with a known limit   open, plan:char:library
 B3      separate simulate and write steps                the faults' build time in signoff    open, plan:char:library
-B4      ``make cell`` and ``signoff run --only``         README, working on one cell          handled
+B4      ``make cell`` and ``signoff run --only``         the README's working section, run    handled
+                                                         from a fresh clone: ``make audit``,
+                                                         ``make cell CELL=iface_lsup_1``,
+                                                         then drc, lvs and lef in about ten
+                                                         seconds
 ======= ================================================ ==================================== ==========
 
 Cases of the second review

@@ -34,10 +34,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## Working on one cell
 
+Run `make audit` once, so that every cell's layout is there; signoff's checks read all of them.
+
 | Command | What it does |
 |---|---|
-| `make cell CELL=NAME` | builds one cell, its LEF and its frame check in seconds |
-| `signoff run signoff/iface.toml --only drc,lvs,lef` | the kit's DRC, LVS and the LEF check on every cell in about a minute |
-| `signoff sim signoff/iface.toml lsup_1 --corner typ_1p20V_3p30V_25C` | one bench at one corner |
+| `make cell CELL=NAME` | rebuilds one cell, its LEF and its frame check in seconds |
+| `signoff run signoff/iface.toml --only drc,lvs,lef` | the kit's DRC, LVS and the LEF check on every cell in about ten seconds |
+| `signoff sim signoff/iface.toml lsup_1 --corner typ_1p20V_3p30V_25C` | one bench at one corner, on the extracted netlist |
 
 After a change of layout, copy build/lef/NAME.lef to lef/ and commit it: signoff compares the committed LEF with the rebuilt one.
