@@ -7,8 +7,9 @@ from pathlib import Path
 import klayout.db as db
 
 from . import frame
-from .kit import layer, rule, um
+from .kit import rule, um
 from .library import cell_info
+from .pcells.shapes import region, texts
 
 ROOT = Path(__file__).resolve().parent.parent
 TOLERANCE = 1
@@ -18,32 +19,12 @@ class FrameCheckError(Exception):
     pass
 
 
-def _region(layout, cell, name):
-    number, datatype = layer(name)
-    index = layout.find_layer(number, datatype)
-    region = db.Region()
-    if index is not None:
-        region.insert(cell.begin_shapes_rec(index))
-    return region.merged()
-
-
-def _labels(layout, cell, name):
-    number, datatype = layer(name)
-    index = layout.find_layer(number, datatype)
-    found = []
-    if index is not None:
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                found.append((shape.text.string, shape.text.x, shape.text.y))
-    return found
-
-
 def _band(x1, y1, x2, y2):
     return db.Region(db.Box(um(x1), um(y1), um(x2), um(y2)))
 
 
-def _covers(region, band):
-    return (band - region).is_empty()
+def _covers(shapes, band):
+    return (band - shapes).is_empty()
 
 
 def check(layout, cell):
@@ -52,7 +33,7 @@ def check(layout, cell):
     info = cell_info(name)
     findings = []
 
-    boundary = _region(layout, cell, "prBoundary.boundary").bbox()
+    boundary = region(layout, cell, "prBoundary.boundary").bbox()
     if boundary.empty():
         raise FrameCheckError(f"{name} has no prBoundary")
     width = boundary.width() / 1000
@@ -65,20 +46,20 @@ def check(layout, cell):
         sites = int(width / frame.SITE)
 
     # Rails and VDDH track
-    metal1 = _region(layout, cell, "Metal1")
-    texts = _labels(layout, cell, "Metal1.text")
+    metal1 = region(layout, cell, "Metal1")
+    metal1_texts = texts(layout, cell, "Metal1.text")
     vddh_from = frame.end_strap_x() - frame.END_STRAP_WIDTH / 2 if info.kind == "end" else 0.0
     for supply, (bottom, top) in frame.SUPPLIES.items():
         x1 = vddh_from if supply == "VDDH" else 0.0
         if not _covers(metal1, _band(x1, bottom, width, top)):
             findings.append(f"{supply} Metal1 does not cover x {x1:g} to {width:g}, y {bottom:g} to {top:g}")
-        inside = [text for text in texts if text[0] == supply
+        inside = [text for text in metal1_texts if text[0] == supply
                   and um(bottom) <= text[2] <= um(top)]
         if not inside:
             findings.append(f"no {supply} label on its Metal1")
 
     # Well bands
-    nwell = _region(layout, cell, "NWell")
+    nwell = region(layout, cell, "NWell")
     well_from = rule("NW_b1") if info.kind == "end" else 0.0
     bands = _band(well_from, frame.VDDH_WELL[0], width, frame.VDDH_WELL[1])
     bands += _band(0.0, frame.VDDL_WELL[0], width, frame.VDDL_WELL[1])
@@ -89,15 +70,15 @@ def check(layout, cell):
 
     # ThickGateOx margins
     margin = um(frame.TGO_MARGIN)
-    for polygon in _region(layout, cell, "ThickGateOx").each():
+    for polygon in region(layout, cell, "ThickGateOx").each():
         bbox = polygon.bbox()
         least = min(bbox.left, bbox.bottom, boundary.right - bbox.right, boundary.top - bbox.top)
         if least < margin:
             findings.append(f"ThickGateOx {bbox} lies {least / 1000:g} um from the outline, under {frame.TGO_MARGIN:g}")
 
     # Signal pins on Metal2 tracks
-    pins = _region(layout, cell, "Metal2.pin")
-    pin_labels = {text[0]: text for text in _labels(layout, cell, "Metal2.text")}
+    pins = region(layout, cell, "Metal2.pin")
+    pin_labels = {text[0]: text for text in texts(layout, cell, "Metal2.text")}
     pitch = um(frame.PIN_PITCH)
     for signal in info.signals:
         if signal not in pin_labels:
@@ -119,8 +100,8 @@ def check(layout, cell):
             findings.append(f"output {signal} is labelled in the bottom half")
 
     # Well and substrate ports
-    well_texts = {text[0]: text for text in _labels(layout, cell, "NWell.pin")}
-    substrate = [text[0] for text in _labels(layout, cell, "Substrate.text")]
+    well_texts = {text[0]: text for text in texts(layout, cell, "NWell.pin")}
+    substrate = [text[0] for text in texts(layout, cell, "Substrate.text")]
     if info.well_ports:
         for port, (bottom, top) in frame.WELL_PORTS.items():
             text = well_texts.get(port)

@@ -9,6 +9,7 @@ import klayout.db as db
 from . import frame
 from .kit import layer
 from .library import SUPPLY_USE, cell_info
+from .pcells.shapes import region, texts
 
 ROOT = Path(__file__).resolve().parent.parent
 METALS = ("Metal1", "Metal2")
@@ -16,15 +17,6 @@ METALS = ("Metal1", "Metal2")
 
 class AbstractError(Exception):
     pass
-
-
-def _region(layout, cell, name):
-    number, datatype = layer(name)
-    index = layout.find_layer(number, datatype)
-    region = db.Region()
-    if index is not None:
-        region.insert(cell.begin_shapes_rec(index))
-    return region.merged()
 
 
 def _nets(layout, cell):
@@ -56,8 +48,8 @@ def _nets(layout, cell):
     return pins
 
 
-def _rects(region, dbu):
-    boxes = region.merged().decompose_trapezoids_to_region(db.TrapezoidDecompositionMode.TD_htrapezoids.to_i())
+def _rects(shapes, dbu):
+    boxes = shapes.merged().decompose_trapezoids_to_region(db.TrapezoidDecompositionMode.TD_htrapezoids.to_i())
     for polygon in sorted(boxes.each(), key=lambda item: (item.bbox().bottom, item.bbox().left)):
         if not polygon.is_box():
             raise AbstractError(f"non-rectangular piece {polygon} in an abstract")
@@ -83,7 +75,7 @@ def abstract(gds, name):
         raise AbstractError(f"{gds} has no cell {name}")
     info = cell_info(name)
     dbu = layout.dbu
-    boundary = _region(layout, cell, "prBoundary.boundary").bbox()
+    boundary = region(layout, cell, "prBoundary.boundary").bbox()
     if boundary.empty():
         raise AbstractError(f"{name} has no prBoundary")
     width = boundary.width() * dbu
@@ -91,10 +83,7 @@ def abstract(gds, name):
 
     known = set(SUPPLY_USE) | set(info.signals)
     for metal in METALS:
-        number, datatype = layer(f"{metal}.text")
-        index = layout.find_layer(number, datatype)
-        texts = [] if index is None else [shape.text.string for shape in cell.shapes(index).each() if shape.is_text()]
-        unknown = sorted(set(texts) - known)
+        unknown = sorted({text for text, _, _ in texts(layout, cell, f"{metal}.text")} - known)
         if unknown:
             raise AbstractError(f"{name} has labels {', '.join(unknown)} on {metal} that are neither supplies nor pins")
 
@@ -123,17 +112,17 @@ def abstract(gds, name):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for metal in METALS:
-            region = pins[pin][metal]
-            if region.is_empty():
+            shapes = pins[pin][metal]
+            if shapes.is_empty():
                 continue
-            covered[metal] += region
+            covered[metal] += shapes
             lines.append(f"      LAYER {metal} ;")
-            lines += [f"        RECT {rect} ;" for rect in _rects(region, dbu)]
+            lines += [f"        RECT {rect} ;" for rect in _rects(shapes, dbu)]
         lines += ["    END", f"  END {pin}"]
 
     obstruction = []
     for metal in METALS:
-        rest = _region(layout, cell, metal) - covered[metal]
+        rest = region(layout, cell, metal) - covered[metal]
         if not rest.is_empty():
             obstruction.append(f"    LAYER {metal} ;")
             obstruction += [f"      RECT {rect} ;" for rect in _rects(rest, dbu)]
