@@ -24,6 +24,7 @@ P_BUS = 3.75
 LV_PAD = (frame.LV_NMOS_BAND[1] + frame.LV_PMOS_BAND[0]) / 2
 
 STRIP = 0.16
+VIA_REACH = rule("V1_a") / 2 + rule("Vn_c1")
 EDGE = frame.TGO_MARGIN + rule("TGO_a")
 GAP = 0.40
 PIN_TOP = 10.40
@@ -107,6 +108,7 @@ def build(layout):
     x_a = math.ceil((x_one + pair_length(devices, "MN1", "MP1") + GAP) / pitch) * pitch
     x_hop = x_a + pitch
     x_ab = x_hop + pitch
+    # Set the MP2 pad just past the AB track, clear of the MP1 pad by Gat.b
     x_pad2 = x_ab + 0.10
     x_two = x_pad2 + GAP
     width = math.ceil((x_two + pair_length(devices, "MN2", "MP2") + EDGE) / frame.SITE) * frame.SITE
@@ -143,7 +145,7 @@ def build(layout):
     drains_to(cell, mpo, P_BUS, reach=[x_out])
     vline(cell, x_out, N_BUS, P_BUS)
     via1(cell, x_out, N_BUS)
-    frame.signal_pin(cell, "X", round(x_out / pitch), N_BUS - 0.145, PIN_TOP, text_y=PIN_TOP - 0.5)
+    frame.signal_pin(cell, "X", round(x_out / pitch), N_BUS - VIA_REACH, PIN_TOP, text_y=PIN_TOP - 0.5)
 
     # Input inverter on VDDL, drain column on the AB track
     mni, mpi = devices["MNI"], devices["MPI"]
@@ -156,7 +158,7 @@ def build(layout):
     draw(cell, "GatPoly", x_a - half, LV_PAD - half, gate + mni.l / 2, LV_PAD + half)
     poly_contact(cell, x_a, LV_PAD)
     vline(cell, x_ab, n.y2, p.y1)
-    vline(cell, p.sd_x[1], p.y2, frame.VDDL_RAIL[0] + 0.1)
+    vline(cell, p.sd_x[1], p.y2, frame.VDDL_RAIL[1])
 
     # Input inverter source to VSS over Metal2
     x_vss = n.sd_x[1]
@@ -168,7 +170,7 @@ def build(layout):
     gate_bar(cell, mn1, N_PAD, x_a)
     via_pad(cell, x_a, N_PAD)
     via_pad(cell, x_a, LV_PAD)
-    frame.signal_pin(cell, "A", round(x_a / pitch), N_PAD - 0.145, LV_PAD + 0.145, text_y=N_PAD + 0.6)
+    frame.signal_pin(cell, "A", round(x_a / pitch), N_PAD - VIA_REACH, LV_PAD + VIA_REACH, text_y=N_PAD + 0.6)
 
     # AB: inverter output down to the gate pad of MN2
     gate_bar(cell, mn2, N_PAD, x_ab)
