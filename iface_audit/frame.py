@@ -114,6 +114,11 @@ def end_strap_x():
     return track_x(END_STRAP_TRACK)
 
 
+def end_track_from():
+    # The end slice's VDDH track starts at its strap
+    return end_strap_x() - END_STRAP_WIDTH / 2
+
+
 def signal_pin(cell, name, index, y1, y2, text_y=None):
     # Draw a Metal2 pin on a vertical track
     half = rule("Mn_a") / 2

@@ -48,7 +48,7 @@ def check(layout, cell):
     # Rails and VDDH track
     metal1 = region(layout, cell, "Metal1")
     metal1_texts = texts(layout, cell, "Metal1.text")
-    vddh_from = frame.end_strap_x() - frame.END_STRAP_WIDTH / 2 if info.kind == "end" else 0.0
+    vddh_from = frame.end_track_from() if info.kind == "end" else 0.0
     for supply, (bottom, top) in frame.SUPPLIES.items():
         x1 = vddh_from if supply == "VDDH" else 0.0
         if not _covers(metal1, _band(x1, bottom, width, top)):

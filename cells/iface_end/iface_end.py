@@ -15,7 +15,7 @@ def build(layout):
     strap_x = frame.end_strap_x()
     cell = frame.new_cell(layout, "iface_end", WIDTH)
     frame.wells(cell, WIDTH, vddh_from=well_edge)
-    frame.supplies(cell, WIDTH, vddh_from=strap_x - frame.END_STRAP_WIDTH / 2)
+    frame.supplies(cell, WIDTH, vddh_from=frame.end_track_from())
 
     # Tie all three
     frame.rail_taps(cell, TIE_INSET, WIDTH - TIE_INSET)
