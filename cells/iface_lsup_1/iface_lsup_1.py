@@ -41,7 +41,8 @@ def vline(cell, x, y1, y2, name="Metal1", width=STRIP):
 def via_pad(cell, x, y):
     # Widen the Metal1 under a lone via to the minimum Metal1 area
     length = rule("M1_d") / (rule("V1_a") + 2 * rule("V1_c"))
-    draw(cell, "Metal1", x - length / 2, y - 0.105, x + length / 2, y + 0.105)
+    half = rule("V1_a") / 2 + rule("V1_c")
+    draw(cell, "Metal1", x - length / 2, y - half, x + length / 2, y + half)
     via1(cell, x, y)
 
 
