@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := iface_lsup_1 iface_tap iface_end
+CELLS := iface_lsup_1 iface_tap iface_end iface_fill_1 iface_fill_2 iface_fill_4
 CONFIG := signoff/iface.toml
 
 .PHONY: all audit test cell gds lef frame pytest signoff venv clean

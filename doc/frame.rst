@@ -54,7 +54,9 @@ Outputs         labelled in the top half
 Well ports      a slice without ties labels its VDDH well VNWH and its VDDL well
                 VNWL on the NWell pin layer, and its substrate VSUB on the
                 Substrate text layer. Benches tie them to their supplies, tap and
-                end slices tie them in a row.
+                end slices tie them in a row. The LEF gives them as pins with no
+                metal, VNWH and VNWL with USE POWER and VSUB with USE GROUND, so
+                that a placer's global connections can name their supplies.
 =============== ===============================================================
 
 Ties, taps and ends
@@ -74,6 +76,12 @@ Tap pitch       in every row a tie at most 28 um from the last one
                 from its outer edge at x = 0, and carries a Metal2 VDDH strap
                 0.40 um wide on track 5 over the full height, joined to the VDDH
                 track, so that the end columns join VDDH between rows
+Fill slices     ``iface_fill_1``, ``iface_fill_2`` and ``iface_fill_4`` of 1, 2
+                and 4 sites carry both rails, the VDDH track and both well bands
+                and nothing else. They fill every gap of a placed row, so that
+                the VDDH track and both wells run unbroken from end to end.
+LEF classes     ``CORE`` for function slices, ``CORE WELLTAP`` for tap and end
+                slices, ``CORE SPACER`` for fill slices
 =============== ===============================================================
 
 Well gap in the kit's deck

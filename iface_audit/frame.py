@@ -133,6 +133,15 @@ def new_layout():
     return layout
 
 
+def fill(layout, name, sites):
+    # Carry both rails, the VDDH track and both well bands, and nothing else
+    width = sites * SITE
+    cell = new_cell(layout, name, width)
+    wells(cell, width)
+    supplies(cell, width)
+    return cell
+
+
 def rail_taps(cell, x1, x2):
     # Tie the substrate under VSS and the VDDL well under its rail
     # Contacts sit at site centres, so that rows sharing a rail at any site offset or flip put them on each other.

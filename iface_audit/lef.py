@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import frame
 from .kit import layer
-from .library import SUPPLY_USE, cell_info
+from .library import LEF_CLASS, SUPPLY_USE, WELL_USE, cell_info
 from .pcells.shapes import region, texts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -97,7 +97,7 @@ def abstract(gds, name):
 
     lines = [
         f"MACRO {name}",
-        "  CLASS CORE ;",
+        f"  CLASS {LEF_CLASS[info.kind]} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {sites * frame.SITE:g} BY {frame.HEIGHT:g} ;",
@@ -119,6 +119,15 @@ def abstract(gds, name):
             lines.append(f"      LAYER {metal} ;")
             lines += [f"        RECT {rect} ;" for rect in _rects(shapes, dbu)]
         lines += ["    END", f"  END {pin}"]
+
+    # Give the well and substrate ports as pins without metal, so that the level above can tie them
+    if info.well_ports:
+        labelled = {text for text, _, _ in texts(layout, cell, "NWell.pin") + texts(layout, cell, "Substrate.text")}
+        missing = [port for port in WELL_USE if port not in labelled]
+        if missing:
+            raise AbstractError(f"{name} has no well or substrate label for {', '.join(missing)}")
+        for port, use in WELL_USE.items():
+            lines += [f"  PIN {port}", "    DIRECTION INOUT ;", f"    USE {use} ;", f"  END {port}"]
 
     obstruction = []
     for metal in METALS:

@@ -3,6 +3,10 @@
 from dataclasses import dataclass, field
 
 SUPPLY_USE = {"VSS": "GROUND", "VDDL": "POWER", "VDDH": "POWER"}
+WELL_USE = {"VNWH": "POWER", "VNWL": "POWER", "VSUB": "GROUND"}
+
+# LEF class of each kind of slice
+LEF_CLASS = {"function": "CORE", "tap": "CORE WELLTAP", "end": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
 @dataclass(frozen=True)
@@ -26,6 +30,9 @@ CELLS = {
     "iface_lsup_1": CellInfo("function", inputs={"A": "VDDL"}, outputs={"X": "VDDH"}),
     "iface_tap": CellInfo("tap"),
     "iface_end": CellInfo("end"),
+    "iface_fill_1": CellInfo("fill"),
+    "iface_fill_2": CellInfo("fill"),
+    "iface_fill_4": CellInfo("fill"),
 }
 
 

@@ -3,7 +3,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO iface_end
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN iface_end 0 0 ;
   SIZE 2.88 BY 11.34 ;

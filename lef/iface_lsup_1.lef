@@ -77,6 +77,18 @@ MACRO iface_lsup_1
         RECT 6.65 -0.145 6.85 8.735 ;
     END
   END VSS
+  PIN VNWH
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VNWH
+  PIN VNWL
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VNWL
+  PIN VSUB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VSUB
   OBS
     LAYER Metal1 ;
       RECT 3.53 1.25 3.69 3.44 ;

@@ -3,7 +3,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO iface_tap
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN iface_tap 0 0 ;
   SIZE 1.44 BY 11.34 ;

@@ -2,7 +2,8 @@
 
 import pytest
 
-from iface_audit import build, frame, lef
+from iface_audit import build, frame, kit, lef
+from iface_audit.library import CELLS
 from iface_audit.pcells.shapes import label
 from iface_audit.schematic import SchematicError, transistors
 
@@ -31,12 +32,37 @@ def test_missing_schematic_fails(tmp_path):
         transistors(tmp_path / "absent.spice", "bad")
 
 
-def test_committed_lef_matches_abstract(tmp_path):
-    for name in ("iface_tap", "iface_end", "iface_lsup_1"):
-        print(f"abstract of {name}")
-        gds = build.build(name, tmp_path)
-        text = lef.HEADER + lef.abstract(gds, name) + "\nEND LIBRARY\n"
-        assert text == (build.ROOT / "lef" / f"{name}.lef").read_text()
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_committed_lef_matches_abstract(tmp_path, name):
+    print(f"abstract of {name}")
+    gds = build.build(name, tmp_path)
+    text = lef.HEADER + lef.abstract(gds, name) + "\nEND LIBRARY\n"
+    assert text == (build.ROOT / "lef" / f"{name}.lef").read_text()
+
+
+@pytest.mark.parametrize("name, kind", [("iface_lsup_1", "CORE"), ("iface_tap", "CORE WELLTAP"),
+                                        ("iface_end", "CORE WELLTAP"), ("iface_fill_1", "CORE SPACER")])
+def test_lef_class_follows_the_slice_kind(name, kind):
+    assert f"  CLASS {kind} ;\n" in (build.ROOT / "lef" / f"{name}.lef").read_text()
+
+
+def test_function_slice_gives_its_well_ports():
+    text = (build.ROOT / "lef" / "iface_lsup_1.lef").read_text()
+    for port, use in (("VNWH", "POWER"), ("VNWL", "POWER"), ("VSUB", "GROUND")):
+        assert f"  PIN {port}\n    DIRECTION INOUT ;\n    USE {use} ;\n  END {port}\n" in text
+    assert "PIN VNWH" not in (build.ROOT / "lef" / "iface_tap.lef").read_text()
+
+
+def test_missing_well_label_fails(tmp_path):
+    def drop_vnwl(cell):
+        number, datatype = kit.layer("NWell.pin")
+        shapes = cell.shapes(cell.layout().layer(number, datatype))
+        for shape in list(shapes.each()):
+            if shape.is_text() and shape.text.string == "VNWL":
+                shapes.erase(shape)
+    gds = _written(tmp_path, "iface_lsup_1", drop_vnwl)
+    with pytest.raises(lef.AbstractError, match="no well or substrate label for VNWL"):
+        lef.abstract(gds, "iface_lsup_1")
 
 
 def _written(tmp_path, name, extra):

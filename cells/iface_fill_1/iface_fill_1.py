@@ -1,0 +1,7 @@
+# One-site fill slice
+
+from iface_audit import frame
+
+
+def build(layout):
+    return frame.fill(layout, "iface_fill_1", 1)

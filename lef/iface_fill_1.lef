@@ -1,0 +1,41 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO iface_fill_1
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN iface_fill_1 0 0 ;
+  SIZE 0.48 BY 11.34 ;
+  SYMMETRY X Y ;
+  SITE iface_site ;
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 6.5 0.48 6.94 ;
+    END
+  END VDDH
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 11.12 0.48 11.56 ;
+    END
+  END VDDL
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.48 0.22 ;
+    END
+  END VSS
+END iface_fill_1
+
+END LIBRARY
