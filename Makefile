@@ -4,13 +4,22 @@
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := iface_lsup_1 iface_tap iface_end iface_fill_1 iface_fill_2 iface_fill_4
 CONFIG := signoff/iface.toml
+ROUTED := build/routed
+OPENROAD := openroad -exit -no_init -threads 1
 
-.PHONY: all audit test cell gds lef frame pytest signoff venv clean
+# Run one step of the routed flow, keeping its whole log and printing its steps and errors
+define routed_step
+	$(OPENROAD) flow/routed/$(1).tcl 2>&1 | tee $(ROUTED)/$(1).log | grep --line-buffered -E '^(routed:|Error|\[ERROR)'
+endef
+
+.PHONY: all audit test cell gds lef frame routed pytest signoff venv clean
 
 all: audit
 
@@ -38,13 +47,20 @@ cell: venv
 	$(PYTHON) -m iface_audit.lef $(CELL)
 	$(PYTHON) -m iface_audit.framecheck $(CELL)
 
+routed: gds
+	$(PYTHON) -m iface_audit.crossing --out $(ROUTED)/iface_routed.v
+	$(call routed_step,floorplan)
+	$(call routed_step,place)
+	$(call routed_step,route)
+	$(PYTHON) -m iface_audit.stream --def $(ROUTED)/final.def --out $(ROUTED)/final.gds
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: audit
+signoff: audit routed
 	signoff run $(CONFIG)
 
-test: audit pytest signoff
+test: audit routed pytest signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,52 @@
+# Flow helpers
+
+proc step {text} {
+    puts "routed: $text"
+}
+
+proc um_to_dbu {value} {
+    return [expr {int(round($value * [[ord::get_db_block] getDbUnitsPerMicron]))}]
+}
+
+proc dbu_to_um {value} {
+    return [expr {double($value) / [[ord::get_db_block] getDbUnitsPerMicron]}]
+}
+
+proc master_width {name} {
+    set master [[ord::get_db] findMaster $name]
+    if {$master eq "NULL"} { error "no LEF macro $name" }
+    return [expr {double([$master getWidth]) / [[ord::get_db_tech] getDbUnitsPerMicron]}]
+}
+
+proc site_size {name} {
+    set units [[ord::get_db_tech] getDbUnitsPerMicron]
+    foreach lib [[ord::get_db] getLibs] {
+        set site [$lib findSite $name]
+        if {$site ne "NULL"} {
+            return [list [expr {double([$site getWidth]) / $units}] [expr {double([$site getHeight]) / $units}]]
+        }
+    }
+    error "no LEF site $name"
+}
+
+# Return each stretch of a row that no instance covers, as row: x1-x2 in um
+proc row_gaps {block} {
+    set gaps {}
+    foreach row [$block getRows] {
+        lassign [$row getOrigin] row_x row_y
+        set row_end [expr {$row_x + [$row getSiteCount] * [$row getSpacing]}]
+        set spans {}
+        foreach inst [$block getInsts] {
+            set box [$inst getBBox]
+            if {[$box yMin] == $row_y} { lappend spans [list [$box xMin] [$box xMax]] }
+        }
+        set x $row_x
+        foreach span [lsort -integer -index 0 $spans] {
+            lassign $span x1 x2
+            if {$x1 > $x} { lappend gaps "[$row getName]: [dbu_to_um $x]-[dbu_to_um $x1]" }
+            set x [expr {max($x, $x2)}]
+        }
+        if {$x < $row_end} { lappend gaps "[$row getName]: [dbu_to_um $x]-[dbu_to_um $row_end]" }
+    }
+    return $gaps
+}

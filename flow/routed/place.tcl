@@ -1,0 +1,27 @@
+# Placement and fill
+
+source flow/routed/config.tcl
+source flow/routed/common.tcl
+
+read_db $build_dir/1_floorplan.odb
+set block [ord::get_db_block]
+
+# Place the logic slices between the ties
+step "placing [llength [$block getInsts]] slices"
+set_placement_padding -global -right $padding
+global_placement -skip_io -density $utilisation
+place_pins -hor_layers [lindex $pin_layers 0] -ver_layers [lindex $pin_layers 1]
+detailed_placement
+check_placement -verbose
+
+# Fill every gap, so that the VDDH track and both wells run unbroken
+filler_placement $fill_cells
+check_placement -verbose
+set empty [row_gaps $block]
+if {$empty ne ""} {
+    error "rows left unfilled: $empty"
+}
+step "filled every row with [llength [lsearch -all -glob [lmap inst [$block getInsts] {[$inst getMaster] getName}] iface_fill_*]] fill slices"
+
+write_db $build_dir/2_place.odb
+step "wrote $build_dir/2_place.odb"
