@@ -50,3 +50,26 @@ proc row_gaps {block} {
     }
     return $gaps
 }
+
+# Count the lines of a router's marker report that hold anything
+# Every such line counts, so that no unread form of marker passes.
+proc marker_lines {path} {
+    if {![file exists $path]} {
+        error "detailed routing wrote no marker report at $path"
+    }
+    set handle [open $path]
+    set count [regexp -all -line {^.*\S.*$} [read $handle]]
+    close $handle
+    return $count
+}
+
+# Return the signal nets with two or more ends and no wire
+proc unrouted_nets {block} {
+    set unrouted {}
+    foreach net [$block getNets] {
+        if {[$net isSpecial]} { continue }
+        set ends [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
+        if {$ends > 1 && [$net getWire] eq "NULL"} { lappend unrouted [$net getName] }
+    }
+    return $unrouted
+}

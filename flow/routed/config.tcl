@@ -32,3 +32,7 @@ set stripe_x {VSS 0.48 VDDL 1.44}
 set signal_layers Metal2-Metal4
 set pin_layers {Metal3 Metal4}
 set seed 1
+
+# Let a test build elsewhere, with another row count
+if {[info exists ::env(ROUTED_BUILD)]} { set build_dir $::env(ROUTED_BUILD) }
+if {[info exists ::env(ROUTED_ROWS)]} { set rows $::env(ROUTED_ROWS) }

@@ -17,21 +17,11 @@ file delete -force $drc_report
 detailed_route -or_seed $seed -output_drc $drc_report -verbose 0
 
 # Fail on any marker or any net left without wires
-set markers 0
-if {[file exists $drc_report]} {
-    set handle [open $drc_report]
-    set markers [regexp -all -line {^\s*violation type:} [read $handle]]
-    close $handle
-}
+set markers [marker_lines $drc_report]
 if {$markers > 0} {
-    error "detailed routing left $markers DRC markers, listed in $drc_report"
+    error "detailed routing left DRC markers: $markers report lines in $drc_report"
 }
-set unrouted {}
-foreach net [$block getNets] {
-    if {[$net isSpecial]} { continue }
-    set ends [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
-    if {$ends > 1 && [$net getWire] eq "NULL"} { lappend unrouted [$net getName] }
-}
+set unrouted [unrouted_nets $block]
 if {$unrouted ne ""} {
     error "[llength $unrouted] nets left unrouted: [lrange $unrouted 0 9]"
 }

@@ -3,10 +3,35 @@
 # Keep the round-off of um sums from moving a slice by a site
 set tie_tolerance 1e-6
 
+proc snap_down {x origin site} {
+    global tie_tolerance
+    return [expr {$origin + floor(($x - $origin) / $site + $tie_tolerance) * $site}]
+}
+
+proc snap_nearest {x origin site} {
+    return [expr {$origin + round(($x - $origin) / $site) * $site}]
+}
+
+# Say whether tap edges keep every tie within pitch of the next, with no slice on another
+proc taps_fit {edges first last lowest highest tap_width pitch} {
+    global tie_tolerance
+    set centres [list $first]
+    set previous [expr {$lowest - $tap_width}]
+    foreach edge $edges {
+        if {$edge < $previous + $tap_width - $tie_tolerance || $edge > $highest + $tie_tolerance} { return 0 }
+        lappend centres [expr {$edge + $tap_width / 2.0}]
+        set previous $edge
+    }
+    lappend centres $last
+    foreach a [lrange $centres 0 end-1] b [lrange $centres 1 end] {
+        if {$b - $a > $pitch + $tie_tolerance} { return 0 }
+    }
+    return 1
+}
+
 # Return the left edges of the tap slices of a row, with ties at most pitch apart
-# Distances run between slice centres, end slices included. Taps spread evenly over the
-# row and snap down to the site grid; where snapping stretches a gap past the pitch,
-# the row gets one more tap.
+# Distances run between slice centres, end slices included. The count is the least
+# that the site grid allows, and the taps spread evenly where the grid lets them.
 proc tap_positions {row_x row_length end_width tap_width site pitch} {
     global tie_tolerance
     if {$row_length + $tie_tolerance < 2 * $end_width} {
@@ -14,40 +39,30 @@ proc tap_positions {row_x row_length end_width tap_width site pitch} {
     }
     set first [expr {$row_x + $end_width / 2.0}]
     set last [expr {$row_x + $row_length - $end_width / 2.0}]
-    set span [expr {$last - $first}]
-    set count [expr {max(0, int(ceil($span / $pitch - $tie_tolerance)) - 1)}]
+    set lowest [expr {$row_x + $end_width}]
+    set highest [expr {$row_x + $row_length - $end_width - $tap_width}]
 
-    while {1} {
-        # Stop once the taps no longer fit between the ends
-        set room [expr {$row_length - 2 * $end_width}]
-        if {$count * $tap_width > $room + $tie_tolerance} {
-            error "row at x $row_x of $row_length um has no room for $count tap slices between its ends"
+    # Find the fewest taps, each as far from the last tie as the pitch allows
+    set reach {}
+    set centre $first
+    while {$last - $centre > $pitch + $tie_tolerance} {
+        set edge [snap_down [expr {$centre + $pitch - $tap_width / 2.0}] $row_x $site]
+        set edge [expr {min($edge, $highest)}]
+        set previous [expr {[llength $reach] ? [lindex $reach end] + $tap_width : $lowest}]
+        if {$edge + $tap_width / 2.0 <= $centre + $tie_tolerance || $edge < $previous - $tie_tolerance} {
+            error "row at x $row_x of $row_length um has no room for a tap slice within $pitch um of the last tie"
         }
-
-        # Spread the taps and snap each left edge down to a site
-        set edges {}
-        set centres [list $first]
-        for {set k 1} {$k <= $count} {incr k} {
-            set centre [expr {$first + $k * $span / ($count + 1)}]
-            set sites [expr {int(floor(($centre - $tap_width / 2.0 - $row_x) / $site + $tie_tolerance))}]
-            set edge [expr {$row_x + $sites * $site}]
-            lappend edges [format %.3f $edge]
-            lappend centres [expr {$edge + $tap_width / 2.0}]
-        }
-        lappend centres $last
-
-        # Accept the spread when no gap exceeds the pitch and no slice overlaps the next
-        set fits 1
-        set previous_right [expr {$row_x + $end_width}]
-        foreach edge $edges {
-            if {$edge + $tie_tolerance < $previous_right} { set fits 0 }
-            set previous_right [expr {$edge + $tap_width}]
-        }
-        if {$previous_right > $row_x + $row_length - $end_width + $tie_tolerance} { set fits 0 }
-        foreach a [lrange $centres 0 end-1] b [lrange $centres 1 end] {
-            if {$b - $a > $pitch + $tie_tolerance} { set fits 0 }
-        }
-        if {$fits} { return $edges }
-        incr count
+        lappend reach $edge
+        set centre [expr {$edge + $tap_width / 2.0}]
     }
+
+    # Spread the same count evenly where the grid allows
+    set count [llength $reach]
+    set spread {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set centre [expr {$first + $k * ($last - $first) / ($count + 1)}]
+        lappend spread [snap_nearest [expr {$centre - $tap_width / 2.0}] $row_x $site]
+    }
+    set chosen [expr {[taps_fit $spread $first $last $lowest $highest $tap_width $pitch] ? $spread : $reach}]
+    return [lmap edge $chosen {format %.3f $edge}]
 }

@@ -1,0 +1,273 @@
+# Routed block flow
+
+import math
+import os
+import re
+import subprocess
+import tempfile
+
+import pytest
+
+from iface_audit import build, crossing, kit, stream
+
+FLOW = build.ROOT / "flow" / "routed"
+PITCH = 28.0
+SITE = 0.48
+END = 2.88
+TAP = 1.44
+
+
+def tclsh(script):
+    # Run plain Tcl with the tie procedures loaded, from a file so that an error sets the exit code
+    with tempfile.NamedTemporaryFile("w", suffix=".tcl") as handle:
+        handle.write(f"source {FLOW / 'ties.tcl'}\n{script}\n")
+        handle.flush()
+        return subprocess.run(["tclsh", handle.name], cwd=build.ROOT, capture_output=True, text=True, timeout=120)
+
+
+def tap_positions(length, pitch=PITCH):
+    result = tclsh(f"puts [tap_positions 0 {length} {END} {TAP} {SITE} {pitch}]")
+    if result.returncode != 0:
+        raise RuntimeError(result.stderr.strip())
+    return [float(edge) for edge in result.stdout.split()]
+
+
+def openroad(script, build_dir, **env):
+    # Run an OpenROAD script from the project root on one thread
+    path = build_dir / "script.tcl"
+    path.write_text(script)
+    result = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(path)], cwd=build.ROOT,
+                            capture_output=True, text=True, timeout=600,
+                            env={**os.environ, "PDK": "ihp-sg13g2", "ROUTED_BUILD": str(build_dir), **env})
+    return result
+
+
+def flow_step(name, build_dir, **env):
+    print(f"flow step {name} in {build_dir}")
+    result = openroad(f"source flow/routed/{name}.tcl\n", build_dir, **env)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+    return result.stdout
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    # Run the whole flow but the stream in a folder of its own
+    build_dir = tmp_path_factory.mktemp("routed")
+    assert crossing.main(["--out", str(build_dir / f"{crossing.TOP}.v")]) == 0
+    for name in ("floorplan", "place", "route"):
+        flow_step(name, build_dir)
+    return build_dir
+
+
+def ties_by_row(def_path):
+    # Read the end and tap slices of a DEF as {row y: [(centre x, master)]} and the die width
+    text = def_path.read_text()
+    width = int(re.search(r"DIEAREA \( 0 0 \) \( (\d+) \d+ \)", text)[1]) / 1000
+    rows = {}
+    for master, x, y in re.findall(r"- \S+ (iface_end|iface_tap) \+ FIXED \( (\d+) (\d+) \)", text):
+        size = END if master == "iface_end" else TAP
+        rows.setdefault(int(y), []).append((int(x) / 1000 + size / 2, master))
+    return {y: sorted(ties) for y, ties in rows.items()}, width
+
+
+def assert_tie_pitch(rows, width):
+    for y, ties in rows.items():
+        print(f"row at y {y / 1000:g}: ties at {[centre for centre, _ in ties]}")
+        assert ties[0][1] == ties[-1][1] == "iface_end"
+        assert ties[0][0] == pytest.approx(END / 2) and ties[-1][0] == pytest.approx(width - END / 2)
+        assert all(master == "iface_tap" for _, master in ties[1:-1])
+        gaps = [b[0] - a[0] for a, b in zip(ties, ties[1:])]
+        assert max(gaps) <= PITCH + 1e-6
+
+
+# Tie placement
+
+def fewest_taps(length, pitch=PITCH):
+    # Count the taps of a row by reaching as far as the pitch allows each time, on the site grid
+    first, last, highest = END / 2, length - END / 2, length - END - TAP
+    centre, count = first, 0
+    while last - centre > pitch + 1e-6:
+        centre = min(math.floor((centre + pitch - TAP / 2) / SITE + 1e-6) * SITE, highest) + TAP / 2
+        count += 1
+    return count
+
+
+def test_full_tap_interval_needs_no_tap():
+    assert tap_positions(END + PITCH) == []
+
+
+def test_one_site_past_a_tap_interval_adds_a_tap():
+    assert len(tap_positions(END + PITCH + SITE)) == 1
+
+
+def test_taps_keep_the_pitch_on_every_row_length():
+    # Try every row length in sites from two end slices to 200 um
+    lengths = [round(2 * END + k * SITE, 3) for k in range(int((200 - 2 * END) / SITE))]
+    script = "\n".join(f"puts \"{length} [tap_positions 0 {length} {END} {TAP} {SITE} {PITCH}]\"" for length in lengths)
+    result = tclsh(script)
+    assert result.returncode == 0, result.stderr
+    print(f"tap placement tried on {len(lengths)} row lengths")
+    for line in result.stdout.splitlines():
+        length, *edges = map(float, line.split())
+        centres = [END / 2, *(edge + TAP / 2 for edge in edges), length - END / 2]
+        assert len(edges) == fewest_taps(length), line
+        assert all(abs(edge / SITE - round(edge / SITE)) < 1e-6 for edge in edges), line
+        assert all(b - a <= PITCH + 1e-6 for a, b in zip(centres, centres[1:])), line
+        assert all(b - a >= TAP - 1e-6 for a, b in zip(edges, edges[1:])), line
+        assert not edges or (edges[0] >= END - 1e-6 and edges[-1] + TAP <= length - END + 1e-6), line
+
+
+def test_row_of_two_end_slices_passes():
+    assert tap_positions(2 * END) == []
+
+
+def test_row_without_room_for_its_ends_fails():
+    with pytest.raises(RuntimeError, match="no room for its two end slices"):
+        tap_positions(2 * END - SITE)
+
+
+def test_pitch_just_wide_enough_for_packed_taps_passes():
+    assert len(tap_positions(40.0, pitch=TAP + SITE + TAP / 2 + END / 2)) > 0
+
+
+def test_row_without_room_for_a_tap_fails():
+    with pytest.raises(RuntimeError, match="no room for a tap slice"):
+        tap_positions(40.0, pitch=1.0)
+
+
+def test_every_row_of_the_block_keeps_the_tie_pitch(routed):
+    rows, width = ties_by_row(routed / "1_floorplan.def")
+    assert len(rows) == 4
+    assert_tie_pitch(rows, width)
+
+
+def test_one_long_row_keeps_the_tie_pitch(tmp_path):
+    assert crossing.main(["--out", str(tmp_path / f"{crossing.TOP}.v")]) == 0
+    flow_step("floorplan", tmp_path, ROUTED_ROWS="1")
+    rows, width = ties_by_row(tmp_path / "1_floorplan.def")
+    assert len(rows) == 1 and width > 3 * PITCH
+    assert_tie_pitch(rows, width)
+
+
+# Fill and routing checks of the flow
+
+def flow_procs(routed, body):
+    result = openroad(f"source flow/routed/config.tcl\nsource flow/routed/common.tcl\n{body}\n", routed)
+    assert result.returncode == 0, result.stdout[-3000:]
+    return [line[len("result: "):] for line in result.stdout.splitlines() if line.startswith("result: ")]
+
+
+def test_unfilled_rows_are_found(routed):
+    found = flow_procs(routed, f"read_db {routed}/1_floorplan.odb\nforeach gap [row_gaps [ord::get_db_block]] {{ puts \"result: $gap\" }}")
+    assert len(found) == 8
+
+
+def test_filled_rows_pass_and_one_missing_site_is_found(routed):
+    found = flow_procs(routed, f"""read_db {routed}/2_place.odb
+set block [ord::get_db_block]
+puts "result: [llength [row_gaps $block]]"
+foreach inst [$block getInsts] {{
+    if {{[[$inst getMaster] getName] eq "iface_fill_1"}} {{ odb::dbInst_destroy $inst; break }}
+}}
+foreach gap [row_gaps $block] {{ puts "result: $gap" }}""")
+    assert found[0] == "0"
+    assert len(found) == 2
+    start, end = map(float, found[1].split(": ")[1].split("-"))
+    assert end - start == pytest.approx(SITE)
+
+
+@pytest.mark.parametrize("text, count", [("", 0), ("\n  \n", 0), ("violation type: Short\n", 1),
+                                         ("  srcs: net1 net2\n  bbox = ( 1, 2 ) - ( 3, 4 ) on Layer Metal2\n", 2)])
+def test_marker_report_lines_are_counted(routed, tmp_path, text, count):
+    report = tmp_path / "markers.rpt"
+    report.write_text(text)
+    assert flow_procs(routed, f"puts \"result: [marker_lines {report}]\"") == [str(count)]
+
+
+def test_missing_marker_report_fails(routed, tmp_path):
+    result = openroad(f"source flow/routed/common.tcl\nmarker_lines {tmp_path / 'absent.rpt'}\n", routed)
+    assert result.returncode != 0 and "wrote no marker report" in result.stdout
+
+
+def test_routed_nets_pass_and_one_cut_net_is_found(routed):
+    found = flow_procs(routed, f"""read_db {routed}/final.odb
+set block [ord::get_db_block]
+puts "result: [llength [unrouted_nets $block]]"
+set net [$block findNet {{lsup_1_X[3]}}]
+odb::dbWire_destroy [$net getWire]
+puts "result: [unrouted_nets $block]"
+""")
+    assert found == ["0", "{lsup_1_X[3]}"]
+    found = flow_procs(routed, f"read_db {routed}/2_place.odb\nputs \"result: [llength [unrouted_nets [ord::get_db_block]]]\"")
+    assert found == ["16"]
+
+
+# Crossing netlist
+
+def test_crossing_gives_eight_bits_of_each_logic_slice():
+    text = crossing.netlist(crossing.row_cells(build.ROOT / "signoff" / "iface.toml"))
+    assert "module iface_routed (lsup_1_A, lsup_1_X);" in text
+    assert "input [7:0] lsup_1_A;" in text and "output [7:0] lsup_1_X;" in text
+    assert text.count("iface_lsup_1 lsup_1_") == 8
+    assert "iface_tap" not in text and "iface_fill" not in text
+
+
+def test_crossing_leaves_out_cells_that_are_not_row_cells(tmp_path):
+    config = tmp_path / "block.toml"
+    config.write_text('[library]\ncells = ["iface_lsup_1", "iface_tap"]\n[[cell]]\nname = "iface_lsup_1"\nrow = false\n')
+    with pytest.raises(crossing.CrossingError, match="no row cell has a signal pin"):
+        crossing.netlist(crossing.row_cells(config))
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[library]\ncells = ["iface_nocell"]\n', "unknown cell iface_nocell"),
+    ("[library]\ncells = [\n", "is not TOML"),
+    ("[library]\n", "lists no"),
+])
+def test_bad_configuration_fails(tmp_path, text, message):
+    config = tmp_path / "bad.toml"
+    config.write_text(text)
+    with pytest.raises(crossing.CrossingError, match=message):
+        crossing.netlist(crossing.row_cells(config))
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(crossing.CrossingError, match="no configuration"):
+        crossing.row_cells(tmp_path / "absent.toml")
+
+
+# Stream
+
+def test_layer_map_uses_the_kit_layers():
+    lines = stream.layer_map().splitlines()
+    drawing, pin, text = (kit.layer(f"Metal2.{purpose}") for purpose in ("drawing", "pin", "text"))
+    assert f"Metal2 NET,SPNET,VIA,PIN {drawing[0]} {drawing[1]}" in lines
+    assert f"Metal2 PIN {pin[0]} {pin[1]}" in lines
+    assert f"NAME Metal2/PIN {text[0]} {text[1]}" in lines
+
+
+def _slices(tmp_path, names):
+    return [build.build(name, tmp_path / "gds") for name in names]
+
+
+def _lefs():
+    return [kit.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef",
+            *sorted((build.ROOT / "lef").glob("iface_*.lef"))]
+
+
+def test_stream_holds_every_slice(routed, tmp_path):
+    names = ["iface_lsup_1", "iface_tap", "iface_end", "iface_fill_1", "iface_fill_2", "iface_fill_4"]
+    top, cells = stream.stream(routed / "final.def", _lefs(), _slices(tmp_path, names), tmp_path / "block.gds")
+    assert top == crossing.TOP
+    assert set(names) <= set(cells)
+
+
+def test_stream_without_a_slice_layout_fails(routed, tmp_path):
+    names = ["iface_lsup_1", "iface_end", "iface_fill_1", "iface_fill_2", "iface_fill_4"]
+    with pytest.raises(stream.StreamError, match="no layout for iface_tap"):
+        stream.stream(routed / "final.def", _lefs(), _slices(tmp_path, names), tmp_path / "block.gds")
+
+
+def test_stream_without_a_def_fails(tmp_path):
+    with pytest.raises(stream.StreamError, match="no routed DEF"):
+        stream.stream(tmp_path / "absent.def", _lefs(), [], tmp_path / "block.gds")
