@@ -14,6 +14,9 @@ Run         What it is
 signoff     ``signoff run signoff/iface.toml`` (``make test`` runs it)
 pytest      ``make pytest``, the tests in tests/
 frame       ``make audit``, the frame check of every built cell
+routed      ``make routed`` and signoff's routed check: the routed block's GDS in
+            the kit's DRC deck with its extra rules (LU.a included) and in LVS,
+            every transistor's body on its supply
 =========== ===================================================================
 
 Findings of the design review
@@ -27,13 +30,19 @@ O2      ThickGateOx islands 0.43 um inside the outline   signoff, abutment of ev
                                                          pair in every flip; pytest,
                                                          test_frame (an edge 0.005 um short
                                                          fails)
-O3      end slices tie all three, taps in every row      iface_end in signoff drc and         end slice built; routed
-                                                         abutment; the routed block's drc     block open, iface:routed
+O3      end slices tie all three, taps in every row      routed: no LU.a marker, every hv     handled
+        at most 28 um apart by the flow's own loop       PMOS body on VDDH in LVS; pytest,
+                                                         test_routed (every row of the block
+                                                         keeps the pitch, a row 0.48 um past
+                                                         it gets a tap)
 O4      a well with no P+ is tied to its band's supply   domains deck well tie check          open, plan:deck:domains
 O5      the cross corner                                 signoff, spec rows lsup_1_tplh and   delays handled; Liberty
                                                          lsup_1_tphl at all four corners,     and lowest VDDL open,
                                                          cross corner included                plan:char:library
-L1      fill slices in Release 1                         routed block drc and lvs             open, plan:cell:iface_fill_1
+L1      fill slices in Release 1, in every gap of the    routed: drc and lvs with VDDH one    handled
+        routed block                                     net; signoff drc and abutment of
+                                                         iface_fill_1, _2 and _4; pytest,
+                                                         test_routed (an empty site is found)
 L2      the deck fails on a missing seed                 domains deck cases                   open, plan:deck:domains
 L3      each P+ region against its well's tie            domains deck case                    open, plan:deck:domains
 L4      the kit deck may not see the well gap            pytest, test_well_gap: the kit deck  recorded in the frame
@@ -56,9 +65,9 @@ Cases of the second review
 ======= ================================================ ==================================== ==========
 Case    What held, and the fix                           Shown by                             State
 ======= ================================================ ==================================== ==========
-1       a gap in a placed row cuts the VDDH track and    the routed block, once built         open,
-        well; every gap must be filled and the routed                                         plan:flow:routed
-        VDDH must be one net with every well tied
+1       a gap in a placed row cuts the VDDH track and    routed: lvs with VDDH one net and    fixed
+        well; the flow fills every gap and fails on an   every well tied; pytest,
+        empty stretch of a row                           test_routed (an empty site is found)
 2       a slice without ties had floating wells. Each    signoff, stretch row                 fixed
         function slice now brings out VNWH, VNWL and     lsup_1_floating_well_sag: a
         VSUB; benches tie them, taps tie them in rows,   floating VDDH well sags 0.49 to

@@ -70,7 +70,7 @@ foreach row [$block getRows] {
         place_inst -name tap_${row_index}_$tap_index -cell $tap_cell -location [list $edge $y] -orientation $orient -status FIRM
         incr tap_index
     }
-    step "row $row_index ($orient): end slices and [llength $edges] taps at $edges"
+    step "row $row_index ($orient): end slices at both ends, tap slices at x = [join $edges {, }]"
     incr row_index
 }
 

@@ -7,7 +7,8 @@ read_db $build_dir/1_floorplan.odb
 set block [ord::get_db_block]
 
 # Place the logic slices between the ties
-step "placing [llength [$block getInsts]] slices"
+set ties [llength [lsearch -all -regexp [lmap inst [$block getInsts] {[$inst getMaster] getName}] "^($end_cell|$tap_cell)\$"]]
+step "placing [expr {[llength [$block getInsts]] - $ties}] logic slices between $ties tie slices"
 set_placement_padding -global -right $padding
 global_placement -skip_io -density $utilisation
 place_pins -hor_layers [lindex $pin_layers 0] -ver_layers [lindex $pin_layers 1]

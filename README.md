@@ -4,13 +4,14 @@ iface-audit holds extra KLayout QA decks for dual-supply cells on IHP SG13G2 (1.
 
 | Folder | Holds |
 |---|---|
-| iface_audit/ | the Python package: kit access, PCells, slice frame, cell builder, frame check, LEF writer |
+| iface_audit/ | the Python package: kit access, PCells, slice frame, cell builder, frame check, LEF writer, crossing netlist and stream of the routed block |
 | cells/NAME/ | each cell's schematic, layout generator and Verilog |
 | char/benches/ | ngspice benches |
 | lef/ | committed LEF abstracts and the site |
+| flow/routed/ | the OpenROAD flow of the routed block |
 | signoff/ | configuration, locked specification and the pending list |
 | tests/ | pytest tests, case generators in tests/cases/ |
-| doc/ | frame, design review |
+| doc/ | frame, routed block, design review |
 
 ## Tools you need
 
@@ -18,6 +19,7 @@ iface-audit holds extra KLayout QA decks for dual-supply cells on IHP SG13G2 (1.
 |---|---|
 | signoff | the project's sign-off |
 | KLayout with its Python module in $PYTHON_EXE | generators, abstracts, the kit's DRC deck |
+| OpenROAD and tclsh | the routed block and its tests |
 | Magic, netgen, ngspice | through signoff |
 | the IHP SG13G2 kit under $PDK_ROOT | layers, rule values, models |
 
@@ -28,7 +30,8 @@ Every script sets `PDK=ihp-sg13g2` itself, whatever your environment says.
 | Command | What it does |
 |---|---|
 | `make audit` | builds every cell from source, writes its LEF abstract and checks it against the slice frame |
-| `make test` | `make audit`, the pytest tests and `signoff run signoff/iface.toml` |
+| `make routed` | places and routes a block of every row cell with OpenROAD and streams its GDS (doc/routed.rst) |
+| `make test` | `make audit`, `make routed`, the pytest tests and `signoff run signoff/iface.toml` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which holds every figure not yet met and every cell, deck, row and fault of the plan not built yet.
 
