@@ -4,10 +4,6 @@ proc step {text} {
     puts "routed: $text"
 }
 
-proc um_to_dbu {value} {
-    return [expr {int(round($value * [[ord::get_db_block] getDbUnitsPerMicron]))}]
-}
-
 proc dbu_to_um {value} {
     return [expr {double($value) / [[ord::get_db_block] getDbUnitsPerMicron]}]
 }
@@ -16,6 +12,10 @@ proc master_width {name} {
     set master [[ord::get_db] findMaster $name]
     if {$master eq "NULL"} { error "no LEF macro $name" }
     return [expr {double([$master getWidth]) / [[ord::get_db_tech] getDbUnitsPerMicron]}]
+}
+
+proc master_names {block} {
+    return [lmap inst [$block getInsts] {[$inst getMaster] getName}]
 }
 
 proc site_size {name} {

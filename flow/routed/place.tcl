@@ -7,7 +7,7 @@ read_db $build_dir/1_floorplan.odb
 set block [ord::get_db_block]
 
 # Place the logic slices between the ties
-set ties [llength [lsearch -all -regexp [lmap inst [$block getInsts] {[$inst getMaster] getName}] "^($end_cell|$tap_cell)\$"]]
+set ties [llength [lsearch -all -regexp [master_names $block] "^($end_cell|$tap_cell)\$"]]
 step "placing [expr {[llength [$block getInsts]] - $ties}] logic slices between $ties tie slices"
 set_placement_padding -global -right $padding
 global_placement -skip_io -density $utilisation
@@ -22,7 +22,8 @@ set empty [row_gaps $block]
 if {$empty ne ""} {
     error "rows left unfilled: $empty"
 }
-step "filled every row with [llength [lsearch -all -glob [lmap inst [$block getInsts] {[$inst getMaster] getName}] iface_fill_*]] fill slices"
+set fills [llength [lsearch -all -regexp [master_names $block] "^([join $fill_cells |])\$"]]
+step "filled every row with $fills fill slices"
 
 write_db $build_dir/2_place.odb
 step "wrote $build_dir/2_place.odb"
