@@ -45,9 +45,10 @@ if {[llength [$block getRows]] != $rows} {
     error "the floorplan has [llength [$block getRows]] rows, not $rows"
 }
 
-# Put tracks on the slices' pin grid
-foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
-    make_tracks $layer -x_offset 0 -x_pitch $site_width -y_offset 0 -y_pitch [expr {$row_height / 27}]
+# Put vertical tracks on the slices' pin grid and horizontal ones on the Metal1 pitch, which divides the row
+set across [dbu_to_um [[[ord::get_db_tech] findLayer Metal1] getPitch]]
+foreach layer {Metal1 Metal2 Metal3 Metal4} {
+    make_tracks $layer -x_offset 0 -x_pitch $site_width -y_offset 0 -y_pitch $across
 }
 
 # Place the end slices and the taps of every row
