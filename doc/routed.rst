@@ -91,7 +91,7 @@ Instances                   76: 8 ``iface_lsup_1``, 8 ``iface_end``, 4
                             ``iface_tap``, 32 ``iface_fill_4``, 8
                             ``iface_fill_2``, 16 ``iface_fill_1``
 Detailed routing            no DRC marker and no unrouted net
-Wall time                   2.1 s (median of 5 runs, ``make routed`` after
+Wall time                   2.2 s (median of 5 runs, ``make routed`` after
                             ``make audit``, 8 cores)
 =========================== ===================================================
 
