@@ -25,6 +25,10 @@ def layer_file(kit=KIT):
     return kit_root(kit) / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 
+def tech_lef(kit=KIT):
+    return kit_root(kit) / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+
+
 def rule_file(kit=KIT):
     return kit_root(kit) / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
 

@@ -8,11 +8,12 @@ import klayout.db as db
 
 from . import frame
 from .kit import layer
-from .library import LEF_CLASS, SUPPLY_USE, WELL_USE, cell_info
+from .library import LEF_CLASS, SUPPLY_USE, cell_info
 from .pcells.shapes import region, texts
 
 ROOT = Path(__file__).resolve().parent.parent
 METALS = ("Metal1", "Metal2")
+WELL_USE = {**{port: "POWER" for port in frame.WELL_PORTS}, frame.SUBSTRATE_PORT: "GROUND"}
 
 
 class AbstractError(Exception):

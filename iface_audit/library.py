@@ -3,7 +3,6 @@
 from dataclasses import dataclass, field
 
 SUPPLY_USE = {"VSS": "GROUND", "VDDL": "POWER", "VDDH": "POWER"}
-WELL_USE = {"VNWH": "POWER", "VNWL": "POWER", "VSUB": "GROUND"}
 
 # LEF class of each kind of slice
 LEF_CLASS = {"function": "CORE", "tap": "CORE WELLTAP", "end": "CORE WELLTAP", "fill": "CORE SPACER"}

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .kit import KitError, kit_root, layer
+from .kit import KitError, layer, tech_lef
 
 ROOT = Path(__file__).resolve().parent.parent
 ROUTING = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -81,8 +81,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "routed" / "final.gds"))
     args = parser.parse_args(argv)
     try:
-        tech = kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
-        lefs = [tech, *sorted((ROOT / "lef").glob("iface_*.lef"))]
+        lefs = [tech_lef(), *sorted((ROOT / "lef").glob("iface_*.lef"))]
         gds = sorted(Path(args.gds).glob("iface_*.gds"))
         top, cells = stream(args.def_path, lefs, gds, args.out)
     except (StreamError, KitError) as error:

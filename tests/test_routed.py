@@ -251,8 +251,7 @@ def _slices(tmp_path, names):
 
 
 def _lefs():
-    return [kit.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef",
-            *sorted((build.ROOT / "lef").glob("iface_*.lef"))]
+    return [kit.tech_lef(), *sorted((build.ROOT / "lef").glob("iface_*.lef"))]
 
 
 def test_stream_holds_every_slice(routed, tmp_path):
