@@ -26,10 +26,11 @@ Findings of the design review
 Finding Handled by                                       Shown by                             State
 ======= ================================================ ==================================== ==========
 O1      supply nets as sources, never conduits           domains deck on iface_lsup_1         open, plan:deck:domains
-O2      ThickGateOx islands 0.43 um inside the outline   signoff, abutment of every slice     handled
-                                                         pair in every flip; pytest,
-                                                         test_frame (an edge 0.005 um short
-                                                         fails)
+O2      a ThickGateOx band with fixed y edges that       signoff, abutment of every slice     handled
+        every slice draws alike; islands elsewhere       pair in every flip; pytest,
+        0.43 um inside the outline                       test_frame (a band edge 0.005 um
+                                                         off fails, an island 0.005 um short
+                                                         of its margin fails)
 O3      end slices tie all three, taps in every row      routed: no LU.a marker, every hv     handled
         at most 28 um apart by the flow's own loop       PMOS body on VDDH in LVS; pytest,
                                                          test_routed (every row of the block

@@ -31,15 +31,47 @@ Item             Value (y, um)
 VDDH NWell band  3.80 to 7.40, from side edge to side edge
 VDDL NWell band  9.20 to 11.73, across the top edge as the kit's rows do
 Well gap         1.80 of PWell between the bands (NW.b1)
+ThickGateOx band 0.43 to 6.30, from side edge to side edge in every slice
 hv NMOS Activ    0.95 to 2.75
-hv PMOS Activ    4.42 to 6.28, in the VDDH band
+hv PMOS Activ    4.42 to 5.96, in the VDDH band
 lv NMOS Activ    7.71 to 8.89, in the well gap
 lv PMOS Activ    9.51 to 10.86, in the VDDL band
-ThickGateOx      islands whose every edge lies at least 0.43 um (half of TGO.e)
-                 inside the outline
 ================ ==============================================================
 
+The ThickGateOx band starts half of TGO.e above the VSS edge, so that mirrored
+rows keep TGO.e between their bands. It ends TGO.b below the VDDH ties, which
+stay outside it because NW.e1 would ask 0.62 um of VDDH well around a tie inside
+thick oxide. The hv PMOS band ends TGO.c below the band. ThickGateOx anywhere else
+is an island whose every edge lies at least 0.43 um (half of TGO.e) inside the
+outline. Every device's Activ lies inside the band of its kind.
+
+On the side edges, hv NMOS Activ keeps half of Act.b (0.105 um) and pSD keeps
+0.155 um (half of pSD.b), so that no neighbour comes nearer than those rules.
+
 An hv PMOS that runs from VDDL belongs in the VDDL band, never in the VDDH band.
+
+Bit pitch
+---------
+
+The Release 1 function slices share one width, the bit pitch P, so that a bus
+block lays one slice per bit on a fixed pitch.
+
+================ ==============================================================
+Item             Value
+================ ==============================================================
+Bit pitch P      10 sites, 4.80 um, the width of ``iface_lsup_1``, the widest
+                 Release 1 function slice so far
+Shared by        ``iface_lsup_1``, and ``iface_lsup_2``, ``iface_lsdn_1`` and
+                 ``iface_isolo_1`` once they are drawn
+================ ==============================================================
+
+The width and area come from signoff's figure ``iface_lsup_1.area_um2`` (run:
+``signoff run signoff/iface.toml``), 54.43 um2.
+
+``iface_lsup_1`` reaches this width by sharing diffusion. Its three hv NMOS, whose
+sources are on VSS, form one chain of five gates. MPO and MP1 share their VDDH
+source, and the input inverter sits in the well gap and the VDDL band above MN2,
+which it drives.
 
 Pins and ports
 --------------
@@ -73,13 +105,15 @@ Function slices no ties
 ``iface_tap``   3 sites, ties VSS, the VDDL well and the VDDH well
 Tap pitch       in every row a tie at most 28 um from the last one
 ``iface_end``   6 sites, ties all three, starts the VDDH well 1.80 um (NW.b1)
-                from its outer edge at x = 0, and carries a Metal2 VDDH strap
+                and the ThickGateOx band 0.43 um from its outer edge at x = 0,
+                and carries a Metal2 VDDH strap
                 0.40 um wide on track 5 over the full height, joined to the VDDH
                 track, so that the end columns join VDDH between rows
 Fill slices     ``iface_fill_1``, ``iface_fill_2`` and ``iface_fill_4`` of 1, 2
-                and 4 sites carry both rails, the VDDH track and both well bands
-                and nothing else. They fill every gap of a placed row, so that
-                the VDDH track and both wells run unbroken from end to end.
+                and 4 sites carry both rails, the VDDH track, both well bands and
+                the ThickGateOx band and nothing else. They fill every gap of a
+                placed row, so that the VDDH track, both wells and the band run
+                unbroken from end to end.
 LEF classes     ``CORE`` for function slices, ``CORE WELLTAP`` for tap and end
                 slices, ``CORE SPACER`` for fill slices
 =============== ===============================================================

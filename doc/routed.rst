@@ -87,9 +87,9 @@ Run ``make routed`` on the four-row block:
 Figure                      Value
 =========================== ===================================================
 Block                       45.60 by 45.36 um, 4 rows of 95 sites
-Instances                   76: 8 ``iface_lsup_1``, 8 ``iface_end``, 4
-                            ``iface_tap``, 32 ``iface_fill_4``, 8
-                            ``iface_fill_2``, 16 ``iface_fill_1``
+Instances                   88: 8 ``iface_lsup_1``, 8 ``iface_end``, 4
+                            ``iface_tap``, 56 ``iface_fill_4``, 4
+                            ``iface_fill_2``, 8 ``iface_fill_1``
 Detailed routing            no DRC marker and no unrouted net
 Wall time                   2.2 s (median of 5 runs, ``make routed`` after
                             ``make audit``, 8 cores)
@@ -124,8 +124,10 @@ Every setting is in flow/routed/config.tcl.
 Setting             Value     Meaning
 =================== ========= =================================================
 ``rows``            4         rows of the block
-``utilisation``     0.5       share of each row between its ends that the
-                              logic slices take, and the placer's density
+``utilisation``     0.25      share of each row between its ends that the
+                              logic slices take, and the placer's density.
+                              It keeps each row of the 8-bit crossing long
+                              enough to need a tap slice.
 ``tap_pitch``       28.0      greatest distance between consecutive ties, um
 ``padding``         1         sites left beside each logic slice
 ``stripe_x``        0.48,     x of the VSS and VDDL stripes from each end

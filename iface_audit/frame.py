@@ -20,17 +20,23 @@ VDDH_TRACK = (VDDH_TRACK_Y - RAIL_WIDTH / 2, VDDH_TRACK_Y + RAIL_WIDTH / 2)
 VDDH_WELL = (3.80, 7.40)
 VDDL_WELL = (9.20, HEIGHT + 0.39)
 
-# Activ bands of each device kind
-HV_NMOS_BAND = (0.95, 2.75)
-HV_PMOS_BAND = (4.42, 6.28)
-LV_NMOS_BAND = (7.71, 8.89)
-LV_PMOS_BAND = (9.51, 10.86)
-
 # Ties sit centred on their rail or track, as the kit's cells draw them
 TAP_HEIGHT = 0.30
 
-# Every ThickGateOx edge keeps half of TGO.e from the outline
+# ThickGateOx band of every slice, half of TGO.e above the VSS edge and TGO.b below the VDDH ties
 TGO_MARGIN = 0.43
+THICK_OXIDE_BAND = (TGO_MARGIN, 6.30)
+
+# Activ bands of each device kind; hv gates keep TGO.c inside the band
+HV_NMOS_BAND = (0.95, 2.75)
+HV_PMOS_BAND = (4.42, 5.96)
+LV_NMOS_BAND = (7.71, 8.89)
+LV_PMOS_BAND = (9.51, 10.86)
+DEVICE_BANDS = {"sg13_hv_nmos": HV_NMOS_BAND, "sg13_hv_pmos": HV_PMOS_BAND,
+                "sg13_lv_nmos": LV_NMOS_BAND, "sg13_lv_pmos": LV_PMOS_BAND}
+
+# pSD keeps half of pSD.b inside the side edges, so that no neighbour's pSD comes nearer than pSD.b
+PSD_MARGIN = 0.155
 
 # Signal pins are Metal2 on the vertical tracks at multiples of one site
 PIN_LAYER = "Metal2"
@@ -97,13 +103,9 @@ def well_ports(cell, width):
     label(cell, "Substrate.text", SUBSTRATE_PORT, x, (VSS_RAIL[1] + HV_NMOS_BAND[0]) / 2)
 
 
-def thick_oxide(cell, width, y1, y2, x1=None, x2=None):
-    # Draw a ThickGateOx island, refusing one that comes too near the outline
-    x1 = TGO_MARGIN if x1 is None else x1
-    x2 = width - TGO_MARGIN if x2 is None else x2
-    if min(x1, y1, width - x2, HEIGHT - y2) < TGO_MARGIN - 1e-6:
-        raise FrameError(f"ThickGateOx ({x1}, {y1}; {x2}, {y2}) is nearer than {TGO_MARGIN} um to the outline")
-    draw(cell, "ThickGateOx", x1, y1, x2, y2)
+def thick_oxide(cell, width, x_from=0.0):
+    # Draw the ThickGateOx band from x_from to the right side edge
+    draw(cell, "ThickGateOx", x_from, THICK_OXIDE_BAND[0], width, THICK_OXIDE_BAND[1])
 
 
 def track_x(index):
@@ -134,10 +136,11 @@ def new_layout():
 
 
 def fill(layout, name, sites):
-    # Carry both rails, the VDDH track and both well bands, and nothing else
+    # Carry both rails, the VDDH track, both well bands and the ThickGateOx band, and nothing else
     width = sites * SITE
     cell = new_cell(layout, name, width)
     wells(cell, width)
+    thick_oxide(cell, width)
     supplies(cell, width)
     return cell
 

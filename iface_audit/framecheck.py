@@ -68,13 +68,41 @@ def check(layout, cell):
     if not (nwell - bands.merged()).is_empty():
         findings.append(f"NWell outside the bands at {(nwell - bands).bbox()}")
 
-    # ThickGateOx margins
+    # ThickGateOx band and islands
+    band_from = frame.TGO_MARGIN if info.kind == "end" else 0.0
+    band = _band(band_from, frame.THICK_OXIDE_BAND[0], width, frame.THICK_OXIDE_BAND[1])
+    thick = region(layout, cell, "ThickGateOx")
+    if not _covers(thick, band):
+        findings.append(f"ThickGateOx does not fill its band from x {band_from:g} to {width:g}, "
+                        f"y {frame.THICK_OXIDE_BAND[0]:g} to {frame.THICK_OXIDE_BAND[1]:g}")
     margin = um(frame.TGO_MARGIN)
-    for polygon in region(layout, cell, "ThickGateOx").each():
+    for polygon in (thick - band).each():
         bbox = polygon.bbox()
         least = min(bbox.left, bbox.bottom, boundary.right - bbox.right, boundary.top - bbox.top)
         if least < margin:
-            findings.append(f"ThickGateOx {bbox} lies {least / 1000:g} um from the outline, under {frame.TGO_MARGIN:g}")
+            findings.append(f"ThickGateOx {bbox} off its band lies {least / 1000:g} um from the outline, "
+                            f"under {frame.TGO_MARGIN:g}")
+
+    # Device Activ in its band
+    activ = region(layout, cell, "Activ")
+    devices = activ.interacting(region(layout, cell, "GatPoly"))
+    psd = region(layout, cell, "pSD")
+    for polygon in devices.each():
+        piece = db.Region(polygon)
+        model = "sg13_{}_{}".format("hv" if piece.interacting(thick).count() else "lv",
+                                    "pmos" if piece.interacting(psd).count() else "nmos")
+        low, high = frame.DEVICE_BANDS[model]
+        bbox = polygon.bbox()
+        if bbox.bottom < um(low) or bbox.top > um(high):
+            findings.append(f"{model} Activ from y {bbox.bottom / 1000:g} to {bbox.top / 1000:g} "
+                            f"leaves its band {low:g} to {high:g}")
+
+    # pSD inside the side edges
+    psd_margin = um(frame.PSD_MARGIN)
+    for polygon in psd.each():
+        bbox = polygon.bbox()
+        if bbox.left < psd_margin or boundary.right - bbox.right < psd_margin:
+            findings.append(f"pSD {bbox} lies nearer than {frame.PSD_MARGIN:g} um to a side edge")
 
     # Signal pins on Metal2 tracks
     pins = region(layout, cell, "Metal2.pin")

@@ -6,7 +6,7 @@ MACRO iface_lsup_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN iface_lsup_1 0 0 ;
-  SIZE 9.6 BY 11.34 ;
+  SIZE 4.8 BY 11.34 ;
   SYMMETRY X Y ;
   SITE iface_site ;
   PIN A
@@ -14,10 +14,14 @@ MACRO iface_lsup_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.065 2.865 5.495 3.075 ;
-        RECT 5.065 9.095 5.495 9.305 ;
+        RECT 1.84 0.81 2 1.07 ;
+        RECT 1.705 0.835 1.84 1.045 ;
+        RECT 2 0.835 2.135 1.045 ;
+        RECT 1.84 9.07 2 9.33 ;
+        RECT 1.705 9.095 1.84 9.305 ;
+        RECT 2 9.095 2.135 9.305 ;
       LAYER Metal2 ;
-        RECT 5.18 2.825 5.38 9.345 ;
+        RECT 1.82 0.795 2.02 9.345 ;
     END
   END A
   PIN X
@@ -25,15 +29,11 @@ MACRO iface_lsup_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.6 2.3 1.76 3.28 ;
-        RECT 0.815 3.255 1.105 3.28 ;
-        RECT 0.815 3.28 1.105 3.465 ;
-        RECT 1.105 3.28 1.76 3.44 ;
-        RECT 0.88 3.465 1.04 3.67 ;
-        RECT 0.88 3.67 1.71 3.83 ;
-        RECT 1.55 3.83 1.71 5.02 ;
+        RECT 0.175 2.3 0.335 4.21 ;
+        RECT 0.175 4.21 0.695 4.42 ;
+        RECT 0.405 4.42 0.565 5.02 ;
       LAYER Metal2 ;
-        RECT 0.86 3.215 1.06 10.4 ;
+        RECT 0.38 4.17 0.58 10.4 ;
     END
   END X
   PIN VDDH
@@ -42,10 +42,9 @@ MACRO iface_lsup_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.77 4.42 0.93 6.5 ;
-        RECT 2.7 4.42 2.86 6.5 ;
-        RECT 6.81 4.42 6.97 6.5 ;
-        RECT 0 6.5 9.6 6.94 ;
+        RECT 1.185 4.42 1.345 6.5 ;
+        RECT 4.235 4.42 4.395 6.5 ;
+        RECT 0 6.5 4.8 6.94 ;
     END
   END VDDH
   PIN VDDL
@@ -54,8 +53,8 @@ MACRO iface_lsup_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 6.67 9.51 6.83 11.12 ;
-        RECT 0 11.12 9.6 11.56 ;
+        RECT 3.25 9.51 3.41 11.12 ;
+        RECT 0 11.12 4.8 11.56 ;
     END
   END VDDL
   PIN VSS
@@ -64,17 +63,15 @@ MACRO iface_lsup_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 9.6 0.22 ;
-        RECT 0.77 0.22 0.93 2.75 ;
-        RECT 2.7 0.22 2.86 2.75 ;
-        RECT 4.36 0.22 4.52 2.75 ;
-        RECT 6.81 0.22 6.97 2.75 ;
-        RECT 8.47 0.22 8.63 2.75 ;
-        RECT 6.67 8.29 6.83 8.445 ;
-        RECT 6.645 8.445 6.855 8.735 ;
-        RECT 6.67 8.735 6.83 8.89 ;
+        RECT 0 -0.22 4.8 0.22 ;
+        RECT 1.035 0.22 1.195 2.75 ;
+        RECT 2.695 0.22 2.855 2.75 ;
+        RECT 4.385 0.22 4.545 2.75 ;
+        RECT 3.25 8.29 3.41 8.445 ;
+        RECT 3.225 8.445 3.435 8.735 ;
+        RECT 3.25 8.735 3.41 8.89 ;
       LAYER Metal2 ;
-        RECT 6.65 -0.145 6.85 8.735 ;
+        RECT 3.23 -0.145 3.43 8.735 ;
     END
   END VSS
   PIN VNWH
@@ -91,31 +88,23 @@ MACRO iface_lsup_1
   END VSUB
   OBS
     LAYER Metal1 ;
-      RECT 3.53 1.25 3.69 3.44 ;
-      RECT 7.64 1.5 7.8 3.67 ;
-      RECT 6.025 2.865 6.455 3.075 ;
-      RECT 2.1 2.89 2.36 3.05 ;
-      RECT 2.15 3.05 2.31 3.28 ;
-      RECT 5.615 3.255 5.905 3.28 ;
-      RECT 2.15 3.28 2.31 3.83 ;
-      RECT 2.31 3.28 3.53 3.44 ;
-      RECT 5.615 3.28 7.64 3.44 ;
-      RECT 5.615 3.44 5.905 3.465 ;
-      RECT 2.31 3.67 6.26 3.83 ;
-      RECT 6.26 3.67 6.42 4.12 ;
-      RECT 7.64 3.67 7.95 3.83 ;
-      RECT 2.15 3.83 2.31 4.12 ;
-      RECT 3.48 3.83 3.64 4.77 ;
-      RECT 7.79 3.83 7.95 4.72 ;
-      RECT 5.545 4.095 5.975 4.305 ;
-      RECT 2.1 4.12 2.36 4.28 ;
-      RECT 6.21 4.12 6.47 4.28 ;
-      RECT 6.16 8.29 6.32 9.055 ;
-      RECT 6.135 9.055 6.345 9.345 ;
-      RECT 6.16 9.345 6.32 10.51 ;
+      RECT 3.76 1.06 3.92 1.32 ;
+      RECT 3.625 1.085 3.76 1.295 ;
+      RECT 3.92 1.085 4.055 1.295 ;
+      RECT 1.865 1.25 2.025 2.75 ;
+      RECT 3.555 1.5 3.715 2.75 ;
+      RECT 1.865 2.75 2.155 4.42 ;
+      RECT 3.255 2.75 3.415 4.72 ;
+      RECT 3.415 2.75 3.715 4.42 ;
+      RECT 0.795 2.93 1.865 3.09 ;
+      RECT 1.995 4.42 2.155 4.95 ;
+      RECT 3.745 4.9 3.905 5.16 ;
+      RECT 1.995 4.95 3.745 5.11 ;
+      RECT 3.76 8.29 3.92 8.445 ;
+      RECT 3.735 8.445 3.945 8.735 ;
+      RECT 3.76 8.735 3.92 10.51 ;
     LAYER Metal2 ;
-      RECT 6.14 2.825 6.34 9.345 ;
-      RECT 5.66 3.215 5.86 4.345 ;
+      RECT 3.74 1.045 3.94 8.735 ;
   END
 END iface_lsup_1
 

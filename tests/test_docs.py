@@ -16,11 +16,24 @@ def test_guide_parses(path):
 
 def test_frame_guide_gives_the_frame():
     text = (build.ROOT / "doc" / "frame.rst").read_text()
-    bands = [frame.VDDH_WELL, frame.VDDL_WELL, frame.HV_NMOS_BAND, frame.HV_PMOS_BAND,
-             frame.LV_NMOS_BAND, frame.LV_PMOS_BAND]
+    bands = [frame.VDDH_WELL, frame.VDDL_WELL, frame.THICK_OXIDE_BAND, frame.HV_NMOS_BAND,
+             frame.HV_PMOS_BAND, frame.LV_NMOS_BAND, frame.LV_PMOS_BAND]
     for low, high in bands:
         assert f"{low:.2f} to {high:.2f}" in text
     assert f"centred on y = {frame.VDDH_TRACK_Y:.2f}" in text
     assert f"{frame.RAIL_WIDTH:.2f} um" in text
     assert f"{frame.TGO_MARGIN:.2f} um" in text
+    assert f"{frame.PSD_MARGIN:.3f} um" in text
     assert f"{frame.SITE:.2f} um by {frame.HEIGHT:.2f} um" in text
+
+
+def test_frame_guide_gives_the_bit_pitch():
+    # Compare the guide's bit pitch with the built up-shifter
+    text = (build.ROOT / "doc" / "frame.rst").read_text()
+    layout = frame.new_layout()
+    cell = build.generator("iface_lsup_1").build(layout)
+    width = cell.dbbox().width()
+    sites = frame.check_width(width)
+    print(f"iface_lsup_1 is {sites} sites, {width:.2f} um wide")
+    assert f"{sites} sites, {width:.2f} um" in text
+    assert f"{width * frame.HEIGHT:.2f} um2" in text

@@ -6,6 +6,7 @@ import klayout.db as db
 from iface_audit import build, frame, kit
 from iface_audit.framecheck import FrameCheckError, check, check_file
 from iface_audit.library import CELLS, UnknownCell
+from iface_audit.pcells import sg13_hv_pmos, sg13_lv_pmos
 from iface_audit.pcells.shapes import draw, label
 
 
@@ -22,30 +23,90 @@ def test_cell_keeps_frame(name):
     assert check(layout, cell) == []
 
 
-def test_thick_oxide_just_inside_margin_passes():
+def _slice(name, width, band=True):
+    # Draw a bare slice with its rails and wells, and the ThickGateOx band unless told not to
     layout = frame.new_layout()
-    cell = frame.new_cell(layout, "iface_tap", 4 * frame.SITE)
-    frame.wells(cell, 4 * frame.SITE)
-    frame.supplies(cell, 4 * frame.SITE)
-    draw(cell, "ThickGateOx", frame.TGO_MARGIN, 1.0, 4 * frame.SITE - frame.TGO_MARGIN, 3.0)
+    cell = frame.new_cell(layout, name, width)
+    frame.wells(cell, width)
+    frame.supplies(cell, width)
+    if band:
+        frame.thick_oxide(cell, width)
+    return layout, cell
+
+
+@pytest.mark.parametrize("edge, shift", [(0, -0.005), (0, 0.005), (1, -0.005), (1, 0.005)])
+def test_thick_oxide_band_edge_off_fails(edge, shift):
+    width = 4 * frame.SITE
+    layout, cell = _slice("iface_fill_4", width, band=False)
+    bottom, top = frame.THICK_OXIDE_BAND
+    bottom, top = (bottom + shift, top) if edge == 0 else (bottom, top + shift)
+    draw(cell, "ThickGateOx", 0, bottom, width, top)
+    findings = check(layout, cell)
+    print(f"band edge {edge} moved by {shift}: {findings}")
+    assert len(findings) == 1 and "ThickGateOx" in findings[0]
+
+
+def test_thick_oxide_band_on_its_edges_passes():
+    layout, cell = _slice("iface_fill_4", 4 * frame.SITE)
     assert check(layout, cell) == []
 
 
-@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
-def test_thick_oxide_short_of_margin_fails(side):
+def test_end_slice_band_start_is_held():
+    layout, cell = built("iface_end")
+    assert check(layout, cell) == []
+    draw(cell, "ThickGateOx", frame.TGO_MARGIN - 0.005, 1.0, frame.TGO_MARGIN, 3.0)
+    assert any("off its band" in finding for finding in check(layout, cell))
+
+
+@pytest.mark.parametrize("margin, passes", [(frame.TGO_MARGIN, True), (frame.TGO_MARGIN - 0.005, False)])
+@pytest.mark.parametrize("side", ["left", "right", "top"])
+def test_thick_oxide_island_margin(side, margin, passes):
     width = 4 * frame.SITE
-    short = frame.TGO_MARGIN - 0.005
-    box = {"left": (short, 1.0, 1.5, 3.0), "right": (0.5, 1.0, width - short, 3.0),
-           "bottom": (0.5, short, 1.5, 3.0), "top": (0.5, 9.0, 1.5, frame.HEIGHT - short)}[side]
-    layout = frame.new_layout()
-    cell = frame.new_cell(layout, "iface_tap", width)
-    frame.wells(cell, width)
-    frame.supplies(cell, width)
+    box = {"left": (margin, 8.0, 1.4, 10.0), "right": (0.5, 8.0, width - margin, 10.0),
+           "top": (0.5, 8.0, 1.4, frame.HEIGHT - margin)}[side]
+    layout, cell = _slice("iface_fill_4", width)
     draw(cell, "ThickGateOx", *box)
     findings = check(layout, cell)
-    assert len(findings) == 1 and "ThickGateOx" in findings[0]
-    with pytest.raises(frame.FrameError):
-        frame.thick_oxide(cell, width, box[1], box[3], box[0], box[2])
+    print(f"island at {box}: {findings}")
+    assert (findings == []) == passes
+    assert passes or "off its band" in findings[0]
+
+
+def _lv_pmos_at(top):
+    # Build a bare slice with one lv PMOS whose Activ ends at top
+    layout, cell = _slice("iface_fill_4", 8 * frame.SITE)
+    sg13_lv_pmos(cell, 0.6, top - 0.5, 0.5, kit.rule("Gat_a2"))
+    return check(layout, cell)
+
+
+def test_lv_pmos_on_its_band_edge_passes():
+    assert _lv_pmos_at(frame.LV_PMOS_BAND[1]) == []
+
+
+def test_lv_pmos_just_past_its_band_fails():
+    findings = _lv_pmos_at(frame.LV_PMOS_BAND[1] + 0.005)
+    print(findings)
+    assert len(findings) == 1 and "sg13_lv_pmos Activ" in findings[0]
+
+
+def test_hv_pmos_just_past_its_band_fails():
+    layout, cell = _slice("iface_fill_4", 8 * frame.SITE)
+    top = frame.HV_PMOS_BAND[1] + 0.005
+    sg13_hv_pmos(cell, 0.6, top - 0.5, 0.5, kit.rule("Gat_a4"))
+    findings = check(layout, cell)
+    assert len(findings) == 1 and "sg13_hv_pmos Activ" in findings[0]
+
+
+@pytest.mark.parametrize("margin, passes", [(frame.PSD_MARGIN, True), (frame.PSD_MARGIN - 0.005, False)])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_psd_side_margin(side, margin, passes):
+    width = 4 * frame.SITE
+    layout, cell = _slice("iface_fill_4", width)
+    x1, x2 = (margin, 1.0) if side == "left" else (1.0, width - margin)
+    draw(cell, "pSD", x1, 9.4, x2, 10.4)
+    findings = check(layout, cell)
+    assert (findings == []) == passes
+    assert passes or "pSD" in findings[0]
 
 
 def _moved_pin(offset):

@@ -10,11 +10,12 @@ TIE_INSET = 0.24
 
 
 def build(layout):
-    # Close the VDDH well one NW.b1 from the outer edge at x = 0
+    # Close the VDDH well one NW.b1 and the ThickGateOx band half of TGO.e from the outer edge at x = 0
     well_edge = rule("NW_b1")
     strap_x = frame.end_strap_x()
     cell = frame.new_cell(layout, "iface_end", WIDTH)
     frame.wells(cell, WIDTH, vddh_from=well_edge)
+    frame.thick_oxide(cell, WIDTH, x_from=frame.TGO_MARGIN)
     frame.supplies(cell, WIDTH, vddh_from=frame.end_track_from())
 
     # Tie all three

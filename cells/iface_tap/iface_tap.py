@@ -9,6 +9,7 @@ TIE_INSET = 0.24
 def build(layout):
     cell = frame.new_cell(layout, "iface_tap", WIDTH)
     frame.wells(cell, WIDTH)
+    frame.thick_oxide(cell, WIDTH)
     frame.supplies(cell, WIDTH)
 
     # Tie all three under their metal

@@ -11,9 +11,10 @@ set site_lef lef/iface_site.lef
 set cell_lefs [lsort [glob lef/iface_*.lef]]
 
 # Rows and their share of logic
+# Keep the rows long enough to need a tap slice each, so that the block proves the taps as a real block's rows do.
 set site iface_site
 set rows 4
-set utilisation 0.5
+set utilisation 0.25
 
 # Ties and fill
 set end_cell iface_end

@@ -8,69 +8,106 @@ from .shapes import draw
 
 
 @dataclass
+class Gate:
+    x: float
+    length: float
+    y1: float
+    y2: float
+
+
+@dataclass
+class Column:
+    x: float
+    y1: float
+    y2: float
+
+
+@dataclass
 class Device:
-    # Terminal places of a drawn device, in um
+    # Terminal places of a drawn device or chain, in um
     name: str
     x1: float
     y1: float
     x2: float
     y2: float
-    sd_x: list = field(default_factory=list)
-    gate_x: list = field(default_factory=list)
-    metal: tuple = (0.0, 0.0)
-    length: float = 0.0
+    gates: list = field(default_factory=list)
+    columns: list = field(default_factory=list)
 
 
-def _pitches():
-    end = rule("Cnt_c") + rule("Cnt_a") + rule("Cnt_f")
-    inner = 2 * rule("Cnt_f") + rule("Cnt_a")
-    return end, inner
+def _reach(wide):
+    # Give the distance from a gate edge to the centre of the next contact column
+    # A gate narrower than its column keeps its poly end cap Gat.d from the taller Activ beside it.
+    if wide:
+        return rule("Cnt_f") + rule("Cnt_a") / 2
+    return rule("Gat_d") + rule("Cnt_c") + rule("Cnt_a") / 2
 
 
-def device_length(length, fingers):
-    # Give the Activ length in x of a device with these fingers
-    end, inner = _pitches()
-    return 2 * end + fingers * length + (fingers - 1) * inner
+def chain_length(gates):
+    # Give the Activ length in x of a chain of (length, width) gates
+    end = rule("Cnt_c") + rule("Cnt_a") / 2
+    total = 2 * end
+    for index, (length, width) in enumerate(gates):
+        left = width if index == 0 else max(width, gates[index - 1][1])
+        right = width if index == len(gates) - 1 else max(width, gates[index + 1][1])
+        total += _reach(width >= left) + length + _reach(width >= right)
+    return total
 
 
-def _mos(cell, name, x, y, width, length, fingers, p_type, thick, poly_top=0.0, poly_bottom=0.0):
-    # Draw Activ, gates, contacts and implant; wells and ThickGateOx are the frame's
-    end, inner = _pitches()
-    size, gate_space = rule("Cnt_a"), rule("Cnt_f")
-    total = device_length(length, fingers)
-    draw(cell, "Activ", x, y, x + total, y + width)
-    device = Device(name, x, y, x + total, y + width, length=length)
+def chain(cell, model, x, y, gates, top=False):
+    # Draw gates of (length, width) in one Activ, neighbours sharing a contact column
+    # Widths line up at the bottom edge y, or at the top edge y when top is set.
+    p_type = model.endswith("pmos")
+    thick = model.startswith("sg13_hv")
 
-    contact_x = x + rule("Cnt_c") + size / 2
-    device.sd_x.append(contact_x)
-    device.metal = active_contacts(cell, contact_x, y, y + width)
-    cap = rule("Gat_c")
-    for index in range(fingers):
-        gate_left = contact_x + size / 2 + gate_space
-        draw(cell, "GatPoly", gate_left, y - cap - poly_bottom, gate_left + length, y + width + cap + poly_top)
-        device.gate_x.append(gate_left + length / 2)
-        contact_x = gate_left + length + gate_space + size / 2
-        device.sd_x.append(contact_x)
-        active_contacts(cell, contact_x, y, y + width)
+    def span(width):
+        return (y - width, y) if top else (y, y + width)
+
+    end = rule("Cnt_c") + rule("Cnt_a") / 2
+    device = Device(model, x, min(span(width)[0] for _, width in gates), x, max(span(width)[1] for _, width in gates))
+    widths = [width for _, width in gates]
+    column_widths = [widths[0]] + [max(a, b) for a, b in zip(widths, widths[1:])] + [widths[-1]]
+
+    # Contact columns and gates, left to right
+    column_x = x + end
+    for index, (length, width) in enumerate(gates):
+        device.columns.append(Column(column_x, *span(column_widths[index])))
+        left = column_x + _reach(width >= column_widths[index])
+        device.gates.append(Gate(left + length / 2, length, *span(width)))
+        column_x = left + length + _reach(width >= column_widths[index + 1])
+    device.columns.append(Column(column_x, *span(column_widths[-1])))
+    device.x2 = column_x + end
+
+    # Activ under each column and each gate
+    for column in device.columns:
+        draw(cell, "Activ", column.x - end, column.y1, column.x + end, column.y2)
+        active_contacts(cell, column.x, column.y1, column.y2)
+    for left, gate, right in zip(device.columns, device.gates, device.columns[1:]):
+        draw(cell, "Activ", left.x, gate.y1, right.x, gate.y2)
+        cap = rule("Gat_c")
+        draw(cell, "GatPoly", gate.x - gate.length / 2, gate.y1 - cap, gate.x + gate.length / 2, gate.y2 + cap)
 
     if p_type:
         side = rule("pSD_c")
         over_gate = rule("pSD_i1") if thick else rule("pSD_i")
-        draw(cell, "pSD", x - side, y - over_gate, x + total + side, y + width + over_gate)
+        draw(cell, "pSD", device.x1 - side, device.y1 - over_gate, device.x2 + side, device.y2 + over_gate)
     return device
 
 
-def sg13_lv_nmos(cell, x, y, w, l, nf=1, **extension):
-    return _mos(cell, "sg13_lv_nmos", x, y, w, l, nf, False, False, **extension)
+def _mos(cell, model, x, y, width, length, fingers):
+    return chain(cell, model, x, y, [(length, width)] * fingers)
 
 
-def sg13_lv_pmos(cell, x, y, w, l, nf=1, **extension):
-    return _mos(cell, "sg13_lv_pmos", x, y, w, l, nf, True, False, **extension)
+def sg13_lv_nmos(cell, x, y, w, l, nf=1):
+    return _mos(cell, "sg13_lv_nmos", x, y, w, l, nf)
 
 
-def sg13_hv_nmos(cell, x, y, w, l, nf=1, **extension):
-    return _mos(cell, "sg13_hv_nmos", x, y, w, l, nf, False, True, **extension)
+def sg13_lv_pmos(cell, x, y, w, l, nf=1):
+    return _mos(cell, "sg13_lv_pmos", x, y, w, l, nf)
 
 
-def sg13_hv_pmos(cell, x, y, w, l, nf=1, **extension):
-    return _mos(cell, "sg13_hv_pmos", x, y, w, l, nf, True, True, **extension)
+def sg13_hv_nmos(cell, x, y, w, l, nf=1):
+    return _mos(cell, "sg13_hv_nmos", x, y, w, l, nf)
+
+
+def sg13_hv_pmos(cell, x, y, w, l, nf=1):
+    return _mos(cell, "sg13_hv_pmos", x, y, w, l, nf)

@@ -34,18 +34,18 @@ def joined(layout, gap=GAP):
     cell = frame.new_cell(layout, "well_gap_joined", WIDTH)
     _wells(cell, gap)
     high = sg13_hv_pmos(cell, 2.4, frame.HV_PMOS_BAND[0], 1.0, rule("Gat_a4"))
-    frame.thick_oxide(cell, WIDTH, high.y1 - 0.62, high.y2 + 0.52, high.x1 - 0.62, high.x2 + 0.62)
+    frame.thick_oxide(cell, WIDTH)
     shift = rule("Gat_a4") - rule("Gat_a2")
     low = sg13_lv_pmos(cell, 2.4 + shift, frame.LV_PMOS_BAND[1] - 1.0, 1.0, rule("Gat_a2"))
 
     # Join the sources to their supplies
-    draw(cell, "Metal1", high.sd_x[0] - 0.08, high.y2, high.sd_x[0] + 0.08, frame.VDDH_TRACK[0])
-    draw(cell, "Metal1", low.sd_x[0] - 0.08, low.y2, low.sd_x[0] + 0.08, frame.VDDL_RAIL[0])
+    draw(cell, "Metal1", high.columns[0].x - 0.08, high.y2, high.columns[0].x + 0.08, frame.VDDH_TRACK[0])
+    draw(cell, "Metal1", low.columns[0].x - 0.08, low.y2, low.columns[0].x + 0.08, frame.VDDL_RAIL[0])
 
     # Join the drains on Metal2
-    x = high.sd_x[1]
+    x = high.columns[1].x
     via1(cell, x, high.y1 + 0.3, metal1_horizontal=False)
-    via1(cell, low.sd_x[1], low.y1 + 0.3, metal1_horizontal=False)
+    via1(cell, low.columns[1].x, low.y1 + 0.3, metal1_horizontal=False)
     draw(cell, "Metal2", x - 0.1, high.y1 + 0.2, x + 0.1, low.y1 + 0.4)
     return cell
 
