@@ -5,6 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from iface_audit import frame
 from iface_audit.kit import kit_root
 
 FRONT_END = ["no_beol=true", "no_offgrid=true", "no_angle=true", "no_pin=true", "no_forbidden=true"]
@@ -25,4 +26,15 @@ def run(gds, top, work):
     counts = {}
     for rule in re.findall(r"<category>'([^<']+)'</category>", report.read_text()):
         counts[rule] = counts.get(rule, 0) + 1
+    return counts
+
+
+def run_case(make, work):
+    # Write one case's layout and run the kit's deck on it
+    layout = frame.new_layout()
+    cell = make(layout)
+    gds = Path(work) / f"{cell.name}.gds"
+    layout.write(str(gds))
+    counts = run(gds, cell.name, work)
+    print(f"{cell.name}: kit deck says {counts or 'nothing'}")
     return counts

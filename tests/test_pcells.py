@@ -9,15 +9,9 @@ from iface_audit.pcells.mos import chain, chain_length
 from iface_audit.pcells.shapes import region
 
 
-@pytest.mark.parametrize("name", sorted(chains.CASES))
-def test_chain_passes_the_kit_deck(name, tmp_path):
-    layout = frame.new_layout()
-    cell = chains.stepped(layout, name)
-    gds = tmp_path / f"{name}.gds"
-    layout.write(str(gds))
-    counts = kit_drc.run(gds, name, tmp_path)
-    print(f"{name}: kit deck says {counts or 'nothing'}")
-    assert counts == {}
+@pytest.mark.parametrize("make", [chains.rising, chains.falling], ids=["rising", "falling"])
+def test_chain_passes_the_kit_deck(make, tmp_path):
+    assert kit_drc.run_case(make, tmp_path) == {}
 
 
 @pytest.mark.parametrize("name", sorted(chains.CASES))

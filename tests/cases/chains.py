@@ -1,8 +1,6 @@
 # Shared-diffusion chain cases
 
-import argparse
-from pathlib import Path
-
+import writer
 from iface_audit import frame
 from iface_audit.kit import rule
 from iface_audit.pcells.mos import chain
@@ -26,18 +24,13 @@ def stepped(layout, name):
     return cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Write the shared-diffusion chain cases")
-    parser.add_argument("out")
-    args = parser.parse_args()
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for name in CASES:
-        layout = frame.new_layout()
-        stepped(layout, name)
-        layout.write(str(out / f"{name}.gds"))
-        print(f"wrote {out / name}.gds")
+def rising(layout):
+    return stepped(layout, "chain_rising")
+
+
+def falling(layout):
+    return stepped(layout, "chain_falling")
 
 
 if __name__ == "__main__":
-    main()
+    writer.main("Write the shared-diffusion chain cases", [rising, falling])

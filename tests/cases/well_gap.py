@@ -1,8 +1,6 @@
 # Well gap cases
 
-import argparse
-from pathlib import Path
-
+import writer
 from iface_audit import frame
 from iface_audit.kit import rule
 from iface_audit.pcells import sg13_hv_pmos, sg13_lv_pmos, via1
@@ -50,18 +48,5 @@ def joined(layout, gap=GAP):
     return cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Write the well gap cases")
-    parser.add_argument("out")
-    args = parser.parse_args()
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for make in (ties_only, joined):
-        layout = frame.new_layout()
-        cell = make(layout)
-        layout.write(str(out / f"{cell.name}.gds"))
-        print(f"wrote {out / cell.name}.gds")
-
-
 if __name__ == "__main__":
-    main()
+    writer.main("Write the well gap cases", [ties_only, joined])
