@@ -149,13 +149,14 @@ def build(layout):
     vline(cell, x_ab, lv_n.y1, lv_p.y2)
     to_supply(cell, lv_p.columns[0], frame.VDDL_RAIL[0])
     via_pad(cell, x_a, LV_PAD)
-    via1(cell, x_ab, (lv_n.y1 + lv_n.y2) / 2, metal1_horizontal=False)
+    lv_middle = (lv_n.y1 + lv_n.y2) / 2
+    via1(cell, x_ab, lv_middle, metal1_horizontal=False)
     frame.signal_pin(cell, "A", a_track, a_bar - VIA_REACH, LV_PAD + VIA_REACH, text_y=a_bar + 0.6)
-    vline(cell, x_ab, ab_bar, (lv_n.y1 + lv_n.y2) / 2, name="Metal2", width=rule("Mn_a"))
+    vline(cell, x_ab, ab_bar, lv_middle, name="Metal2", width=rule("Mn_a"))
 
     # Input inverter source to VSS over Metal2
     x_vss = lv_n.columns[0].x
-    via1(cell, x_vss, (lv_n.y1 + lv_n.y2) / 2, metal1_horizontal=False)
+    via1(cell, x_vss, lv_middle, metal1_horizontal=False)
     via1(cell, x_vss, 0.0)
-    vline(cell, x_vss, 0.0, (lv_n.y1 + lv_n.y2) / 2, name="Metal2", width=rule("Mn_a"))
+    vline(cell, x_vss, 0.0, lv_middle, name="Metal2", width=rule("Mn_a"))
     return cell

@@ -42,28 +42,19 @@ def _reach(wide):
     return rule("Gat_d") + rule("Cnt_c") + rule("Cnt_a") / 2
 
 
-def chain_length(gates):
-    # Give the Activ length in x of a chain of (length, width) gates
-    end = rule("Cnt_c") + rule("Cnt_a") / 2
-    total = 2 * end
-    for index, (length, width) in enumerate(gates):
-        left = width if index == 0 else max(width, gates[index - 1][1])
-        right = width if index == len(gates) - 1 else max(width, gates[index + 1][1])
-        total += _reach(width >= left) + length + _reach(width >= right)
-    return total
+def _column_half():
+    # Give the Activ half length around a contact column
+    return rule("Cnt_c") + rule("Cnt_a") / 2
 
 
-def chain(cell, model, x, y, gates, top=False):
-    # Draw gates of (length, width) in one Activ, neighbours sharing a contact column
+def place(x, y, gates, top=False):
+    # Give the columns and gates of a chain of (length, width) gates, without drawing it
     # Widths line up at the bottom edge y, or at the top edge y when top is set.
-    p_type = model.endswith("pmos")
-    thick = model.startswith("sg13_hv")
-
     def span(width):
         return (y - width, y) if top else (y, y + width)
 
-    end = rule("Cnt_c") + rule("Cnt_a") / 2
-    device = Device(model, x, min(span(width)[0] for _, width in gates), x, max(span(width)[1] for _, width in gates))
+    end = _column_half()
+    device = Device("", x, min(span(width)[0] for _, width in gates), x, max(span(width)[1] for _, width in gates))
     widths = [width for _, width in gates]
     column_widths = [widths[0]] + [max(a, b) for a, b in zip(widths, widths[1:])] + [widths[-1]]
 
@@ -76,6 +67,19 @@ def chain(cell, model, x, y, gates, top=False):
         column_x = left + length + _reach(width >= column_widths[index + 1])
     device.columns.append(Column(column_x, *span(column_widths[-1])))
     device.x2 = column_x + end
+    return device
+
+
+def chain_length(gates):
+    # Give the Activ length in x of a chain of (length, width) gates
+    return place(0.0, 0.0, gates).x2
+
+
+def chain(cell, model, x, y, gates, top=False):
+    # Draw gates of (length, width) in one Activ, neighbours sharing a contact column
+    device = place(x, y, gates, top)
+    device.name = model
+    end = _column_half()
 
     # Activ under each column and each gate
     for column in device.columns:
@@ -86,9 +90,9 @@ def chain(cell, model, x, y, gates, top=False):
         cap = rule("Gat_c")
         draw(cell, "GatPoly", gate.x - gate.length / 2, gate.y1 - cap, gate.x + gate.length / 2, gate.y2 + cap)
 
-    if p_type:
+    if model.endswith("pmos"):
         side = rule("pSD_c")
-        over_gate = rule("pSD_i1") if thick else rule("pSD_i")
+        over_gate = rule("pSD_i1") if model.startswith("sg13_hv") else rule("pSD_i")
         draw(cell, "pSD", device.x1 - side, device.y1 - over_gate, device.x2 + side, device.y2 + over_gate)
     return device
 
