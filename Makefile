@@ -11,6 +11,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := iface_lsup_1 iface_tap iface_end iface_fill_1 iface_fill_2 iface_fill_4
 CONFIG := signoff/iface.toml
+DOMAINS := cells/domains.toml
 ROUTED := build/routed
 OPENROAD := openroad -exit -no_init -threads 1
 
@@ -19,7 +20,15 @@ define routed_step
 	$(OPENROAD) flow/routed/$(1).tcl 2>&1 | tee $(ROUTED)/$(1).log | grep --line-buffered -E '^(routed:|Error|\[ERROR)'
 endef
 
-.PHONY: all audit test cell gds lef frame routed pytest signoff venv clean
+# Run the domains deck on each cell named, and fail after all have run if any failed
+define domains_deck
+	@failed=""; for cell in $(1); do \
+		$(PYTHON) -m iface_audit.decks.domains build/gds/$$cell.gds $$cell --domains $(DOMAINS) || failed="$$failed $$cell"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "domains deck failed on:$$failed"; exit 1; fi
+endef
+
+.PHONY: all audit test cell gds lef frame domains routed pytest signoff venv clean
 
 all: audit
 
@@ -39,20 +48,25 @@ lef: gds
 frame: gds
 	$(PYTHON) -m iface_audit.framecheck $(CELLS)
 
-audit: gds lef frame
+domains: gds
+	$(call domains_deck,$(CELLS))
+
+audit: gds lef frame domains
 
 cell: venv
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME"; exit 2; }
 	$(PYTHON) -m iface_audit.build $(CELL)
 	$(PYTHON) -m iface_audit.lef $(CELL)
 	$(PYTHON) -m iface_audit.framecheck $(CELL)
+	$(call domains_deck,$(CELL))
 
 routed: gds
-	$(PYTHON) -m iface_audit.crossing --out $(ROUTED)/iface_routed.v
+	$(PYTHON) -m iface_audit.crossing --out $(ROUTED)/iface_routed.v --domains $(ROUTED)/domains.toml
 	$(call routed_step,floorplan)
 	$(call routed_step,place)
 	$(call routed_step,route)
 	$(PYTHON) -m iface_audit.stream --def $(ROUTED)/final.def --out $(ROUTED)/final.gds
+	$(PYTHON) -m iface_audit.decks.domains $(ROUTED)/final.gds iface_routed --domains $(ROUTED)/domains.toml
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -14,6 +14,10 @@ Run         What it is
 signoff     ``signoff run signoff/iface.toml`` (``make test`` runs it)
 pytest      ``make pytest``, the tests in tests/
 frame       ``make audit``, the frame check of every built cell
+domains     ``make audit``, the domains deck (doc/domains.rst) on every built
+            cell, and ``make routed``, the same deck on the routed block
+faults      signoff's faults check: each planted patch in tests/faults/ must
+            fail ``make domains``
 routed      ``make routed`` and signoff's routed check: the routed block's GDS in
             the kit's DRC deck with its extra rules (LU.a included) and in LVS,
             every transistor's body on its supply
@@ -25,18 +29,25 @@ Findings of the design review
 ======= ================================================ ==================================== ==========
 Finding Handled by                                       Shown by                             State
 ======= ================================================ ==================================== ==========
-O1      supply nets as sources, never conduits           domains deck on iface_lsup_1         open, plan:deck:domains
+O1      supply nets as sources, never conduits           domains: iface_lsup_1 and the        handled
+                                                         routed block clean; pytest,
+                                                         test_domains (every built cell
+                                                         clean)
 O2      a ThickGateOx band with fixed y edges that       signoff, abutment of every slice     handled
         every slice draws alike; islands elsewhere       pair in every flip; pytest,
         0.43 um inside the outline                       test_frame (a band edge 0.005 um
                                                          off fails, an island 0.005 um short
                                                          of its margin fails)
 O3      end slices tie all three, taps in every row      routed: no LU.a marker, every hv     handled
-        at most 28 um apart by the flow's own loop       PMOS body on VDDH in LVS; pytest,
-                                                         test_routed (every row of the block
-                                                         keeps the pitch, a row 0.48 um past
-                                                         it gets a tap)
-O4      a well with no P+ is tied to its band's supply   domains deck well tie check          open, plan:deck:domains
+        at most 28 um apart by the flow's own loop       PMOS body on VDDH in LVS; domains:
+                                                         the routed block's well tie check
+                                                         clean; pytest, test_routed (every
+                                                         row of the block keeps the pitch, a
+                                                         row 0.48 um past it gets a tap)
+O4      a well with no P+ is tied to its band's supply   pytest, test_domains (an empty       handled
+                                                         VDDH band tied to VDDH passes, one
+                                                         tied to VDDL is flagged); faults,
+                                                         vddh_well_on_vddl
 O5      the cross corner                                 signoff, spec rows lsup_1_tplh and   delays handled; Liberty
                                                          lsup_1_tphl at all four corners,     and lowest VDDL open,
                                                          cross corner included                plan:char:library
@@ -44,12 +55,23 @@ L1      fill slices in Release 1, in every gap of the    routed: drc and lvs wit
         routed block                                     net; signoff drc and abutment of
                                                          iface_fill_1, _2 and _4; pytest,
                                                          test_routed (an empty site is found)
-L2      the deck fails on a missing seed                 domains deck cases                   open, plan:deck:domains
-L3      each P+ region against its well's tie            domains deck case                    open, plan:deck:domains
-L4      the kit deck may not see the well gap            pytest, test_well_gap: the kit deck  recorded in the frame
-                                                         flags tied bands 1.0 um apart and    guide; the project's
-                                                         says nothing once channels join      check is open,
-                                                         them                                 plan:review:L4
+L2      the deck fails on a missing seed                 pytest, test_domains: a supply       handled
+                                                         label written VDD_H, a label on no
+                                                         metal, an input with no domain, a
+                                                         function cell with no MOS, a garbled
+                                                         GDS, the kit nokit, a missing kit
+                                                         file and an ntap1 net with no supply
+                                                         each end the run with code 2
+L3      each P+ region against its well's tie, and on    pytest, test_domains (an hv PMOS     handled
+        row cells against its band's supply              from VDDL in the VDDH band is
+                                                         flagged by the band rule alone)
+L4      the kit deck may not see the well gap; the       pytest, test_well_gap: the kit deck  handled
+        domains deck's well spacing check holds it       flags tied bands 1.0 um apart and
+                                                         says nothing once channels join
+                                                         them; test_domains: the domains deck
+                                                         flags the joined bands, and bands
+                                                         0.005 um under NW.b1, and passes
+                                                         them at NW.b1
 B1      characterisation budget                          CI's printed run count and time      open, plan:char:library
 B2      bisection of the lowest VDDL                     bench on a case with a known limit   open, plan:char:library
 B3      separate simulate and write steps                the faults' build time in signoff    open, plan:char:library
@@ -58,6 +80,38 @@ B4      ``make cell`` and ``signoff run --only``         the README's working se
                                                          ``make cell CELL=iface_lsup_1``,
                                                          then drc, lvs and lef in about ten
                                                          seconds
+======= ================================================ ==================================== ==========
+
+Findings of the domains file review
+-----------------------------------
+
+======= ================================================ ==================================== ==========
+Finding Handled by                                       Shown by                             State
+======= ================================================ ==================================== ==========
+D1      a kind for each cell, MOS asked of function and  domains: every built cell clean, the handled
+        block cells only, well ports that tie wells      tap with no MOS and iface_lsup_1
+                                                         with no ntap1; faults,
+                                                         vddh_well_on_vddl says well tie;
+                                                         pytest, test_domains (a function
+                                                         cell with no MOS fails)
+D2      every pin in the file, labels from the top       pytest, test_kit_parts (a shifter    handled
+        cell's conductor layers only, other text         of kit PCells labelled vdd, iovdd
+        reported as ignored                              and vss passes, with the PCells'
+                                                         text listed as ignored);
+                                                         test_domains (iface_lsup_1 with its
+                                                         output X passes, VDD_H fails)
+D3      ptap1 ties join the substrate softly; a short    pytest, test_domains (two grounds    handled
+        only across supplies or voltages                 tapping the substrate pass and keep
+                                                         two nets; VDDL and VDDH on one metal
+                                                         net are flagged)
+D4      a P+ region, MOS or diode, above its well's tie  pytest, test_kit_parts (a dpantenna  handled
+                                                         on VSS in a VDDH well passes, one
+                                                         reaching VDDH in a VDDL well is
+                                                         flagged); test_domains (the L3 case
+                                                         is still flagged)
+D5      the supplies of each cell in the file            pytest, test_domains (a two-cell     handled
+                                                         library file, one cell without
+                                                         VDDH, passes on both)
 ======= ================================================ ==================================== ==========
 
 Cases of the second review
@@ -75,10 +129,12 @@ Case    What held, and the fix                           Shown by               
         and signoff's lvs matches every body to them     1.01 V below VDDH over the four
                                                          corners; pytest, test_frame
                                                          (a slice without well labels fails)
-3       an input with no stated domain escapes the lv    domains deck cases                   open,
-        exposure check; every input needs a domain, a                                         plan:deck:domains
-        block takes it from the slice pins it feeds and
-        flags a conflict
+3       an input with no stated domain escapes the lv    pytest, test_domains (an input with  fixed
+        exposure check; every input needs a domain, a    no domain fails the run, a block
+        block takes it from the slice pins it feeds and  input feeding a VDDL and a VDDH
+        flags a conflict                                 slice pin is flagged); domains: the
+                                                         routed block's inputs take VDDL from
+                                                         iface_lsup_1's A
 4       the isolation cells need their Liberty           views deck, isolation cells          open,
         attributes and dont_use                                                               plan:cell:iface_isolo_1,
                                                                                               plan:deck:views

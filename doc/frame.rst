@@ -134,5 +134,6 @@ The same bands with one PMOS in each, drains joined       nothing
 ========================================================= ======================
 
 So the kit's deck does not hold the 1.80 um gap in a real slice, where channels
-join every supply. The project's well-spacing check in the domains deck holds it;
-until that deck is built, the gap rests on the frame check above.
+join every supply. The well spacing check of the domains deck holds it
+(doc/domains.rst). It flags the joined bands above, and bands 0.005 um closer
+than NW.b1.

@@ -99,6 +99,11 @@ Run ``signoff run signoff/iface.toml --only routed``: the block's GDS passes the
 kit's DRC deck with its extra rules (LU.a included) and LVS with 64 devices, each
 body on its supply.
 
+``make routed`` ends with the domains deck on the block's GDS (doc/domains.rst). It
+finds nothing: the eight ``lsup_1_A`` inputs take VDDL from the slice pins that
+they feed, each well is tied to one supply that no P+ region inside it exceeds,
+and the 16 lv devices reach no VDDH.
+
 Outputs
 -------
 
@@ -106,6 +111,8 @@ Outputs
 File in build/routed/           What it holds
 =============================== ===============================================
 iface_routed.v                  the crossing netlist
+domains.toml                    cells/domains.toml with the block's entry, for
+                                the domains deck
 1_floorplan.odb, .def           rows, end and tap slices, pins and supplies
 2_place.odb                     placed logic slices and fill
 final.odb, final.def            the routed block, read by signoff

@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .library import UnknownCell, cell_info
+from .library import DOMAINS_FILE, UnknownCell, cell_info
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "iface_routed"
@@ -63,13 +63,41 @@ def netlist(names, bits=BITS):
     ])
 
 
+def domains_entry(names, bits=BITS):
+    # Give the block's domains entry: inputs take their domain from the slice pins they feed
+    supplies, pins = set(), []
+    library = tomllib.loads(DOMAINS_FILE.read_text())["cells"]
+    for name in names:
+        info = cell_info(name)
+        supplies |= set(library[name]["supplies"])
+        short = name.removeprefix("iface_")
+        for bit in range(bits):
+            pins += [f'"{short}_{pin}[{bit}]" = {{direction = "input"}}' for pin in info.inputs]
+            pins += [f'"{short}_{pin}[{bit}]" = {{direction = "output", domain = "{domain}"}}'
+                     for pin, domain in info.outputs.items()]
+    order = [supply for supply in ("VSS", "VDDL", "VDDH") if supply in supplies]
+    return "\n".join([
+        "",
+        f"# {TOP}, written by iface_audit.crossing; do not edit",
+        f"[cells.{TOP}]",
+        'kind = "block"',
+        f"supplies = [{', '.join(f'{chr(34)}{supply}{chr(34)}' for supply in order)}]",
+        "",
+        f"[cells.{TOP}.pins]",
+        *pins,
+        "",
+    ])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the routed block's crossing netlist")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "iface.toml"))
     parser.add_argument("--out", default=str(ROOT / "build" / "routed" / f"{TOP}.v"))
+    parser.add_argument("--domains", help="also write the library's domains file with the block's entry here")
     args = parser.parse_args(argv)
     try:
-        text = netlist(row_cells(args.config))
+        names = row_cells(args.config)
+        text = netlist(names)
     except CrossingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -77,6 +105,11 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"wrote {out}: {text.count(' (.')} instances")
+
+    if args.domains:
+        domains = Path(args.domains)
+        domains.write_text(DOMAINS_FILE.read_text() + domains_entry(names))
+        print(f"wrote {domains}")
     return 0
 
 

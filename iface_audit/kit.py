@@ -68,6 +68,19 @@ def layer(name, kit=KIT):
     return table[key]
 
 
+def layer_names(kit=KIT):
+    # Give every NAME.PURPOSE of the kit's layer file
+    return set(_layers(str(layer_file(kit))))
+
+
+def layer_name(number, datatype, kit=KIT):
+    # Give the kit's NAME.PURPOSE of a layer number, or None
+    for name, source in _layers(str(layer_file(kit))).items():
+        if source == (number, datatype):
+            return name
+    return None
+
+
 def rule(key, kit=KIT):
     # Read a rule value by its key, with no default
     table = _rules(str(rule_file(kit)))

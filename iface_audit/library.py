@@ -1,11 +1,20 @@
 # Cell table
 
 from dataclasses import dataclass, field
+from pathlib import Path
+
+from .decks.domainfile import read
+
+ROOT = Path(__file__).resolve().parent.parent
+DOMAINS_FILE = ROOT / "cells" / "domains.toml"
 
 SUPPLY_USE = {"VSS": "GROUND", "VDDL": "POWER", "VDDH": "POWER"}
 
 # LEF class of each kind of slice
 LEF_CLASS = {"function": "CORE", "tap": "CORE WELLTAP", "end": "CORE WELLTAP", "fill": "CORE SPACER"}
+
+# The row end is a tie cell with a frame of its own
+END_CELLS = {"iface_end"}
 
 
 @dataclass(frozen=True)
@@ -24,15 +33,18 @@ class CellInfo:
         return self.kind == "function"
 
 
-# Inputs and outputs with the supply domain of each
-CELLS = {
-    "iface_lsup_1": CellInfo("function", inputs={"A": "VDDL"}, outputs={"X": "VDDH"}),
-    "iface_tap": CellInfo("tap"),
-    "iface_end": CellInfo("end"),
-    "iface_fill_1": CellInfo("fill"),
-    "iface_fill_2": CellInfo("fill"),
-    "iface_fill_4": CellInfo("fill"),
-}
+def _cells():
+    # Read each cell's kind and signal pins with their domains from the domains file
+    table = {}
+    for name, cell in read(DOMAINS_FILE).cells.items():
+        kind = {"tie": "end" if name in END_CELLS else "tap"}.get(cell.kind, cell.kind)
+        pins = cell.pins.values()
+        table[name] = CellInfo(kind, inputs={pin.name: pin.domain.label for pin in pins if pin.direction == "input"},
+                               outputs={pin.name: pin.domain.label for pin in pins if pin.direction == "output"})
+    return table
+
+
+CELLS = _cells()
 
 
 class UnknownCell(KeyError):
@@ -41,5 +53,5 @@ class UnknownCell(KeyError):
 
 def cell_info(name):
     if name not in CELLS:
-        raise UnknownCell(f"unknown cell {name}: not in the cell table")
+        raise UnknownCell(f"unknown cell {name}: not in {DOMAINS_FILE.name}")
     return CELLS[name]

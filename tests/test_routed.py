@@ -9,6 +9,7 @@ import tempfile
 import pytest
 
 from iface_audit import build, crossing, kit, stream
+from iface_audit.decks import domainfile
 
 FLOW = build.ROOT / "flow" / "routed"
 PITCH = 28.0
@@ -210,6 +211,18 @@ def test_crossing_gives_eight_bits_of_each_logic_slice():
     assert "input [7:0] lsup_1_A;" in text and "output [7:0] lsup_1_X;" in text
     assert text.count("iface_lsup_1 lsup_1_") == 8
     assert "iface_tap" not in text and "iface_fill" not in text
+
+
+def test_crossing_gives_the_block_its_domains(tmp_path):
+    # Inputs take their domain from the slice pins they feed, outputs keep the slice's
+    path = tmp_path / "domains.toml"
+    path.write_text(crossing.DOMAINS_FILE.read_text() + crossing.domains_entry(["iface_lsup_1"]))
+    block = domainfile.read(path).cell(crossing.TOP)
+    print(f"{crossing.TOP}: {sorted(block.pins)}")
+    assert block.kind == "block" and sorted(block.supplies) == ["VDDH", "VDDL", "VSS"]
+    assert [pin.domain for pin in block.inputs] == [None] * 8
+    outputs = [pin for pin in block.pins.values() if pin.direction == "output"]
+    assert len(outputs) == 8 and {pin.domain.label for pin in outputs} == {"VDDH"}
 
 
 def test_crossing_leaves_out_cells_that_are_not_row_cells(tmp_path):

@@ -1,9 +1,12 @@
 # Case writer
 
 import argparse
+import tomllib
 from pathlib import Path
 
 from iface_audit import frame
+
+ROOT = Path(__file__).resolve().parent.parent.parent
 
 
 def main(description, makers, argv=None):
@@ -18,3 +21,38 @@ def main(description, makers, argv=None):
         cell = make(layout)
         layout.write(str(out / f"{cell.name}.gds"))
         print(f"wrote {out / cell.name}.gds")
+
+
+# Domains files of the cases
+
+WELL_PORTS = {"VNWL": "VDDL", "VNWH": "VDDH", "VSUB": "VSS"}
+
+
+def well_ports(*names):
+    return [(name, "well", WELL_PORTS[name]) for name in names]
+
+
+def cell_entry(name, kind, supplies, pins=(), row=None):
+    # Give one cell's entry; each pin is (name, direction, domain or None)
+    lines = [f"[cells.{name}]", f'kind = "{kind}"']
+    if row is not None:
+        lines.append(f"row = {'true' if row else 'false'}")
+    lines.append("supplies = [" + ", ".join(f'"{supply}"' for supply in supplies) + "]")
+    for pin, direction, domain in pins:
+        fields = f'direction = "{direction}"' + (f', domain = "{domain}"' if domain else "")
+        lines.append(f'pins."{pin}" = {{{fields}}}')
+    return "\n".join(lines) + "\n"
+
+
+def library_entry(name):
+    # Copy a cell's entry from the project's own domains file
+    cell = tomllib.loads((ROOT / "cells" / "domains.toml").read_text())["cells"][name]
+    pins = [(pin, value["direction"], value.get("domain")) for pin, value in cell.get("pins", {}).items()]
+    return cell_entry(name, cell["kind"], cell["supplies"], pins, cell.get("row"))
+
+
+def domains_file(supplies, entries, generator):
+    # Give a domains file's text; supplies map each label to (supply, volts)
+    lines = [f"# Supply domains of the cases, written by {generator}", 'kit = "ihp-sg13g2"', "", "[supplies]"]
+    lines += [f'{label} = {{supply = "{kind}", volts = {volts:.2f}}}' for label, (kind, volts) in supplies.items()]
+    return "\n".join(lines) + "\n\n" + "\n".join(entries)

@@ -1,0 +1,196 @@
+Domains deck
+============
+
+The domains deck checks that a dual-supply layout keeps its voltages where they
+belong. It extracts the layout's transistors, diodes, resistors and wells with its
+own KLayout netlist extraction, carries each supply's level over the channels of
+the extracted netlist, and then checks thin-oxide devices, supply shorts, boundary
+rails, well ties and well spacing. The kit's DRC and LVS decks see no supply
+domains, so this deck runs beside them on every cell and block.
+
+Run it on one cell of a GDS file:
+
+.. code-block:: sh
+
+   python -m iface_audit.decks.domains build/gds/iface_lsup_1.gds iface_lsup_1 --domains cells/domains.toml
+
+The deck writes two files into ``build/domains`` (``--out`` moves them):
+
+============== ===============================================================
+File           What it holds
+============== ===============================================================
+TOP.lyrdb      a KLayout marker database with one category per check. Open it
+               over the layout in KLayout's marker browser.
+TOP.txt        the report: what the deck read, the text it ignored, each check
+               with its state, and every finding
+============== ===============================================================
+
+It prints the verdict and each finding, and exits with one of these codes:
+
+==== ======================================================================
+Code Meaning
+==== ======================================================================
+0    every check ran and found nothing
+1    every check ran, and at least one found something
+2    the deck could not run. The report and the message say why. No check
+     counts as passed.
+==== ======================================================================
+
+``make audit`` and ``make domains`` run the deck on every built cell with
+cells/domains.toml, and ``make cell CELL=NAME`` on one. ``make routed`` runs it on
+the routed block (doc/routed.rst describes the block).
+
+The domains file
+----------------
+
+The deck knows nothing of your label names. A TOML file tells it the supplies and
+pins of each cell, so that the deck runs on layouts that this project did not draw.
+The project's own file is cells/domains.toml.
+
+.. code-block:: toml
+
+   kit = "ihp-sg13g2"
+
+   [supplies]
+   vss = {supply = "VSS", volts = 0.0}
+   vdd = {supply = "VDDL", volts = 1.32}
+   iovdd = {supply = "VDDH", volts = 3.60}
+
+   [cells.my_shifter]
+   kind = "function"
+   supplies = ["vss", "vdd", "iovdd"]
+   pins.in = {direction = "input", domain = "vdd"}
+   pins.out = {direction = "output", domain = "iovdd"}
+
+==================== ==========================================================
+Key                  Meaning
+==================== ==========================================================
+kit                  the kit the layout is drawn in. The deck reads ihp-sg13g2
+                     layouts only, whatever the environment's PDK says.
+supplies.LABEL       each supply label: ``supply`` is VSS, VDDL or VDDH, and
+                     ``volts`` its highest voltage over your corners
+cells.NAME.kind      ``function``, ``tie``, ``fill`` or ``block``
+cells.NAME.row       whether the cell is a row cell. Function, tie and fill cells
+                     are row cells unless you set ``row = false`` (a pad or a
+                     macro). A block never is one.
+cells.NAME.supplies  the supply labels that the cell uses. A library file may give
+                     each cell only some of its supplies.
+cells.NAME.pins      every pin with its ``direction`` (``input``, ``output``,
+                     ``inout`` or ``well``) and the supply label of its ``domain``
+==================== ==========================================================
+
+A pin of direction ``well`` ties the well or substrate under its label to its
+domain. The project's function slices bring out VNWL, VNWH and VSUB this way. A
+block's input may leave out its domain: it then takes the domains of the slice
+input pins that it feeds. The deck finds those pins by the labels of the cells
+placed directly in the block's top cell, and their domains in the entries of those
+cells in the same file.
+
+What the deck reads
+-------------------
+
+The deck flattens the top cell and reads every layer by its name from the kit's
+KLayout layer file. It reads NW.b1 from the kit's rule-value file by its key, with
+no default.
+
+=============== ===============================================================
+It extracts     from
+=============== ===============================================================
+sg13_lv_nmos,   gate poly over N+ or P+ Activ, outside ThickGateOx
+sg13_lv_pmos
+sg13_hv_nmos,   the same, inside ThickGateOx
+sg13_hv_pmos
+dantenna,       N+ or P+ Activ under Recog.diode, with the substrate or its
+dpantenna       NWell as the other terminal
+rsil, rppd,     gate poly under PolyRes and EXTBlock, as two-terminal devices.
+rhigh           Metal resistor marks read as plain metal.
+wells           NWell, joined to metal through N+ ties (ntap1)
+substrate       the cell's extent outside NWell. P+ ties (ptap1) join it
+                softly: with one ground it joins that ground's net, and two
+                grounds that both tap it stay two nets.
+=============== ===============================================================
+
+Labels are read from the top cell only, on GatPoly, NWell, Substrate and Metal1 to
+TopMetal2, in their drawing, pin and text purposes. Every other text, such as the
+kit PCells' ``well`` and ``sub!`` annotations, is listed in the report as ignored.
+
+Checks
+------
+
+The deck seeds each supply label at its own level, each well port at its domain and
+each input at its domain. A level then reaches every net that a chain of MOS
+channels (source to drain) or resistors leads to, through nets that carry no supply
+label. A supply net is a source at its own level and never passes another level on.
+Gates and diodes pass nothing.
+
+============== ==============================================================
+Check          Flags
+============== ==============================================================
+lv exposure    an sg13_lv device whose gate, source, drain or bulk is on a net
+               that can reach a VDDH supply
+supply short   a net that carries labels of different supplies or voltages
+rail use       on row cells, a Metal1 rail on the outline's top or bottom edge
+               that carries VDDH, or that is not VSS or VDDL
+well tie       an NWell net tied to no supply or to more than one. A P+ region
+               (PMOS source or drain, or dpantenna anode) that reaches a level
+               above its well's tie. On row cells, a P+ region whose highest
+               level lies below its band's supply, and a well with no P+ tied
+               to another supply than its band's.
+well spacing   NWells on different supplies closer than NW.b1
+input domain   on blocks, an input whose slice pins have different domains
+============== ==============================================================
+
+A row cell's bands follow the slice frame (doc/frame.rst). An NWell that crosses
+the outline's top or bottom edge lies in that rail's band and takes the rail's
+supply. An NWell inside the outline lies in the VDDH band. A fill cell's wells carry
+no tie of their own. The report lists them as left to the row, whose ties the
+deck checks on the block.
+
+The band rule flags every P+ region below its band's supply, a diode anode on VSS
+in the VDDH band of a row cell included. Give such a cell ``row = false``.
+
+When the deck cannot run
+------------------------
+
+The deck stops with code 2, and says why, on any of these:
+
+* a GDS file it cannot read, or no such top cell
+* a domains file it cannot read, with an unknown key, a wrong value or another kit
+* a kit layer or rule-value file that is missing
+* a supply or pin that the file gives the cell and the layout lacks
+* a label that is not a supply or pin of the cell, or that lies on no shape of its
+  layer
+* an input with no domain
+* a net with an ntap1 that carries no supply
+* a function or block cell with no MOS device
+
+Results on the library
+----------------------
+
+Every built cell is clean. The table gives each cell's whole-process run time
+beside the kit's DRC deck on the same GDS (main rules, default options, one
+thread). Each time is the median of five runs, the deck and the kit deck taken in
+turn on one machine.
+
+RESULTS_TABLE
+
+Tests and faults
+----------------
+
+tests/test_domains.py and tests/test_kit_parts.py run the deck on the built cells
+and on cases that tests/cases/domain_cases.py and tests/cases/kit_parts.py draw:
+one passing and one flagged layout for each check, a failed run for each missing
+seed, blocks with and without an input conflict, and layouts drawn with the kit's
+own PCells and label names. The test of device counts holds the deck's extraction
+of every cell to the netlist that ``signoff extract`` writes.
+
+Three faults planted in a copy of the project must each fail ``make domains``
+in signoff's faults check:
+
+====================== ================================================ ============
+Fault                  What the patch in tests/faults/ does             Caught by
+====================== ================================================ ============
+lv_pmos_on_vddh        draws iface_lsup_1's MP2 without ThickGateOx     lv exposure
+vddh_well_on_vddl      ties iface_tap's VDDH well to the VDDL rail      well tie
+vddh_on_shared_rail    puts VDDH on the shared top rail of every slice  rail use
+====================== ================================================ ============

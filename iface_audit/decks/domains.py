@@ -1,0 +1,593 @@
+# Domains deck
+
+import argparse
+import sys
+import time
+import traceback
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+import klayout.rdb as rdb
+
+from ..kit import KIT, KitError, layer, layer_name, rule
+from .domainfile import DomainsError, read
+from .extract import CONDUCTORS, Extraction, ExtractionError, label_layers
+
+CHECKS = ["lv exposure", "supply short", "rail use", "well tie", "well spacing"]
+BLOCK_CHECK = "input domain"
+TERMINALS = {"G": "gate", "S": "source", "D": "drain", "B": "bulk"}
+
+# Exit codes
+CLEAN, FOUND, CANNOT_RUN = 0, 1, 2
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass
+class Label:
+    text: str
+    conductor: str
+    layer: str
+    x: int
+    y: int
+    net: int = None
+
+
+@dataclass
+class Finding:
+    check: str
+    message: str
+    shapes: list = field(default_factory=list)
+
+
+def inner_point(polygon):
+    # Give a point inside a polygon; its first trapezoid is convex
+    piece = polygon.decompose_trapezoids()[0]
+    return piece.bbox().center()
+
+
+def _texts(cell, index, below=False):
+    # Give (text, x, y) of one layer, in the cell itself or only in its children
+    if below:
+        found = []
+        shapes = cell.begin_shapes_rec(index)
+        shapes.min_depth = 1
+        shapes.shape_flags = db.Shapes.STexts
+        while not shapes.at_end():
+            text = shapes.shape().text.transformed(shapes.trans())
+            found.append((text.string, text.x, text.y))
+            shapes.next()
+        return found
+    return [(shape.text.string, shape.text.x, shape.text.y)
+            for shape in cell.shapes(index).each(db.Shapes.STexts)]
+
+
+class Deck:
+    def __init__(self, layout, top, domains):
+        self.layout = layout
+        self.dbu = layout.dbu
+        self.top = top
+        self.domains = domains
+        self.cell = domains.cell(top.name)
+        self.findings = []
+        self.read = []
+        self.ignored = []
+        self.notes = {check: [] for check in CHECKS + [BLOCK_CHECK]}
+        self.ran = []
+
+    # Reading
+
+    def run(self):
+        self.nw_b1 = rule("NW_b1")
+        self.read.append(f"rule NW_b1 = {self.nw_b1:g} um from the kit's rule values")
+        self.extraction = Extraction(self.layout, self.top)
+        self.nets = {net.cluster_id: net for net in self.extraction.nets()}
+        self._labels()
+        self._devices()
+        self._outline()
+        self._net_labels()
+        self._soft_links()
+        self._input_domains()
+        self._propagate()
+        self.check_lv_exposure()
+        self.check_supply_short()
+        self.check_rail_use()
+        self.check_well_tie()
+        self.check_well_spacing()
+        return self.findings
+
+    def _labels(self):
+        # Read labels from the top cell's conductor layers and list all other text as ignored
+        self.labels = []
+        conductor_layers = {name: conductor for conductor, name in label_layers()}
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            name = layer_name(info.layer, info.datatype) or f"{info.layer}/{info.datatype}"
+            for text, x, y in _texts(self.top, index):
+                if name not in conductor_layers:
+                    self.ignored.append((name, text, "top cell, not a conductor layer"))
+                    continue
+                conductor = conductor_layers[name]
+                net = self.extraction.probe(conductor, x, y)
+                if net is None:
+                    raise DeckError(f"label {text} on {name} at {self._at(x, y)} "
+                                    f"lies on no {conductor}")
+                self.labels.append(Label(text, conductor, name, x, y, net.cluster_id))
+            for text, x, y in _texts(self.top, index, below=True):
+                self.ignored.append((name, text, "below the top cell"))
+
+        # Hold the labels to the domains file
+        cell, path = self.cell, self.domains.path
+        names = {label.text for label in self.labels}
+        for label in self.labels:
+            if label.text not in cell.supplies and label.text not in cell.pins:
+                raise DeckError(f"label {label.text} on {label.layer} is not a supply or pin of {cell.name} "
+                                f"in {path}")
+        for supply in cell.supplies:
+            if supply not in names:
+                raise DeckError(f"supply {supply} that {path} gives {cell.name} is not labelled in the layout")
+        for pin in cell.pins:
+            if pin not in names:
+                raise DeckError(f"pin {pin} that {path} gives {cell.name} is not labelled in the layout")
+        self.read.append(f"{len(self.labels)} labels on conductor layers of the top cell: "
+                         + ", ".join(sorted(names)))
+
+    def _devices(self):
+        self.devices = self.extraction.devices()
+        counts = defaultdict(int)
+        for device in self.devices:
+            counts[device.device_class().name] += 1
+        self.device_counts = dict(counts)
+        mos = sum(count for model, count in counts.items() if model.endswith("mos"))
+        if self.cell.kind in ("function", "block") and mos == 0:
+            raise DeckError(f"{self.cell.name} is a {self.cell.kind} cell and yields no MOS device")
+        listed = ", ".join(f"{model} {count}" for model, count in sorted(counts.items())) or "none"
+        self.read.append(f"devices: {listed}")
+
+    def _outline(self):
+        # Row cells need their outline for the boundary rails and bands
+        self.outline = None
+        if not self.cell.row:
+            return
+        number, datatype = layer("prBoundary.boundary")
+        index = self.layout.find_layer(number, datatype)
+        boundary = db.Region()
+        if index is not None:
+            boundary.insert(self.top.begin_shapes_rec(index))
+        if boundary.is_empty():
+            raise DeckError(f"row cell {self.cell.name} has no prBoundary outline")
+        self.outline = boundary.bbox()
+        self.read.append(f"outline {self.outline.to_dtype(self.layout.dbu)} um from prBoundary")
+
+    def _net_labels(self):
+        # Give each net its supply labels and well ports as supplies
+        self.net_supplies = defaultdict(dict)
+        for label in self.labels:
+            if label.text in self.cell.supplies:
+                self.net_supplies[label.net][label.text] = self.cell.supplies[label.text]
+            elif self.cell.pins[label.text].direction == "well":
+                pin = self.cell.pins[label.text]
+                self.net_supplies[label.net][label.text] = pin.domain
+        self.sources = set(self.net_supplies)
+
+        # Every net with a well tie must carry a supply
+        for net, region in self._net_regions("ntap").items():
+            if net not in self.sources:
+                point = inner_point(next(region.each()))
+                raise DeckError(f"net with an ntap1 at {self._at(point.x, point.y)} "
+                                "carries no supply")
+
+    def _net_regions(self, name):
+        # Give each net that has shapes on a layer its merged region there
+        found = {}
+        for net_id, net in self.nets.items():
+            region = self.extraction.shapes(net, name)
+            if not region.is_empty():
+                found[net_id] = region.merged()
+        return found
+
+    def _soft_links(self):
+        # Pair each substrate net with the ptap1 nets that tap it
+        self.soft = defaultdict(set)
+        taps = self._net_regions("ptap")
+        for lower, substrate in self._net_regions("pwell").items():
+            for upper, tap in taps.items():
+                if not tap.interacting(substrate).is_empty():
+                    self.soft[lower].add(upper)
+
+    def _input_domains(self):
+        # Seed each input at its domain; a block's input also takes the domains of the slice pins it feeds
+        self.input_seeds = defaultdict(set)
+        fed = self._slice_inputs() if self.cell.kind == "block" else defaultdict(list)
+        for pin in self.cell.inputs:
+            nets = {label.net for label in self.labels if label.text == pin.name}
+            for net in nets:
+                domains = [(f"{self.cell.name} {pin.name}", pin.domain)] if pin.domain else []
+                domains += fed.get(net, [])
+                if not domains:
+                    raise DeckError(f"input {pin.name} has no domain: the file gives none and it feeds no "
+                                    "slice input")
+                levels = {supply.level for _, supply in domains}
+                if len(levels) > 1:
+                    listed = ", ".join(f"{where} {supply}" for where, supply in domains)
+                    self._find(BLOCK_CHECK, f"input {pin.name} has more than one domain: {listed}",
+                               self._net_shapes(net))
+                self.input_seeds[net] |= {supply for _, supply in domains}
+        if self.cell.kind == "block":
+            self.ran.append(BLOCK_CHECK)
+            from_slices = sum(1 for net in self.input_seeds if fed.get(net))
+            self.notes[BLOCK_CHECK].append(f"{len(self.input_seeds)} input nets, {from_slices} feeding slice pins")
+
+    def _slice_inputs(self):
+        # Find the input pins of the slices placed in the top cell, by their own labels
+        fed = defaultdict(list)
+        conductor_layers = dict((name, conductor) for conductor, name in label_layers())
+        for instance in self.top.each_inst():
+            child = instance.cell
+            if child.name not in self.domains.cells:
+                continue
+            pins = {pin.name: pin for pin in self.domains.cells[child.name].inputs}
+            for index in self.layout.layer_indexes():
+                info = self.layout.get_info(index)
+                name = layer_name(info.layer, info.datatype)
+                if name not in conductor_layers:
+                    continue
+                for text, x, y in _texts(child, index):
+                    if text not in pins or pins[text].domain is None:
+                        continue
+                    for trans in instance.cell_inst.each_trans():
+                        point = trans * db.Point(x, y)
+                        net = self.extraction.probe(conductor_layers[name], point.x, point.y)
+                        if net is not None:
+                            fed[net.cluster_id].append((f"{child.name} {text}", pins[text].domain))
+        return fed
+
+    # Propagation
+
+    def _propagate(self):
+        # Carry each supply over channels through unlabelled nets; supply nets never pass a level on
+        neighbours = defaultdict(set)
+        for device in self.devices:
+            ends = ("S", "D") if device.device_class().name.endswith("mos") else ("A", "B")
+            if device.device_class().name in ("dantenna", "dpantenna"):
+                continue
+            first, second = (device.net_for_terminal(end) for end in ends)
+            if first is not None and second is not None:
+                neighbours[first.cluster_id].add(second.cluster_id)
+                neighbours[second.cluster_id].add(first.cluster_id)
+
+        self.reach = defaultdict(set)
+        for net, supplies in self.net_supplies.items():
+            self.reach[net] = set(supplies.values())
+        starts = [(net, supply) for net, supplies in self.net_supplies.items() for supply in supplies.values()]
+        starts += [(net, supply) for net, supplies in self.input_seeds.items() for supply in supplies]
+        for net, supply in starts:
+            self.reach[net].add(supply)
+            queue = [net]
+            while queue:
+                current = queue.pop()
+                for other in neighbours[current]:
+                    if other in self.sources or supply in self.reach[other]:
+                        continue
+                    self.reach[other].add(supply)
+                    queue.append(other)
+
+        # The substrate sits at every level of the ties that tap it
+        for lower, uppers in self.soft.items():
+            if lower not in self.sources:
+                for upper in uppers:
+                    self.reach[lower] |= self.reach[upper]
+
+    # Helpers
+
+    def _find(self, check, message, shapes=()):
+        self.findings.append(Finding(check, message, list(shapes)))
+
+    def _net_shapes(self, net_id, names=None):
+        net = self.nets[net_id]
+        found = []
+        for name in names or (list(CONDUCTORS.values())):
+            found += list(self.extraction.shapes(net, name).each())
+        return found
+
+    def _net_name(self, net_id):
+        labels = sorted({label.text for label in self.labels if label.net == net_id})
+        if labels:
+            return "/".join(labels)
+        for polygon in self._net_shapes(net_id):
+            point = inner_point(polygon)
+            return f"net at {self._at(point.x, point.y)}"
+        return f"net {net_id}"
+
+    def _at(self, x, y):
+        return f"({x * self.dbu:.6g}, {y * self.dbu:.6g}) um"
+
+    def _highest(self, net_id):
+        levels = self.reach.get(net_id, set())
+        return max(levels, key=lambda supply: supply.volts) if levels else None
+
+    def _terminal_shapes(self, device, terminal):
+        terminal_id = device.device_class().terminal_id(terminal)
+        found = []
+        for region in self.extraction.l2n.shapes_of_terminal(device.terminal_ref(terminal_id)).values():
+            found += list(region.each())
+        return found
+
+    # Checks
+
+    def check_lv_exposure(self):
+        self.ran.append("lv exposure")
+        lv = [device for device in self.devices if device.device_class().name.startswith("sg13_lv")]
+        for device in lv:
+            exposed = []
+            for terminal, word in TERMINALS.items():
+                net = device.net_for_terminal(terminal)
+                if net is None:
+                    continue
+                high = sorted(str(supply) for supply in self.reach.get(net.cluster_id, ()) if supply.kind == "VDDH")
+                if high:
+                    exposed.append(f"{word} on {self._net_name(net.cluster_id)} reaches {', '.join(high)}")
+            if exposed:
+                self._find("lv exposure", f"{device.device_class().name} {self._where(device)}: "
+                           + "; ".join(exposed), self._terminal_shapes(device, "G"))
+        self.notes["lv exposure"].append(f"{len(lv)} lv devices")
+
+    def _where(self, device):
+        shapes = self._terminal_shapes(device, "G")
+        if not shapes:
+            return "(no gate shape)"
+        point = shapes[0].bbox().center()
+        return f"at {self._at(point.x, point.y)}"
+
+    def check_supply_short(self):
+        self.ran.append("supply short")
+        for net, supplies in self.net_supplies.items():
+            if len({supply.level for supply in supplies.values()}) > 1:
+                listed = ", ".join(f"{label} as {supply}" for label, supply in sorted(supplies.items()))
+                self._find("supply short", f"one net carries {listed}", self._net_shapes(net))
+        self.notes["supply short"].append(f"{len(self.net_supplies)} labelled nets")
+
+    def _edge_box(self, edge):
+        y = self.outline.top if edge == "top" else self.outline.bottom
+        return db.Region(db.Box(self.outline.left, y - 1, self.outline.right, y + 1))
+
+    def _rails(self, edge):
+        # Give the nets of Metal1 that cross or touch one horizontal edge of the outline
+        box = self._edge_box(edge)
+        found = set()
+        for polygon in self.extraction.region("Metal1").interacting(box).each():
+            net = self.extraction.l2n.probe_net(self.extraction.region("Metal1"), inner_point(polygon))
+            if net is not None:
+                found.add(net.cluster_id)
+        return found
+
+    def check_rail_use(self):
+        if not self.cell.row:
+            self.notes["rail use"].append("not a row cell")
+            return
+        self.ran.append("rail use")
+        for edge in ("bottom", "top"):
+            rails = self._rails(edge)
+            for net in rails:
+                supplies = self.net_supplies.get(net, {})
+                kinds = {supply.kind for supply in supplies.values()}
+                shapes = self._net_shapes(net, ["Metal1"])
+                if "VDDH" in kinds:
+                    self._find("rail use", f"VDDH on the {edge} boundary rail ({self._net_name(net)})", shapes)
+                elif not kinds or not kinds <= {"VSS", "VDDL"}:
+                    self._find("rail use", f"the {edge} boundary rail ({self._net_name(net)}) is not VSS or VDDL",
+                               shapes)
+            self.notes["rail use"].append(f"{edge}: " + (", ".join(self._net_name(net) for net in rails) or "no rail"))
+
+    def _bands(self, polygon):
+        # Give (name, supply levels) of each band that the frame gives a well polygon
+        piece = db.Region(polygon)
+        bands = []
+        for edge in ("top", "bottom"):
+            if piece.interacting(self._edge_box(edge)).count():
+                levels = {supply.level: supply for net in self._rails(edge)
+                          for supply in self.net_supplies.get(net, {}).values()}
+                bands.append((f"the {edge} rail band", levels))
+        if not bands:
+            levels = {supply.level: supply for supply in self.cell.supplies.values() if supply.kind == "VDDH"}
+            bands.append(("the interior VDDH band", levels))
+        return bands
+
+    def _p_regions(self):
+        # Give each well net its P+ regions as (P+ net, model, a point of the P+ diffusion)
+        found = defaultdict(set)
+        for device in self.devices:
+            model = device.device_class().name
+            if model.endswith("pmos"):
+                pairs = [("S", "B"), ("D", "B")]
+            elif model == "dpantenna":
+                pairs = [("A", "C")]
+            else:
+                continue
+            for plus, well in pairs:
+                plus_net, well_net = device.net_for_terminal(plus), device.net_for_terminal(well)
+                shapes = self._terminal_shapes(device, plus)
+                if plus_net is None or well_net is None or not shapes:
+                    continue
+                point = inner_point(shapes[0])
+                found[well_net.cluster_id].add((plus_net.cluster_id, model, (point.x, point.y)))
+        return found
+
+    def check_well_tie(self):
+        self.ran.append("well tie")
+        wells = self._net_regions("nwell")
+        p_regions = self._p_regions()
+        for net, region in wells.items():
+            ties = {supply.level: supply for supply in self.net_supplies.get(net, {}).values()}
+            shapes = list(region.each())
+            name = self._net_name(net)
+            if not ties:
+                if self.cell.kind == "fill":
+                    self.notes["well tie"].append(f"NWell {name} untied, left to the row (fill cell)")
+                else:
+                    self._find("well tie", f"NWell {name} is tied to no supply", shapes)
+                continue
+            if len(ties) > 1:
+                listed = ", ".join(str(supply) for supply in ties.values())
+                self._find("well tie", f"NWell {name} is tied to {listed}", shapes)
+                continue
+            tie = next(iter(ties.values()))
+
+            # Each P+ region against its well's tie
+            plus_regions = sorted(p_regions.get(net, ()))
+            for plus, model, _ in plus_regions:
+                high = self._highest(plus)
+                if high is not None and high.volts > tie.volts:
+                    self._find("well tie", f"P+ of {model} on {self._net_name(plus)} reaches {high}, above its "
+                               f"well's tie {tie}", self._net_shapes(plus, ["Metal1"]) or shapes)
+            if self.cell.row:
+                self._check_bands(name, tie, region, plus_regions)
+        self.notes["well tie"].append(f"{len(wells)} NWell nets, "
+                                      f"{sum(len(pairs) for pairs in p_regions.values())} P+ regions")
+        self.wells = wells
+
+    def _check_bands(self, name, tie, region, plus_regions):
+        # On row cells each well polygon answers to its band: P+ not below it, and a well with no P+ tied to it
+        for polygon in region.each():
+            inside = [(plus, model) for plus, model, point in plus_regions if polygon.inside(db.Point(*point))]
+            for band_name, band in self._bands(polygon):
+                wanted = ", ".join(str(supply) for supply in band.values())
+                if not band:
+                    self._find("well tie", f"NWell {name} lies in {band_name}, which has no supply in this cell",
+                               [polygon])
+                    continue
+                for plus, model in inside:
+                    high = self._highest(plus)
+                    if high is not None and high.volts < max(supply.volts for supply in band.values()):
+                        self._find("well tie", f"P+ of {model} on {self._net_name(plus)} reaches at most {high}, "
+                                   f"below {wanted} of {band_name}",
+                                   self._net_shapes(plus, ["Metal1"]) or [polygon])
+                if not inside and tie.level not in band:
+                    self._find("well tie", f"NWell {name} in {band_name} has no P+ and is tied to {tie}, not to "
+                               f"{wanted}", [polygon])
+
+    def check_well_spacing(self):
+        self.ran.append("well spacing")
+        by_level = defaultdict(db.Region)
+        for net, region in self.wells.items():
+            ties = {supply.level for supply in self.net_supplies.get(net, {}).values()}
+            if len(ties) == 1:
+                by_level[ties.pop()] += region
+        levels = sorted(by_level)
+        distance = round(self.nw_b1 / self.dbu)
+        for index, first in enumerate(levels):
+            for second in levels[index + 1:]:
+                pairs = by_level[first].separation_check(by_level[second], distance)
+                for pair in pairs.each():
+                    self._find("well spacing", f"NWells on {first[0]} and {second[0]} are "
+                               f"{pair.distance() * self.dbu:.6g} um apart, under NW.b1 ({self.nw_b1:g} um)", [pair])
+        self.notes["well spacing"].append(f"{len(levels)} well supplies compared at NW.b1 = {self.nw_b1:g} um")
+
+
+# Output
+
+def write_markers(path, deck):
+    database = rdb.ReportDatabase("domains")
+    database.top_cell_name = deck.top.name
+    cell = database.create_cell(deck.top.name)
+    categories = {check: database.create_category(check) for check in CHECKS + [BLOCK_CHECK]}
+    dbu = deck.layout.dbu
+    for finding in deck.findings:
+        item = database.create_item(cell.rdb_id(), categories[finding.check].rdb_id())
+        item.add_value(finding.message)
+        for shape in finding.shapes:
+            item.add_value(shape.to_dtype(dbu))
+    database.save(str(path))
+
+
+def report_lines(deck, gds, elapsed):
+    lines = [f"domains deck on {deck.top.name} in {gds}",
+             f"domains file {deck.domains.path}: {deck.cell.kind} cell, "
+             f"{'row cell' if deck.cell.row else 'not a row cell'}, kit {KIT}", "", "read:"]
+    lines += [f"  {item}" for item in deck.read]
+    lines += ["", "ignored text:"]
+    grouped = defaultdict(list)
+    for name, text, where in deck.ignored:
+        grouped[(name, where)].append(text)
+    lines += [f"  {len(texts)} on {name} ({where}): {', '.join(sorted(set(texts)))}"
+              for (name, where), texts in sorted(grouped.items())] or ["  none"]
+    lines += ["", "checks:"]
+    counts = defaultdict(int)
+    for finding in deck.findings:
+        counts[finding.check] += 1
+    for check in CHECKS + [BLOCK_CHECK]:
+        state = ("clean" if not counts[check] else f"{counts[check]} found") if check in deck.ran else "not run"
+        if check == BLOCK_CHECK and check not in deck.ran:
+            continue
+        notes = "; ".join(deck.notes[check])
+        lines.append(f"  {check:<14} {state}" + (f" ({notes})" if notes else ""))
+    lines += ["", "findings:"]
+    lines += [f"  {finding.check}: {finding.message}" for finding in deck.findings] or ["  none"]
+    lines += ["", f"result: {result(deck)} in {elapsed:.2f} s"]
+    return lines
+
+
+def result(deck):
+    count = len(deck.findings)
+    return "clean" if not count else f"{count} finding{'s' if count > 1 else ''}"
+
+
+def run(gds, top_name, domains_path, out_dir):
+    # Run the deck and write its markers and report; give the exit code
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    report = out_dir / f"{top_name}.txt"
+    markers = out_dir / f"{top_name}.lyrdb"
+    start = time.perf_counter()
+    try:
+        domains = read(domains_path)
+        layout = db.Layout()
+        try:
+            layout.read(str(gds))
+        except RuntimeError as error:
+            raise DeckError(f"cannot read {gds}: {error}") from error
+        top = layout.cell(top_name)
+        if top is None:
+            raise DeckError(f"{gds} has no cell {top_name}")
+        deck = Deck(layout, top, domains)
+        deck.run()
+    except (DeckError, DomainsError, KitError, ExtractionError) as error:
+        lines = [f"domains deck on {top_name} in {gds}", f"cannot run: {error}",
+                 "result: not run, no check passed"]
+        report.write_text("\n".join(lines) + "\n")
+        print(f"{top_name}: domains deck cannot run: {error}", file=sys.stderr)
+        return CANNOT_RUN
+    elapsed = time.perf_counter() - start
+    report.write_text("\n".join(report_lines(deck, gds, elapsed)) + "\n")
+    write_markers(markers, deck)
+
+    # Print the verdict and each finding; the report holds the rest
+    print(f"{top_name}: domains {result(deck)}, {len(deck.ran)} checks run in {elapsed:.2f} s, report {report}")
+    for finding in deck.findings:
+        print(f"  {finding.check}: {finding.message}")
+    return FOUND if deck.findings else CLEAN
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check supply domains, well ties and well spacing of a layout")
+    parser.add_argument("gds")
+    parser.add_argument("top")
+    parser.add_argument("--domains", required=True)
+    parser.add_argument("--out", default="build/domains")
+    args = parser.parse_args(argv)
+
+    # A crash is a run that did not happen, never a finding or a pass
+    try:
+        return run(args.gds, args.top, args.domains, args.out)
+    except Exception:
+        traceback.print_exc()
+        print(f"{args.top}: domains deck crashed", file=sys.stderr)
+        return CANNOT_RUN
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -5,13 +5,15 @@ iface-audit holds extra KLayout QA decks for dual-supply cells on IHP SG13G2 (1.
 | Folder | Holds |
 |---|---|
 | iface_audit/ | the Python package: kit access, PCells, slice frame, cell builder, frame check, LEF writer, crossing netlist and stream of the routed block |
+| iface_audit/decks/ | the decks: the domains deck, its extraction and its domains file reader |
 | cells/NAME/ | each cell's schematic, layout generator and Verilog |
+| cells/domains.toml | the supplies, kind and pin domains of every cell, for the domains deck |
 | char/benches/ | ngspice benches |
 | lef/ | committed LEF abstracts and the site |
 | flow/routed/ | the OpenROAD flow of the routed block |
 | signoff/ | configuration, locked specification and the pending list |
-| tests/ | pytest tests, case generators in tests/cases/ |
-| doc/ | frame, routed block, design review |
+| tests/ | pytest tests, case generators in tests/cases/, planted faults in tests/faults/ |
+| doc/ | frame, domains deck, routed block, design review |
 
 ## Tools you need
 
@@ -29,8 +31,8 @@ Every script sets `PDK=ihp-sg13g2` itself, whatever your environment says.
 
 | Command | What it does |
 |---|---|
-| `make audit` | builds every cell from source, writes its LEF abstract and checks it against the slice frame |
-| `make routed` | places and routes a block of every row cell with OpenROAD and streams its GDS (doc/routed.rst) |
+| `make audit` | builds every cell from source, writes its LEF abstract, checks it against the slice frame and runs the domains deck on it (doc/domains.rst) |
+| `make routed` | places and routes a block of every row cell with OpenROAD, streams its GDS (doc/routed.rst) and runs the domains deck on it |
 | `make test` | `make audit`, `make routed`, the pytest tests and `signoff run signoff/iface.toml` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which holds every figure not yet met and every cell, deck, row and fault of the plan not built yet.
@@ -41,7 +43,7 @@ Run `make audit` once, so that every cell's layout is there; signoff's checks re
 
 | Command | What it does |
 |---|---|
-| `make cell CELL=NAME` | rebuilds one cell, its LEF and its frame check in seconds |
+| `make cell CELL=NAME` | rebuilds one cell, its LEF, its frame check and its domains deck in seconds |
 | `signoff run signoff/iface.toml --only drc,lvs,lef` | the kit's DRC, LVS and the LEF check on every cell in about ten seconds |
 | `signoff sim signoff/iface.toml lsup_1 --corner typ_1p20V_3p30V_25C` | one bench at one corner, on the extracted netlist |
 
