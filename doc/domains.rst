@@ -22,7 +22,8 @@ File           What it holds
 TOP.lyrdb      a KLayout marker database with one category per check. Open it
                over the layout in KLayout's marker browser.
 TOP.txt        the report: what the deck read, the text it ignored, each check
-               with its state, and every finding
+               with its state, and every finding. A run that stops leaves
+               neither file.
 ============== ===============================================================
 
 It prints the verdict and each finding, and exits with one of these codes:
@@ -30,8 +31,8 @@ It prints the verdict and each finding, and exits with one of these codes:
 ==== ======================================================================
 Code Meaning
 ==== ======================================================================
-0    every check ran and found nothing
-1    every check ran, and at least one found something
+0    every check that applies to the cell ran and found nothing
+1    every check that applies ran, and at least one found something
 2    the deck could not run. The report and the message say why. No check
      counts as passed.
 ==== ======================================================================

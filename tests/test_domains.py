@@ -157,7 +157,7 @@ def test_markers_and_report(cases_file, tmp_path):
     assert counts == {"input domain": 1, "lv exposure": 2}
     report = (tmp_path / "out" / f"{top}.txt").read_text()
     assert "input domain   1 found" in report and "lv exposure    2 found" in report
-    assert "rail use       not run (not a row cell)" in report
+    assert "rail use       not applicable (not a row cell)" in report
 
 
 # Seeds the deck must have, each a failed run

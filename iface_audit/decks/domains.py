@@ -78,6 +78,8 @@ class Deck:
         self.ignored = []
         self.notes = {check: [] for check in CHECKS + [BLOCK_CHECK]}
         self.ran = []
+        self.not_applicable = {}
+        self.rails = {}
 
     # Reading
 
@@ -356,18 +358,19 @@ class Deck:
         return db.Region(db.Box(self.outline.left, y - 1, self.outline.right, y + 1))
 
     def _rails(self, edge):
-        # Give the nets of Metal1 that cross or touch one horizontal edge of the outline
-        box = self._edge_box(edge)
-        found = set()
-        for polygon in self.extraction.region("Metal1").interacting(box).each():
-            net = self.extraction.l2n.probe_net(self.extraction.region("Metal1"), inner_point(polygon))
-            if net is not None:
-                found.add(net.cluster_id)
-        return found
+        # Give the nets of Metal1 that cross or touch one horizontal edge of the outline, found once an edge
+        if edge not in self.rails:
+            metal = self.extraction.region("Metal1")
+            self.rails[edge] = set()
+            for polygon in metal.interacting(self._edge_box(edge)).each():
+                net = self.extraction.l2n.probe_net(metal, inner_point(polygon))
+                if net is not None:
+                    self.rails[edge].add(net.cluster_id)
+        return self.rails[edge]
 
     def check_rail_use(self):
         if not self.cell.row:
-            self.notes["rail use"].append("not a row cell")
+            self.not_applicable["rail use"] = "not a row cell"
             return
         self.ran.append("rail use")
         for edge in ("bottom", "top"):
@@ -520,11 +523,14 @@ def report_lines(deck, gds, elapsed):
     for finding in deck.findings:
         counts[finding.check] += 1
     for check in CHECKS + [BLOCK_CHECK]:
-        state = ("clean" if not counts[check] else f"{counts[check]} found") if check in deck.ran else "not run"
-        if check == BLOCK_CHECK and check not in deck.ran:
-            continue
-        notes = "; ".join(deck.notes[check])
-        lines.append(f"  {check:<14} {state}" + (f" ({notes})" if notes else ""))
+        if check in deck.not_applicable:
+            lines.append(f"  {check:<14} not applicable ({deck.not_applicable[check]})")
+        elif check in deck.ran:
+            state = "clean" if not counts[check] else f"{counts[check]} found"
+            notes = "; ".join(deck.notes[check])
+            lines.append(f"  {check:<14} {state}" + (f" ({notes})" if notes else ""))
+        elif check != BLOCK_CHECK:
+            lines.append(f"  {check:<14} not run")
     lines += ["", "findings:"]
     lines += [f"  {finding.check}: {finding.message}" for finding in deck.findings] or ["  none"]
     lines += ["", f"result: {result(deck)} in {elapsed:.2f} s"]
@@ -542,6 +548,10 @@ def run(gds, top_name, domains_path, out_dir):
     out_dir.mkdir(parents=True, exist_ok=True)
     report = out_dir / f"{top_name}.txt"
     markers = out_dir / f"{top_name}.lyrdb"
+
+    # Remove the last run's files, so that a run that stops leaves none to be read as its own
+    report.unlink(missing_ok=True)
+    markers.unlink(missing_ok=True)
     start = time.perf_counter()
     try:
         domains = read(domains_path)
