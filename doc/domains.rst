@@ -22,8 +22,8 @@ File           What it holds
 TOP.lyrdb      a KLayout marker database with one category per check. Open it
                over the layout in KLayout's marker browser.
 TOP.txt        the report: what the deck read, the text it ignored, each check
-               with its state, and every finding. A run that stops leaves
-               neither file.
+               with its state, and every finding. A run that cannot go on
+               writes only the report, with the reason.
 ============== ===============================================================
 
 It prints the verdict and each finding, and exits with one of these codes:
@@ -168,12 +168,28 @@ The deck stops with code 2, and says why, on any of these:
 Results on the library
 ----------------------
 
-Every built cell is clean. The table gives each cell's whole-process run time
-beside the kit's DRC deck on the same GDS (main rules, default options, one
-thread). Each time is the median of five runs, the deck and the kit deck taken in
-turn on one machine.
+Every built cell and the routed block are clean. The table gives each one's
+whole-process run time beside the kit's DRC deck on the same GDS (main rules,
+default options, one thread). Each time is the median of five runs, the deck and
+the kit deck taken in turn on one machine of 8 cores.
 
-RESULTS_TABLE
+============== =========== ============= ==========
+Cell           Deck, s     Kit DRC, s    Ratio
+============== =========== ============= ==========
+iface_lsup_1   0.27        5.08          0.053
+iface_tap      0.27        5.66          0.040
+iface_end      0.25        5.31          0.047
+iface_fill_1   0.24        5.07          0.048
+iface_fill_2   0.22        5.01          0.045
+iface_fill_4   0.26        5.03          0.051
+iface_routed   0.49        6.59          0.078
+============== =========== ============= ==========
+
+Each ratio is the median of the five ratios of one deck run to the kit deck run
+beside it. Both times include starting the process and reading the GDS. The deck
+ran as ``python -m iface_audit.decks.domains GDS TOP --domains FILE`` and the kit
+deck as ``klayout -b -r ihp-sg13g2.drc -rd input=GDS -rd topcell=TOP -rd threads=1``,
+on the deck of commit f0ce479, after ``make audit`` and ``make routed``.
 
 Tests and faults
 ----------------

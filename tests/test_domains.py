@@ -246,6 +246,17 @@ def test_garbled_gds_fails(tmp_path):
     cannot_run(deck(gds, "iface_lsup_1", LIBRARY, tmp_path), "cannot read")
 
 
+def test_stopped_run_leaves_only_its_reason(tmp_path):
+    # A clean run's markers must not outlive a later run on a garbled copy of the same cell
+    layout, cell = built("iface_tap")
+    gds = write(layout, cell, tmp_path)
+    assert deck(gds, cell.name, LIBRARY, tmp_path).returncode == CLEAN
+    gds.write_bytes(b"garbled")
+    cannot_run(deck(gds, cell.name, LIBRARY, tmp_path), "cannot read")
+    assert not (tmp_path / "out" / "iface_tap.lyrdb").exists()
+    assert "cannot run: cannot read" in (tmp_path / "out" / "iface_tap.txt").read_text()
+
+
 def test_missing_top_cell_fails(tmp_path):
     layout, cell = built("iface_tap")
     cannot_run(deck(write(layout, cell, tmp_path), "iface_end", LIBRARY, tmp_path), "has no cell iface_end")
