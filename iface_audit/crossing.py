@@ -5,6 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .decks.domainfile import entry_text, read
 from .library import DOMAINS_FILE, UnknownCell, cell_info
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,27 +67,16 @@ def netlist(names, bits=BITS):
 def domains_entry(names, bits=BITS):
     # Give the block's domains entry: inputs take their domain from the slice pins they feed
     supplies, pins = set(), []
-    library = tomllib.loads(DOMAINS_FILE.read_text())["cells"]
+    library = read(DOMAINS_FILE)
     for name in names:
         info = cell_info(name)
-        supplies |= set(library[name]["supplies"])
+        supplies |= set(library.cell(name).supplies)
         short = name.removeprefix("iface_")
         for bit in range(bits):
-            pins += [f'"{short}_{pin}[{bit}]" = {{direction = "input"}}' for pin in info.inputs]
-            pins += [f'"{short}_{pin}[{bit}]" = {{direction = "output", domain = "{domain}"}}'
-                     for pin, domain in info.outputs.items()]
-    order = [supply for supply in ("VSS", "VDDL", "VDDH") if supply in supplies]
-    return "\n".join([
-        "",
-        f"# {TOP}, written by iface_audit.crossing; do not edit",
-        f"[cells.{TOP}]",
-        'kind = "block"',
-        f"supplies = [{', '.join(f'{chr(34)}{supply}{chr(34)}' for supply in order)}]",
-        "",
-        f"[cells.{TOP}.pins]",
-        *pins,
-        "",
-    ])
+            pins += [(f"{short}_{pin}[{bit}]", "input", None) for pin in info.inputs]
+            pins += [(f"{short}_{pin}[{bit}]", "output", domain) for pin, domain in info.outputs.items()]
+    order = [supply for supply in library.supplies if supply in supplies]
+    return f"\n# {TOP}, written by iface_audit.crossing; do not edit\n" + entry_text(TOP, "block", order, pins)
 
 
 def main(argv=None):

@@ -130,6 +130,18 @@ def _cell(name, entry, supplies):
     return cell
 
 
+def entry_text(name, kind, supplies, pins=(), row=None):
+    # Write one cell's entry; each pin is (name, direction, domain or None)
+    lines = [f"[cells.{name}]", f'kind = "{kind}"']
+    if row is not None:
+        lines.append(f"row = {'true' if row else 'false'}")
+    lines.append("supplies = [" + ", ".join(f'"{supply}"' for supply in supplies) + "]")
+    for pin, direction, domain in pins:
+        fields = f'direction = "{direction}"' + (f', domain = "{domain}"' if domain else "")
+        lines.append(f'pins."{pin}" = {{{fields}}}')
+    return "\n".join(lines) + "\n"
+
+
 def read(path):
     path = Path(path)
     try:

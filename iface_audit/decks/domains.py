@@ -13,7 +13,7 @@ import klayout.rdb as rdb
 
 from ..kit import KIT, KitError, layer, layer_name, rule
 from .domainfile import DomainsError, read
-from .extract import CONDUCTORS, Extraction, ExtractionError, label_layers
+from .extract import CONDUCTORS, DIODES, Extraction, ExtractionError, label_layers
 
 CHECKS = ["lv exposure", "supply short", "rail use", "well tie", "well spacing"]
 BLOCK_CHECK = "input domain"
@@ -254,9 +254,9 @@ class Deck:
         # Carry each supply over channels through unlabelled nets; supply nets never pass a level on
         neighbours = defaultdict(set)
         for device in self.devices:
-            ends = ("S", "D") if device.device_class().name.endswith("mos") else ("A", "B")
-            if device.device_class().name in ("dantenna", "dpantenna"):
+            if device.device_class().name in DIODES:
                 continue
+            ends = ("S", "D") if device.device_class().name.endswith("mos") else ("A", "B")
             first, second = (device.net_for_terminal(end) for end in ends)
             if first is not None and second is not None:
                 neighbours[first.cluster_id].add(second.cluster_id)

@@ -118,7 +118,7 @@ class Extraction:
 
     @staticmethod
     def _abutment(source, tie):
-        # Give a 1 nm strip on each edge that a source shares with a tie
+        # Give a strip one database unit wide on each edge that a source shares with a tie
         return (source.edges() & tie.edges()).extended(0, 0, 1, 1, False)
 
     def _devices(self):
@@ -130,10 +130,9 @@ class Extraction:
             self.l2n.extract_devices(extractor, {"SD": regions[f"{kind}sd"], "G": regions[f"{kind}gate_{flavour}"],
                                                  "tG": regions["poly"],
                                                  "W": regions["pwell" if kind == "n" else "nwell"]})
-        self.l2n.extract_devices(db.DeviceExtractorDiode("dantenna"),
-                                 {"P": regions["dantenna_p"], "N": regions["dantenna_n"]})
-        self.l2n.extract_devices(db.DeviceExtractorDiode("dpantenna"),
-                                 {"P": regions["dpantenna_p"], "N": regions["dpantenna_n"]})
+        for model in DIODES:
+            self.l2n.extract_devices(db.DeviceExtractorDiode(model),
+                                     {"P": regions[f"{model}_p"], "N": regions[f"{model}_n"]})
 
         # Take the sheet resistance as 1, since the checks read only the terminals
         for model in RESISTORS:

@@ -5,6 +5,7 @@ import klayout.db as db
 import well_gap
 import writer
 from iface_audit import build, frame
+from iface_audit.decks.domainfile import entry_text
 from iface_audit.kit import layer, rule
 from iface_audit.pcells import ntap1, poly_contact, ptap1, via1, via2
 from iface_audit.pcells.mos import chain
@@ -291,31 +292,30 @@ def inverter_pins(domain):
     return [("A", "input", domain), ("Y", "output", "VDDL")]
 
 
-entry = writer.cell_entry
-CORE_INVERTER = entry("case_core_inverter", "function", ["VSS", "VDDL"],
+CORE_INVERTER = entry_text("case_core_inverter", "function", ["VSS", "VDDL"],
                       inverter_pins("VDDL") + writer.well_ports("VNWL", "VSUB"))
 DOMAINS = writer.domains_file({**SUPPLIES, "vss": ("VSS", 0.0), "iovss": ("VSS", 0.0)}, [
-    entry("case_lv_inverter", "function", ALL, inverter_pins("VDDL") + PORTS),
-    entry("case_lv_input_vddh", "function", ALL, inverter_pins("VDDH") + PORTS),
-    entry("case_well_untied", "function", ALL, inverter_pins("VDDL")),
+    entry_text("case_lv_inverter", "function", ALL, inverter_pins("VDDL") + PORTS),
+    entry_text("case_lv_input_vddh", "function", ALL, inverter_pins("VDDH") + PORTS),
+    entry_text("case_well_untied", "function", ALL, inverter_pins("VDDL")),
     CORE_INVERTER,
-    entry("case_hv_inverter", "function", ALL, [("A", "input", "VDDH"), ("Y", "output", "VDDH")] + PORTS),
-    entry("case_pplus_above_tie", "function", ALL, PORTS),
-    entry("case_hv_pmos_from_vddl", "function", ALL, PORTS),
-    entry("case_empty_band_right", "tie", ALL),
-    entry("case_empty_band_on_vddl", "tie", ALL),
-    entry("case_vddl_vddh_joined", "fill", ALL),
-    entry("case_two_grounds", "tie", ["vss", "iovss"], row=False),
-    entry("case_rail_vddh", "fill", ALL),
-    entry("case_rail_unlabelled", "fill", ["VSS", "VDDH"]),
-    entry("case_ntap_no_supply", "tie", ["VSS", "VDDL"]),
-    entry("case_gap_under", "tie", ALL),
-    entry("case_gap_at", "tie", ALL),
-    entry("well_gap_joined", "function", ALL),
+    entry_text("case_hv_inverter", "function", ALL, [("A", "input", "VDDH"), ("Y", "output", "VDDH")] + PORTS),
+    entry_text("case_pplus_above_tie", "function", ALL, PORTS),
+    entry_text("case_hv_pmos_from_vddl", "function", ALL, PORTS),
+    entry_text("case_empty_band_right", "tie", ALL),
+    entry_text("case_empty_band_on_vddl", "tie", ALL),
+    entry_text("case_vddl_vddh_joined", "fill", ALL),
+    entry_text("case_two_grounds", "tie", ["vss", "iovss"], row=False),
+    entry_text("case_rail_vddh", "fill", ALL),
+    entry_text("case_rail_unlabelled", "fill", ["VSS", "VDDH"]),
+    entry_text("case_ntap_no_supply", "tie", ["VSS", "VDDL"]),
+    entry_text("case_gap_under", "tie", ALL),
+    entry_text("case_gap_at", "tie", ALL),
+    entry_text("well_gap_joined", "function", ALL),
     writer.library_entry("iface_tap"),
     writer.library_entry("iface_lsup_1"),
-    entry("case_block_clean", "block", ALL, [("IN", "input", None)]),
-    entry("case_block_conflict", "block", ALL, [("IN", "input", None)]),
+    entry_text("case_block_clean", "block", ALL, [("IN", "input", None)]),
+    entry_text("case_block_conflict", "block", ALL, [("IN", "input", None)]),
 ], GENERATOR)
 
 # A two-cell library where one cell has no VDDH (design review D5)

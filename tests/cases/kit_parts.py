@@ -12,6 +12,7 @@ if __name__ == "__main__":
 
 import writer  # noqa: E402
 from iface_audit import frame  # noqa: E402
+from iface_audit.decks.domainfile import entry_text  # noqa: E402
 from iface_audit.kit import kit_root, layer  # noqa: E402
 from iface_audit.pcells import poly_contact, via1  # noqa: E402
 from iface_audit.pcells.shapes import draw  # noqa: E402
@@ -23,14 +24,14 @@ KIT_SUPPLIES = {"vss": ("VSS", 0.0), "vdd": ("VDDL", 1.32), "iovdd": ("VDDH", 3.
 
 
 def _resistor_entry(name, supply):
-    return writer.cell_entry(name, "function", ["vss", supply], [("out", "output", supply)], row=False)
+    return entry_text(name, "function", ["vss", supply], [("out", "output", supply)], row=False)
 
 
 DOMAINS = writer.domains_file(KIT_SUPPLIES, [
-    writer.cell_entry("small_shifter", "function", ["vss", "vdd", "iovdd"],
+    entry_text("small_shifter", "function", ["vss", "vdd", "iovdd"],
                       [("in", "input", "vdd"), ("out", "output", "iovdd")], row=False),
-    writer.cell_entry("diode_reverse", "function", ["vss", "iovdd"], row=False),
-    writer.cell_entry("diode_forward", "function", ["vss", "vdd", "iovdd"], [("pad", "input", "iovdd")], row=False),
+    entry_text("diode_reverse", "function", ["vss", "iovdd"], row=False),
+    entry_text("diode_forward", "function", ["vss", "vdd", "iovdd"], [("pad", "input", "iovdd")], row=False),
     _resistor_entry("resistor_path", "iovdd"),
     _resistor_entry("rsil_path", "iovdd"),
     _resistor_entry("rhigh_path", "iovdd"),

@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 from iface_audit import frame
+from iface_audit.decks.domainfile import entry_text
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -32,23 +33,11 @@ def well_ports(*names):
     return [(name, "well", WELL_PORTS[name]) for name in names]
 
 
-def cell_entry(name, kind, supplies, pins=(), row=None):
-    # Give one cell's entry; each pin is (name, direction, domain or None)
-    lines = [f"[cells.{name}]", f'kind = "{kind}"']
-    if row is not None:
-        lines.append(f"row = {'true' if row else 'false'}")
-    lines.append("supplies = [" + ", ".join(f'"{supply}"' for supply in supplies) + "]")
-    for pin, direction, domain in pins:
-        fields = f'direction = "{direction}"' + (f', domain = "{domain}"' if domain else "")
-        lines.append(f'pins."{pin}" = {{{fields}}}')
-    return "\n".join(lines) + "\n"
-
-
 def library_entry(name):
     # Copy a cell's entry from the project's own domains file
     cell = tomllib.loads((ROOT / "cells" / "domains.toml").read_text())["cells"][name]
     pins = [(pin, value["direction"], value.get("domain")) for pin, value in cell.get("pins", {}).items()]
-    return cell_entry(name, cell["kind"], cell["supplies"], pins, cell.get("row"))
+    return entry_text(name, cell["kind"], cell["supplies"], pins, cell.get("row"))
 
 
 def domains_file(supplies, entries, generator):
