@@ -102,18 +102,24 @@ class Deck:
         self.check_well_spacing()
         return self.findings
 
-    def _labels(self):
-        # Read labels from the top cell's conductor layers and list all other text as ignored
-        self.labels = []
-        conductor_layers = {name: conductor for conductor, name in label_layers()}
+    def _layers(self):
+        # Give (index, kit layer name, conductor or None) of each layer in the layout
+        conductors = {name: conductor for conductor, name in label_layers()}
+        found = []
         for index in self.layout.layer_indexes():
             info = self.layout.get_info(index)
             name = layer_name(info.layer, info.datatype) or f"{info.layer}/{info.datatype}"
+            found.append((index, name, conductors.get(name)))
+        return found
+
+    def _labels(self):
+        # Read labels from the top cell's conductor layers and list all other text as ignored
+        self.labels = []
+        for index, name, conductor in self._layers():
             for text, x, y in _texts(self.top, index):
-                if name not in conductor_layers:
+                if conductor is None:
                     self.ignored.append((name, text, "top cell, not a conductor layer"))
                     continue
-                conductor = conductor_layers[name]
                 net = self.extraction.probe(conductor, x, y)
                 if net is None:
                     raise DeckError(f"label {text} on {name} at {self._at(x, y)} "
@@ -227,23 +233,19 @@ class Deck:
     def _slice_inputs(self):
         # Find the input pins of the slices placed in the top cell, by their own labels
         fed = defaultdict(list)
-        conductor_layers = dict((name, conductor) for conductor, name in label_layers())
+        conductor_layers = [(index, conductor) for index, _, conductor in self._layers() if conductor]
         for instance in self.top.each_inst():
             child = instance.cell
             if child.name not in self.domains.cells:
                 continue
             pins = {pin.name: pin for pin in self.domains.cells[child.name].inputs}
-            for index in self.layout.layer_indexes():
-                info = self.layout.get_info(index)
-                name = layer_name(info.layer, info.datatype)
-                if name not in conductor_layers:
-                    continue
+            for index, conductor in conductor_layers:
                 for text, x, y in _texts(child, index):
                     if text not in pins or pins[text].domain is None:
                         continue
                     for trans in instance.cell_inst.each_trans():
                         point = trans * db.Point(x, y)
-                        net = self.extraction.probe(conductor_layers[name], point.x, point.y)
+                        net = self.extraction.probe(conductor, point.x, point.y)
                         if net is not None:
                             fed[net.cluster_id].append((f"{child.name} {text}", pins[text].domain))
         return fed
