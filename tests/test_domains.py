@@ -1,6 +1,7 @@
 # Domains deck
 
 import os
+import shutil
 import subprocess
 import sys
 from collections import Counter
@@ -77,23 +78,28 @@ def test_deck_ignores_the_environment_kit(tmp_path):
 CASES = [
     ("lv_inverter", CLEAN, None),
     ("lv_input_vddh", FOUND, "lv exposure: sg13_lv_nmos"),
-    ("vddl_vddh_joined", FOUND, "supply short: one net carries VDDH as VDDH (VDDH, 3.6 V), VDDL as VDDL"),
+    ("vddl_vddh_joined", FOUND, "supply short: one net at (2.4, 6.72) um carries VDDH as VDDH (VDDH, 3.6 V), VDDL as VDDL"),
     ("two_grounds", CLEAN, None),
-    ("rail_vddh", FOUND, "rail use: VDDH on the top boundary rail"),
-    ("rail_unlabelled", FOUND, "rail use: the top boundary rail (net at (2.4, 11.34) um) is not VSS or VDDL"),
+    ("rail_vddh", FOUND, "rail use: VDDH on the top boundary rail at (2.4, 11.34) um, where the entry gives VDDL"),
+    ("rail_unlabelled", FOUND, "rail use: the top boundary rail at (2.4, 11.34) um carries no supply, where the entry gives VDDL"),
     ("hv_inverter", CLEAN, None),
-    ("well_untied", FOUND, "well tie: NWell net at (2.4, 10.465) um is tied to no supply"),
+    ("hv_slice", CLEAN, None),
+    ("hv_row", CLEAN, None),
+    ("hv_row_on_vddl_rails", FOUND, "rail use: VDDH on the top boundary rail at (2.4, 11.34) um, where the entry "
+                                    "gives VDDL (VDDL, 1.32 V)"),
+    ("well_untied", FOUND, "well tie: NWell at (2.4, 10.465) um is tied to no supply: it has no ntap1 and no well port"),
     ("pplus_above_tie", FOUND, "above its well's tie VDDL (VDDL, 1.32 V)"),
-    ("hv_pmos_from_vddl", FOUND, "well tie: P+ of sg13_hv_pmos on VDDL reaches at most VDDL (VDDL, 1.32 V), "
-                                 "below VDDH (VDDH, 3.6 V) of the interior VDDH band"),
+    ("hv_pmos_from_vddl", FOUND, "well tie: P+ of sg13_hv_pmos at (2.77, 4.92) um on VDDL reaches at most VDDL "
+                                 "(VDDL, 1.32 V), below VDDH (VDDH, 3.6 V) of the interior VDDH band"),
     ("empty_band_right", CLEAN, None),
-    ("empty_band_on_vddl", FOUND, "well tie: NWell VDDL in the interior VDDH band has no P+"),
+    ("empty_band_on_vddl", FOUND, "well tie: NWell VDDL in the interior VDDH band at (2.4, 5.6) um has no P+"),
     ("gap_at", CLEAN, None),
-    ("gap_under", FOUND, "well spacing: NWells on VDDH and VDDL are 1.795 um apart, under NW.b1 (1.8 um)"),
+    ("gap_under", FOUND, "well spacing: NWells on VDDH and VDDL are 1.795 um apart at (2.4, 8.297) um, "
+                        "under NW.b1 (1.8 um)"),
     ("gap_joined", FOUND, "well spacing: NWells on VDDH and VDDL are 1 um apart"),
     ("core_inverter", CLEAN, None),
     ("block_clean", CLEAN, None),
-    ("block_conflict", FOUND, "input domain: input IN has more than one domain: iface_lsup_1 A VDDL"),
+    ("block_conflict", FOUND, "input domain: input IN at (3.36, 1.3) um has more than one domain: iface_lsup_1 A VDDL"),
 ]
 
 
@@ -114,7 +120,8 @@ def test_distances_hold_at_a_finer_database_unit(cases_file, tmp_path):
     layout.transform(db.ICplxTrans(2.0))
     result = deck(write(layout, cell, tmp_path), cell.name, cases_file, tmp_path)
     assert result.returncode == FOUND
-    assert "well spacing: NWells on VDDH and VDDL are 1.795 um apart, under NW.b1 (1.8 um)" in result.stdout
+    assert "well spacing: NWells on VDDH and VDDL are 1.795 um apart at (2.4, 8.2975) um, under NW.b1 (1.8 um)" \
+        in result.stdout
 
 
 def test_vddl_pmos_in_vddh_band_is_not_taken_for_forward_bias(cases_file, tmp_path):
@@ -232,12 +239,14 @@ def test_block_input_feeding_no_known_slice_fails(cases_file, tmp_path):
 def test_function_cell_without_mos_fails(tmp_path):
     library = library_without(tmp_path, '[cells.iface_fill_4]\nkind = "fill"', '[cells.iface_fill_4]\nkind = "function"')
     layout, cell = built("iface_fill_4")
-    cannot_run(deck(write(layout, cell, tmp_path), cell.name, library, tmp_path), "yields no MOS device")
+    cannot_run(deck(write(layout, cell, tmp_path), cell.name, library, tmp_path), "yields no MOS and no diode")
 
 
-def test_ntap_net_without_supply_fails(cases_file, tmp_path):
+def test_ntap_net_without_supply_is_a_well_tie_finding(cases_file, tmp_path):
     gds, top = write_case(domain_cases.ntap_no_supply, tmp_path)
-    cannot_run(deck(gds, top, cases_file, tmp_path), "net with an ntap1 at (2.4, 6.72) um carries no supply")
+    result = deck(gds, top, cases_file, tmp_path)
+    assert result.returncode == FOUND
+    assert "well tie: NWell at (2.4, 5.6) um is tied to no supply: its ntap1 carries no supply" in result.stdout
 
 
 def test_garbled_gds_fails(tmp_path):
@@ -282,7 +291,22 @@ def test_missing_kit_file_fails(tmp_path):
     ('kit = "ihp-sg13g2"\n[supplies]\nVDD = {supply = "VCC", volts = 1.2}', "supply 'VCC' is not one of"),
     ('kit = "ihp-sg13g2"\n[supplies]\nVDD = {supply = "VDDL", volts = 1.2, drive = 1}', "unknown keys drive"),
     ('kit = "ihp-sg13g2"\n[supplies]\nVDD = {supply = "VDDL", volts = 1.2}\n[cells.a]\nkind = "function"\n'
-     'supplies = ["VDD"]\npins.A = {direction = "input", domain = "VDDH"}', "domain 'VDDH' is not a supply of the cell"),
+     'row = false\nsupplies = ["VDD"]\npins.A = {direction = "input", domain = "VDDH"}',
+     "domain 'VDDH' is not a supply of the cell"),
+    ('kit = "ihp-sg13g2"\n[supplies]\nVDD = {supply = "VDDL", volts = 1.2}\n[cells.a]\nkind = "function"\n'
+     'supplies = ["VDD"]', "cell a is a row cell and gives no rails"),
+    ('kit = "ihp-sg13g2"\n[supplies]\nVDD = {supply = "VDDL", volts = 1.2}\n[cells.a]\nkind = "function"\n'
+     'row = false\nsupplies = ["VDD"]\nrails = {bottom = "VDD", top = "VDD"}', "rails given, but it is not a row cell"),
+    ('kit = "ihp-sg13g2"\n[supplies]\nVDD = {supply = "VDDL", volts = 1.2}\n[cells.a]\nkind = "tie"\n'
+     'supplies = ["VDD"]\nrails = {bottom = "VSS", top = "VDD"}', "bottom rail 'VSS' is not in [supplies]"),
+    ('kit = "ihp-sg13g2"\n[supplies]\nVDD = {supply = "VDDL", volts = 1.2}\n[cells.a]\nkind = "fill"\n'
+     'supplies = ["VDD"]\nrails = {bottom = "VDD", top = "VDD", left = "VDD"}', "rails has unknown keys left"),
+    ('kit = "ihp-sg13g2"\n[supplies]\nVDD = {supply = "VDDL", volts = 1.2}\n[cells.a]\nkind = "block"\n'
+     'supplies = ["VDD"]\nignore = "A"', "ignore 'A' is not a list of label names or patterns"),
+    ('kit = "ihp-sg13g2"\n[supplies]\nVDD = {supply = "VDDL", volts = 1.2}\n[cells.a]\nkind = "block"\n'
+     'supplies = ["VDD"]\nignore = ["A", ""]', "is not a list of label names or patterns"),
+    ('kit = "ihp-sg13g2"\n[supplies]\nVDD = {supply = "VDDL", volts = 1.2}\n[cells.a]\nkind = "block"\n'
+     'supplies = ["pad/VDX"]', "supply 'VDX' is not in [supplies]"),
     ('kit = "ihp-sg13g2"\n[supplies]\nVDD = {supply = "VDDL", volts = 1.2}\n[cells.a]\nkind = "block"\nrow = true\n'
      'supplies = ["VDD"]', "row True does not suit a block cell"),
 ])
@@ -335,3 +359,21 @@ def test_device_counts_match_signoff_extract(name):
     checked.run()
     print(f"{name}: deck {checked.device_counts}")
     assert Counter(checked.device_counts) == signoff_counts(name)
+
+
+# Planted fault on a slice that uses no VDDL (design review R1)
+
+def test_shared_rail_fault_is_caught_on_a_slice_without_vddl(cases_file, tmp_path):
+    # Apply the planted fault to a copy of the sources and draw the slice from the copy
+    copy = tmp_path / "copy"
+    for folder in ("iface_audit", "cells", "tests/cases"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "vddh_on_shared_rail.patch"
+    print(f"applying {patch.name} to a copy")
+    subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True, timeout=60)
+    subprocess.run([sys.executable, "tests/cases/domain_cases.py", str(tmp_path / "gds"), "--only", "hv_slice"],
+                   cwd=copy, check=True, timeout=300, env={**os.environ, "PYTHONPATH": str(copy)})
+
+    result = deck(tmp_path / "gds" / "case_hv_slice.gds", "case_hv_slice", cases_file, tmp_path)
+    assert result.returncode == FOUND
+    assert "rail use: VDDH on the top boundary rail at (2.4, 11.34) um, where the entry gives VDDL" in result.stdout

@@ -9,6 +9,7 @@ from ..kit import KIT
 SUPPLY_KINDS = ("VSS", "VDDL", "VDDH")
 CELL_KINDS = ("function", "tie", "fill", "block")
 DIRECTIONS = ("input", "output", "inout", "well")
+EDGES = ("bottom", "top")
 
 
 class DomainsError(Exception):
@@ -30,6 +31,14 @@ class Supply:
         return f"{self.label} ({self.kind}, {self.volts:g} V)"
 
 
+def split_name(name):
+    # Split an entry name CELL/LABEL into (CELL, LABEL); a plain LABEL lies in the top cell
+    if "/" in name:
+        cell, text = name.split("/", 1)
+        return cell, text
+    return None, name
+
+
 @dataclass(frozen=True)
 class Pin:
     name: str
@@ -44,6 +53,17 @@ class CellDomains:
     row: bool
     supplies: dict = field(default_factory=dict)
     pins: dict = field(default_factory=dict)
+    rails: dict = field(default_factory=dict)
+    ignore: tuple = ()
+
+    @property
+    def rail_supplies(self):
+        # Give the rail supplies by label; a rail's label may be read though the cell lists no such supply
+        return {supply.label: supply for supply in self.rails.values()}
+
+    def supply_named(self, name):
+        # Give the supply that a label names, from the cell's supplies or its rails
+        return self.supplies.get(name) or self.rail_supplies.get(name)
 
     @property
     def inputs(self):
@@ -93,7 +113,7 @@ def _supply(label, entry):
 
 def _cell(name, entry, supplies):
     where = f"cell {name}"
-    _keys(_table(entry, where), ("kind", "row", "supplies", "pins"), where)
+    _keys(_table(entry, where), ("kind", "row", "supplies", "pins", "rails", "ignore"), where)
     kind = entry.get("kind")
     if kind not in CELL_KINDS:
         raise DomainsError(f"{where}: kind {kind!r} is not one of {', '.join(CELL_KINDS)}")
@@ -103,11 +123,16 @@ def _cell(name, entry, supplies):
     labels = entry.get("supplies")
     if not isinstance(labels, list) or not labels:
         raise DomainsError(f"{where} lists no supplies")
-    cell = CellDomains(name, kind, row)
-    for label in labels:
+    cell = CellDomains(name, kind, row, rails=_rails(entry.get("rails"), row, supplies, where),
+                       ignore=_ignore(entry.get("ignore", []), where))
+    for entry_name in labels:
+        if not isinstance(entry_name, str):
+            raise DomainsError(f"{where}: supply {entry_name!r} is not a name")
+        _, label = split_name(entry_name)
         if label not in supplies:
             raise DomainsError(f"{where}: supply {label!r} is not in [supplies]")
-        cell.supplies[label] = supplies[label]
+        cell.supplies[entry_name] = supplies[label]
+    by_label = {supply.label: supply for supply in cell.supplies.values()}
 
     # Pins, each with its direction and the supply of its domain
     for pin, value in _table(entry.get("pins", {}), f"{where} pins").items():
@@ -116,7 +141,7 @@ def _cell(name, entry, supplies):
         direction, domain = value.get("direction"), value.get("domain")
         if direction not in DIRECTIONS:
             raise DomainsError(f"{pin_where}: direction {direction!r} is not one of {', '.join(DIRECTIONS)}")
-        if pin in supplies:
+        if split_name(pin)[1] in supplies:
             raise DomainsError(f"{pin_where} has the name of a supply")
         if domain is None:
             # A block input may take its domain from the slice pins it feeds
@@ -124,18 +149,46 @@ def _cell(name, entry, supplies):
                 raise DomainsError(f"{pin_where} has no domain")
             cell.pins[pin] = Pin(pin, direction)
             continue
-        if domain not in cell.supplies:
+        if domain not in by_label:
             raise DomainsError(f"{pin_where}: domain {domain!r} is not a supply of the cell")
-        cell.pins[pin] = Pin(pin, direction, cell.supplies[domain])
+        cell.pins[pin] = Pin(pin, direction, by_label[domain])
     return cell
 
 
-def entry_text(name, kind, supplies, pins=(), row=None):
-    # Write one cell's entry; each pin is (name, direction, domain or None)
+def _rails(value, row, supplies, where):
+    # A row cell's entry gives the supply of each boundary rail; its label need not be among the cell's supplies
+    if not row:
+        if value is not None:
+            raise DomainsError(f"{where}: rails given, but it is not a row cell")
+        return {}
+    if value is None:
+        raise DomainsError(f"{where} is a row cell and gives no rails")
+    _keys(_table(value, f"{where} rails"), EDGES, f"{where} rails")
+    rails = {}
+    for edge in EDGES:
+        label = value.get(edge)
+        if label not in supplies:
+            raise DomainsError(f"{where}: {edge} rail {label!r} is not in [supplies]")
+        rails[edge] = supplies[label]
+    return rails
+
+
+def _ignore(value, where):
+    if not isinstance(value, list) or not all(isinstance(pattern, str) and pattern for pattern in value):
+        raise DomainsError(f"{where}: ignore {value!r} is not a list of label names or patterns")
+    return tuple(value)
+
+
+def entry_text(name, kind, supplies, pins=(), row=None, rails=None, ignore=()):
+    # Write one cell's entry; each pin is (name, direction, domain or None), rails are (bottom, top)
     lines = [f"[cells.{name}]", f'kind = "{kind}"']
     if row is not None:
         lines.append(f"row = {'true' if row else 'false'}")
     lines.append("supplies = [" + ", ".join(f'"{supply}"' for supply in supplies) + "]")
+    if rails:
+        lines.append(f'rails = {{bottom = "{rails[0]}", top = "{rails[1]}"}}')
+    if ignore:
+        lines.append("ignore = [" + ", ".join(f'"{pattern}"' for pattern in ignore) + "]")
     for pin, direction, domain in pins:
         fields = f'direction = "{direction}"' + (f', domain = "{domain}"' if domain else "")
         lines.append(f'pins."{pin}" = {{{fields}}}')

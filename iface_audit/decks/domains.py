@@ -1,6 +1,7 @@
 # Domains deck
 
 import argparse
+import fnmatch
 import sys
 import time
 import traceback
@@ -12,8 +13,8 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from ..kit import KIT, KitError, layer, layer_name, rule
-from .domainfile import DomainsError, read
-from .extract import CONDUCTORS, DIODES, Extraction, ExtractionError, label_layers
+from .domainfile import EDGES, DomainsError, read, split_name
+from .extract import CONDUCTORS, DIODES, WELLS, Extraction, ExtractionError, label_layers
 
 CHECKS = ["lv exposure", "supply short", "rail use", "well tie", "well spacing"]
 BLOCK_CHECK = "input domain"
@@ -50,18 +51,8 @@ def inner_point(polygon):
     return piece.bbox().center()
 
 
-def _texts(cell, index, below=False):
-    # Give (text, x, y) of one layer, in the cell itself or only in its children
-    if below:
-        found = []
-        shapes = cell.begin_shapes_rec(index)
-        shapes.min_depth = 1
-        shapes.shape_flags = db.Shapes.STexts
-        while not shapes.at_end():
-            text = shapes.shape().text.transformed(shapes.trans())
-            found.append((text.string, text.x, text.y))
-            shapes.next()
-        return found
+def _texts(cell, index):
+    # Give (text, x, y) of one layer in the cell's own shapes
     return [(shape.text.string, shape.text.x, shape.text.y)
             for shape in cell.shapes(index).each(db.Shapes.STexts)]
 
@@ -88,6 +79,7 @@ class Deck:
         self.read.append(f"rule NW_b1 = {self.nw_b1:g} um from the kit's rule values")
         self.extraction = Extraction(self.layout, self.top)
         self.nets = {net.cluster_id: net for net in self.extraction.nets()}
+        self._recognition()
         self._labels()
         self._devices()
         self._outline()
@@ -112,37 +104,70 @@ class Deck:
             found.append((index, name, conductors.get(name)))
         return found
 
+    def _recognition(self):
+        # Every Recog.diode and Recog.esd region must yield a device
+        for mark, polygon in self.extraction.unrecognised():
+            point = inner_point(polygon)
+            raise DeckError(f"{mark} region at {self._at(point.x, point.y)} yields no device")
+
+    def _named(self):
+        # Give (cell or None, text) of each label name the entry reads, with the name
+        names = list(self.cell.supplies) + list(self.cell.pins) + list(self.cell.rail_supplies)
+        return {split_name(name): name for name in names}
+
+    def _is_well_port(self, name):
+        pin = self.cell.pins.get(name)
+        return pin is not None and pin.direction == "well"
+
     def _labels(self):
-        # Read labels from the top cell's conductor layers and list all other text as ignored
+        # Read the named labels in one pass over all text, and list every other text as ignored
         self.labels = []
-        for index, name, conductor in self._layers():
-            for text, x, y in _texts(self.top, index):
-                if conductor is None:
-                    self.ignored.append((name, text, "top cell, not a conductor layer"))
-                    continue
-                net = self.extraction.probe(conductor, x, y)
-                if net is None:
-                    raise DeckError(f"label {text} on {name} at {self._at(x, y)} "
-                                    f"lies on no {conductor}")
-                self.labels.append(Label(text, conductor, name, x, y, net.cluster_id))
-            for text, x, y in _texts(self.top, index, below=True):
-                self.ignored.append((name, text, "below the top cell"))
+        named = self._named()
+        unknown = []
+        for index, kit_layer, conductor in self._layers():
+            shapes = self.top.begin_shapes_rec(index)
+            shapes.shape_flags = db.Shapes.STexts
+            while not shapes.at_end():
+                text = shapes.shape().text.transformed(shapes.trans())
+                owner = None if shapes.cell_index() == self.top.cell_index() else shapes.cell().name
+                shapes.next()
+                name = named.get((owner, text.string))
+                place = (kit_layer, text.string)
+                if owner is not None and name is None:
+                    self.ignored.append((*place, f"in {owner}, not named by the entry"))
+                elif conductor is None:
+                    self.ignored.append((*place, "not a conductor layer"))
+                elif conductor in WELLS and not self._is_well_port(name):
+                    why = "a supply or pin, which ties a well only as a well port" if name else "not named by the entry"
+                    self.ignored.append((*place, f"on {conductor}, {why}"))
+                elif name is None:
+                    patterns = [pattern for pattern in self.cell.ignore if fnmatch.fnmatchcase(text.string, pattern)]
+                    if patterns:
+                        self.ignored.append((*place, f"matches {patterns[0]} of the entry's ignore list"))
+                    else:
+                        unknown.append((text, kit_layer))
+                else:
+                    net = self.extraction.probe(conductor, text.x, text.y)
+                    if net is None:
+                        raise DeckError(f"label {name} on {kit_layer} at {self._at(text.x, text.y)} "
+                                        f"lies on no {conductor}")
+                    self.labels.append(Label(name, conductor, kit_layer, text.x, text.y, net.cluster_id))
 
         # Hold the labels to the domains file
         cell, path = self.cell, self.domains.path
+        if unknown:
+            text, kit_layer = unknown[0]
+            more = f"; {len(unknown) - 1} more labels are not either" if len(unknown) > 1 else ""
+            raise DeckError(f"label {text.string} on {kit_layer} is not a supply or pin of {cell.name} in {path}, "
+                            f"nor in its ignore list (at {self._at(text.x, text.y)}){more}")
         names = {label.text for label in self.labels}
-        for label in self.labels:
-            if label.text not in cell.supplies and label.text not in cell.pins:
-                raise DeckError(f"label {label.text} on {label.layer} is not a supply or pin of {cell.name} "
-                                f"in {path}")
-        for supply in cell.supplies:
-            if supply not in names:
-                raise DeckError(f"supply {supply} that {path} gives {cell.name} is not labelled in the layout")
-        for pin in cell.pins:
-            if pin not in names:
-                raise DeckError(f"pin {pin} that {path} gives {cell.name} is not labelled in the layout")
-        self.read.append(f"{len(self.labels)} labels on conductor layers of the top cell: "
-                         + ", ".join(sorted(names)))
+        for kind, entries in (("supply", cell.supplies), ("pin", cell.pins)):
+            for name in entries:
+                if name not in names:
+                    owner, _ = split_name(name)
+                    hint = f"; the layout has no cell {owner}" if owner and self.layout.cell(owner) is None else ""
+                    raise DeckError(f"{kind} {name} that {path} gives {cell.name} is not labelled in the layout{hint}")
+        self.read.append(f"{len(self.labels)} labels on conductor layers: " + ", ".join(sorted(names)))
 
     def _devices(self):
         self.devices = self.extraction.devices()
@@ -150,9 +175,9 @@ class Deck:
         for device in self.devices:
             counts[device.device_class().name] += 1
         self.device_counts = dict(counts)
-        mos = sum(count for model, count in counts.items() if model.endswith("mos"))
-        if self.cell.kind in ("function", "block") and mos == 0:
-            raise DeckError(f"{self.cell.name} is a {self.cell.kind} cell and yields no MOS device")
+        active = sum(count for model, count in counts.items() if model.endswith("mos") or model in DIODES)
+        if self.cell.kind in ("function", "block") and active == 0:
+            raise DeckError(f"{self.cell.name} is a {self.cell.kind} cell and yields no MOS and no diode")
         listed = ", ".join(f"{model} {count}" for model, count in sorted(counts.items())) or "none"
         self.read.append(f"devices: {listed}")
 
@@ -175,19 +200,12 @@ class Deck:
         # Give each net its supply labels and well ports as supplies
         self.net_supplies = defaultdict(dict)
         for label in self.labels:
-            if label.text in self.cell.supplies:
-                self.net_supplies[label.net][label.text] = self.cell.supplies[label.text]
-            elif self.cell.pins[label.text].direction == "well":
-                pin = self.cell.pins[label.text]
-                self.net_supplies[label.net][label.text] = pin.domain
+            supply = self.cell.supply_named(label.text)
+            if supply is not None:
+                self.net_supplies[label.net][label.text] = supply
+            elif self._is_well_port(label.text):
+                self.net_supplies[label.net][label.text] = self.cell.pins[label.text].domain
         self.sources = set(self.net_supplies)
-
-        # Every net with a well tie must carry a supply
-        for net, region in self._net_regions("ntap").items():
-            if net not in self.sources:
-                point = inner_point(next(region.each()))
-                raise DeckError(f"net with an ntap1 at {self._at(point.x, point.y)} "
-                                "carries no supply")
 
     def _net_regions(self, name):
         # Give each net that has shapes on a layer its merged region there
@@ -212,8 +230,8 @@ class Deck:
         self.input_seeds = defaultdict(set)
         fed = self._slice_inputs() if self.cell.kind == "block" else defaultdict(list)
         for pin in self.cell.inputs:
-            nets = {label.net for label in self.labels if label.text == pin.name}
-            for net in nets:
+            nets = {label.net: label for label in self.labels if label.text == pin.name}
+            for net, label in nets.items():
                 domains = [(f"{self.cell.name} {pin.name}", pin.domain)] if pin.domain else []
                 domains += fed.get(net, [])
                 if not domains:
@@ -222,8 +240,8 @@ class Deck:
                 levels = {supply.level for _, supply in domains}
                 if len(levels) > 1:
                     listed = ", ".join(f"{where} {supply}" for where, supply in domains)
-                    self._find(BLOCK_CHECK, f"input {pin.name} has more than one domain: {listed}",
-                               self._net_shapes(net))
+                    self._find(BLOCK_CHECK, f"input {pin.name} at {self._at(label.x, label.y)} has more than one "
+                               f"domain: {listed}", self._net_shapes(net))
                 self.input_seeds[net] |= {supply for _, supply in domains}
         if self.cell.kind == "block":
             self.ran.append(BLOCK_CHECK)
@@ -310,6 +328,9 @@ class Deck:
     def _at(self, x, y):
         return f"({x * self.dbu:.6g}, {y * self.dbu:.6g}) um"
 
+    def _at_point(self, point):
+        return self._at(point.x, point.y)
+
     def _highest(self, net_id):
         levels = self.reach.get(net_id, set())
         return max(levels, key=lambda supply: supply.volts) if levels else None
@@ -336,23 +357,19 @@ class Deck:
                 if high:
                     exposed.append(f"{word} on {self._net_name(net.cluster_id)} reaches {', '.join(high)}")
             if exposed:
-                self._find("lv exposure", f"{device.device_class().name} {self._where(device)}: "
-                           + "; ".join(exposed), self._terminal_shapes(device, "G"))
+                gate = self._terminal_shapes(device, "G")
+                where = f"at {self._at_point(gate[0].bbox().center())}" if gate else "(no gate shape)"
+                self._find("lv exposure", f"{device.device_class().name} {where}: " + "; ".join(exposed), gate)
         self.notes["lv exposure"].append(f"{len(lv)} lv devices")
-
-    def _where(self, device):
-        shapes = self._terminal_shapes(device, "G")
-        if not shapes:
-            return "(no gate shape)"
-        point = shapes[0].bbox().center()
-        return f"at {self._at(point.x, point.y)}"
 
     def check_supply_short(self):
         self.ran.append("supply short")
         for net, supplies in self.net_supplies.items():
             if len({supply.level for supply in supplies.values()}) > 1:
                 listed = ", ".join(f"{label} as {supply}" for label, supply in sorted(supplies.items()))
-                self._find("supply short", f"one net carries {listed}", self._net_shapes(net))
+                first = min((label for label in self.labels if label.net == net), key=lambda label: label.text)
+                self._find("supply short", f"one net at {self._at(first.x, first.y)} carries {listed}",
+                           self._net_shapes(net))
         self.notes["supply short"].append(f"{len(self.net_supplies)} labelled nets")
 
     def _edge_box(self, edge):
@@ -360,14 +377,17 @@ class Deck:
         return db.Region(db.Box(self.outline.left, y - 1, self.outline.right, y + 1))
 
     def _rails(self, edge):
-        # Give the nets of Metal1 that cross or touch one horizontal edge of the outline, found once an edge
+        # Give each net of Metal1 that crosses or touches one horizontal edge of the outline a point on it
         if edge not in self.rails:
             metal = self.extraction.region("Metal1")
-            self.rails[edge] = set()
-            for polygon in metal.interacting(self._edge_box(edge)).each():
+            strip = self._edge_box(edge)
+            self.rails[edge] = {}
+            for polygon in metal.interacting(strip).each():
                 net = self.extraction.l2n.probe_net(metal, inner_point(polygon))
-                if net is not None:
-                    self.rails[edge].add(net.cluster_id)
+                if net is None:
+                    raise DeckError(f"Metal1 on the {edge} edge at {self._at_point(polygon.bbox().center())} "
+                                    "has no net")
+                self.rails[edge].setdefault(net.cluster_id, (db.Region(polygon) & strip).bbox().center())
         return self.rails[edge]
 
     def check_rail_use(self):
@@ -375,105 +395,106 @@ class Deck:
             self.not_applicable["rail use"] = "not a row cell"
             return
         self.ran.append("rail use")
-        for edge in ("bottom", "top"):
+        for edge in EDGES:
+            rail = self.cell.rails[edge]
             rails = self._rails(edge)
-            for net in rails:
+            for net, point in rails.items():
                 supplies = self.net_supplies.get(net, {})
-                kinds = {supply.kind for supply in supplies.values()}
+                other = sorted(label for label, supply in supplies.items() if supply.level != rail.level)
+                at = self._at_point(point)
                 shapes = self._net_shapes(net, ["Metal1"])
-                if "VDDH" in kinds:
-                    self._find("rail use", f"VDDH on the {edge} boundary rail ({self._net_name(net)})", shapes)
-                elif not kinds or not kinds <= {"VSS", "VDDL"}:
-                    self._find("rail use", f"the {edge} boundary rail ({self._net_name(net)}) is not VSS or VDDL",
-                               shapes)
-            self.notes["rail use"].append(f"{edge}: " + (", ".join(self._net_name(net) for net in rails) or "no rail"))
+                if not supplies:
+                    self._find("rail use", f"the {edge} boundary rail at {at} carries no supply, where the entry "
+                               f"gives {rail}", shapes)
+                elif other:
+                    self._find("rail use", f"{'/'.join(other)} on the {edge} boundary rail at {at}, where the "
+                               f"entry gives {rail}", shapes)
+            listed = ", ".join(self._net_name(net) for net in rails) or "no rail"
+            self.notes["rail use"].append(f"{edge} {rail.label}: {listed}")
 
     def _bands(self, polygon):
-        # Give (name, supply levels) of each band that the frame gives a well polygon
+        # Give (name, supply levels) of each band that the frame gives a well polygon, rails from the entry
         piece = db.Region(polygon)
         bands = []
-        for edge in ("top", "bottom"):
+        for edge in EDGES:
             if piece.interacting(self._edge_box(edge)).count():
-                levels = {supply.level: supply for net in self._rails(edge)
-                          for supply in self.net_supplies.get(net, {}).values()}
-                bands.append((f"the {edge} rail band", levels))
+                supply = self.cell.rails[edge]
+                bands.append((f"the {edge} rail band", {supply.level: supply}))
         if not bands:
             levels = {supply.level: supply for supply in self.cell.supplies.values() if supply.kind == "VDDH"}
             bands.append(("the interior VDDH band", levels))
         return bands
 
     def _p_regions(self):
-        # Give each well net its P+ regions as (P+ net, model, a point of the P+ diffusion)
-        found = defaultdict(set)
-        for device in self.devices:
-            model = device.device_class().name
-            if model.endswith("pmos"):
-                pairs = [("S", "B"), ("D", "B")]
-            elif model == "dpantenna":
-                pairs = [("A", "C")]
-            else:
-                continue
-            for plus, well in pairs:
-                plus_net, well_net = device.net_for_terminal(plus), device.net_for_terminal(well)
-                shapes = self._terminal_shapes(device, plus)
-                if plus_net is None or well_net is None or not shapes:
-                    continue
-                point = inner_point(shapes[0])
-                found[well_net.cluster_id].add((plus_net.cluster_id, model, (point.x, point.y)))
+        # Give each well net its P+ regions as (P+ net, kind, point), from the geometry gathered once
+        found = defaultdict(list)
+        for kind, (conductor, region) in self.extraction.plus.items():
+            for polygon in region.merged().each():
+                point = inner_point(polygon)
+                plus = self.extraction.probe_region(conductor, point)
+                well = self.extraction.probe_region("nwell", point)
+                if plus is None or well is None:
+                    raise DeckError(f"P+ of {kind} at {self._at_point(point)} has no net of its own or of its well")
+                found[well.cluster_id].append((plus.cluster_id, kind, point))
         return found
 
     def check_well_tie(self):
         self.ran.append("well tie")
         wells = self._net_regions("nwell")
+        tapped = set(self._net_regions("ntap"))
         p_regions = self._p_regions()
         for net, region in wells.items():
             ties = {supply.level: supply for supply in self.net_supplies.get(net, {}).values()}
             shapes = list(region.each())
+            at = self._at_point(inner_point(shapes[0]))
             name = self._net_name(net)
             if not ties:
                 if self.cell.kind == "fill":
-                    self.notes["well tie"].append(f"NWell {name} untied, left to the row (fill cell)")
+                    self.notes["well tie"].append(f"NWell at {at} untied, left to the row (fill cell)")
                 else:
-                    self._find("well tie", f"NWell {name} is tied to no supply", shapes)
+                    why = "its ntap1 carries no supply" if net in tapped else "it has no ntap1 and no well port"
+                    self._find("well tie", f"NWell at {at} is tied to no supply: {why}", shapes)
                 continue
             if len(ties) > 1:
                 listed = ", ".join(str(supply) for supply in ties.values())
-                self._find("well tie", f"NWell {name} is tied to {listed}", shapes)
+                self._find("well tie", f"NWell at {at} is tied to {listed}", shapes)
                 continue
             tie = next(iter(ties.values()))
 
             # Each P+ region against its well's tie
-            plus_regions = sorted(p_regions.get(net, ()))
-            for plus, model, _ in plus_regions:
+            plus_regions = p_regions.get(net, [])
+            for plus, kind, point in plus_regions:
                 high = self._highest(plus)
                 if high is not None and high.volts > tie.volts:
-                    self._find("well tie", f"P+ of {model} on {self._net_name(plus)} reaches {high}, above its "
-                               f"well's tie {tie}", self._net_shapes(plus, ["Metal1"]) or shapes)
+                    self._find("well tie", f"P+ of {kind} at {self._at_point(point)} on {self._net_name(plus)} "
+                               f"reaches {high}, above its well's tie {tie}",
+                               self._net_shapes(plus, ["Metal1"]) or shapes)
             if self.cell.row:
                 self._check_bands(name, tie, region, plus_regions)
         self.notes["well tie"].append(f"{len(wells)} NWell nets, "
-                                      f"{sum(len(pairs) for pairs in p_regions.values())} P+ regions")
+                                      f"{sum(len(found) for found in p_regions.values())} P+ regions")
         self.wells = wells
 
     def _check_bands(self, name, tie, region, plus_regions):
         # On row cells each well polygon answers to its band: P+ not below it, and a well with no P+ tied to it
         for polygon in region.each():
-            inside = [(plus, model) for plus, model, point in plus_regions if polygon.inside(db.Point(*point))]
+            inside = [(plus, kind, point) for plus, kind, point in plus_regions if polygon.inside(point)]
+            at = self._at_point(inner_point(polygon))
             for band_name, band in self._bands(polygon):
                 wanted = ", ".join(str(supply) for supply in band.values())
                 if not band:
-                    self._find("well tie", f"NWell {name} lies in {band_name}, which has no supply in this cell",
-                               [polygon])
+                    self._find("well tie", f"NWell {name} in {band_name} at {at}: the cell has no supply for this "
+                               "band", [polygon])
                     continue
-                for plus, model in inside:
+                for plus, kind, point in inside:
                     high = self._highest(plus)
                     if high is not None and high.volts < max(supply.volts for supply in band.values()):
-                        self._find("well tie", f"P+ of {model} on {self._net_name(plus)} reaches at most {high}, "
-                                   f"below {wanted} of {band_name}",
+                        self._find("well tie", f"P+ of {kind} at {self._at_point(point)} on {self._net_name(plus)} "
+                                   f"reaches at most {high}, below {wanted} of {band_name}",
                                    self._net_shapes(plus, ["Metal1"]) or [polygon])
                 if not inside and tie.level not in band:
-                    self._find("well tie", f"NWell {name} in {band_name} has no P+ and is tied to {tie}, not to "
-                               f"{wanted}", [polygon])
+                    self._find("well tie", f"NWell {name} in {band_name} at {at} has no P+ and is tied to {tie}, "
+                               f"not to {wanted}", [polygon])
 
     def check_well_spacing(self):
         self.ran.append("well spacing")
@@ -489,7 +510,8 @@ class Deck:
                 pairs = by_level[first].separation_check(by_level[second], distance)
                 for pair in pairs.each():
                     self._find("well spacing", f"NWells on {first[0]} and {second[0]} are "
-                               f"{pair.distance() * self.dbu:.6g} um apart, under NW.b1 ({self.nw_b1:g} um)", [pair])
+                               f"{pair.distance() * self.dbu:.6g} um apart at {self._at_point(pair.bbox().center())}, "
+                               f"under NW.b1 ({self.nw_b1:g} um)", [pair])
         self.notes["well spacing"].append(f"{len(levels)} well supplies compared at NW.b1 = {self.nw_b1:g} um")
 
 

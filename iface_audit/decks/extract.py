@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from ..kit import KIT, layer, layer_names
+from ..kit import KIT, layer, layer_names, rule
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
@@ -10,11 +10,17 @@ VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 # Layers that carry nets, and the purposes whose text names them
 CONDUCTORS = {"GatPoly": "poly", "NWell": "nwell", "Substrate": "pwell",
               **{metal: metal for metal in METALS}}
-LABEL_PURPOSES = ("drawing", "pin", "text")
+LABEL_PURPOSES = ("drawing", "pin", "label", "text")
+WELLS = ("nwell", "pwell")
 
 MOS = ["sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos"]
-DIODES = ["dantenna", "dpantenna"]
+
+# Antenna diodes under Recog.diode and the kit's ESD diodes under Recog.esd, by the side that is not the well
+DIODES = ["dantenna", "dpantenna", "diodevdd", "diodevss"]
+P_SIDE_DIODES = {"dpantenna": "Recog.diode", "diodevdd": "Recog.esd"}
+N_SIDE_DIODES = {"dantenna": "Recog.diode", "diodevss": "Recog.esd"}
 RESISTORS = ["rsil", "rppd", "rhigh"]
+
 
 
 class ExtractionError(Exception):
@@ -67,7 +73,7 @@ class Extraction:
         get = self._input
         activ, gatpoly, nwell = get("Activ"), get("GatPoly"), get("NWell")
         psd, nsd, nsd_block = get("pSD"), get("nSD"), get("nSD.block")
-        thick, recog_diode = get("ThickGateOx"), get("Recog.diode")
+        thick, recog = get("ThickGateOx"), {name: get(name) for name in ("Recog.diode", "Recog.esd")}
         polyres, res_mark, extblock = get("PolyRes"), get("RES"), get("EXTBlock")
 
         # Wells: the substrate is the cell's extent outside NWell and PWell blocks
@@ -75,6 +81,18 @@ class Extraction:
         pwell_allowed = extent - get("PWell.block")
         self._keep("nwell", nwell)
         pwell = self._keep("pwell", pwell_allowed - nwell)
+
+        # Join the substrate under NWell rings, except where drawn nBuLay isolates a PWell
+        nbulay_drawn = get("nBuLay")
+        holes = nwell.holes() - nwell
+        self._keep("pwell_sub", pwell_allowed - nbulay_drawn.interacting(holes))
+
+        # Generate nBuLay under wide NWells as the kit's main DRC deck does, 5 nm short of the rule values
+        shrink = rule("NW_NBL") + rule("NBL_a") / 2 - 0.005
+        grow = rule("NBL_a") / 2 - 0.005
+        generated = nwell.sized(-round(shrink / self.layout.dbu)).sized(round(grow / self.layout.dbu))
+        generated -= get("nBuLay.block") + res_mark
+        self._keep("nbulay", generated + nbulay_drawn)
 
         # Diffusions, gates and ties
         nactiv = activ - (psd + nsd_block)
@@ -85,24 +103,36 @@ class Extraction:
         ngate, pgate = nactiv & gate, pactiv & gate
         self._keep("ngate_lv", ngate - thick)
         self._keep("ngate_hv", ngate & thick)
-        self._keep("pgate_lv", pgate - thick)
-        self._keep("pgate_hv", pgate & thick)
+        pgate_lv = self._keep("pgate_lv", pgate - thick)
+        pgate_hv = self._keep("pgate_hv", pgate & thick)
+        self._keep("gate", gate)
         self._keep("nsd", (nactiv - nwell).interacting(ngate) - ngate)
-        self._keep("psd", (pactiv & nwell).interacting(pgate) - pgate)
-        self._keep("ntap", ((nactiv & nwell) - recog_diode) - gatpoly)
-        self._keep("ptap", ((pactiv & pwell) - recog_diode) - gatpoly)
+        psd_fet = self._keep("psd", (pactiv & nwell).interacting(pgate) - pgate)
+        recog_all = recog["Recog.diode"] + recog["Recog.esd"]
+        self._keep("ntap", ((nactiv & nwell) - recog["Recog.diode"]) - gatpoly)
+        self._keep("ptap", ((pactiv & pwell) - recog["Recog.diode"]) - gatpoly)
+
+        # P+ in NWell outside MOS, and each diode's P+ once for each of its two layers
+        pplus = self._keep("pplus", ((pactiv & nwell) - gatpoly).not_interacting(pgate))
+        for model, marker in P_SIDE_DIODES.items():
+            self._keep(f"{model}_p", pplus & recog[marker])
+            self._keep(f"{model}_n", pplus & recog[marker])
+
+        # Keep the P+ regions by what they belong to apart from the device layers, to which extraction adds terminals
+        self.plus = {"sg13_lv_pmos": ("psd", psd_fet.interacting(pgate_lv)),
+                     "sg13_hv_pmos": ("psd", psd_fet.interacting(pgate_hv)),
+                     **{model: ("pplus", pplus & recog[marker]) for model, marker in P_SIDE_DIODES.items()},
+                     "P+ diffusion": ("pplus", pplus - recog_all)}
+
+        # N+ diodes in the substrate, outside every gate and tie
+        nplus = ((nactiv - nwell) - gatpoly).not_interacting(ngate)
+        for model, marker in N_SIDE_DIODES.items():
+            self._keep(f"{model}_n", nplus & recog[marker])
+            self._keep(f"{model}_p", nplus & recog[marker])
 
         # Butted taps join a source to its tie
         self._keep("nsd_ptap", self._abutment(self.regions["nsd"], self.regions["ptap"]))
-        self._keep("psd_ntap", self._abutment(self.regions["psd"], self.regions["ntap"]))
-
-        # Antenna diodes
-        dantenna_n = ((recog_diode & activ) - psd) - nwell
-        self._keep("dantenna_n", dantenna_n)
-        self._keep("dantenna_p", (recog_diode & pwell).covering(dantenna_n))
-        dpantenna_p = recog_diode & pactiv
-        self._keep("dpantenna_p", dpantenna_p)
-        self._keep("dpantenna_n", dpantenna_p.inside(nwell))
+        self._keep("psd_ntap", self._abutment(psd_fet + pplus, self.regions["ntap"]))
 
         # Poly resistors: the body is PolyRes, with GatPoly only at its ends
         # rhigh has both implants, rppd pSD only, and rsil neither but the RES mark.
@@ -110,6 +140,9 @@ class Extraction:
         self._keep("rhigh", body & psd & nsd)
         self._keep("rppd", (body & psd) - nsd - nsd_block)
         self._keep("rsil", (body & res_mark) - psd - nsd - nsd_block)
+
+        # Recognition marks, each of which must yield a device
+        self.recognition = recog
 
         # Contacts and the metal stack
         self._keep("Cont", get("Cont"))
@@ -130,6 +163,8 @@ class Extraction:
             self.l2n.extract_devices(extractor, {"SD": regions[f"{kind}sd"], "G": regions[f"{kind}gate_{flavour}"],
                                                  "tG": regions["poly"],
                                                  "W": regions["pwell" if kind == "n" else "nwell"]})
+
+        # Each diode's two layers are the same region: one joins the contacts, the other the well below
         for model in DIODES:
             self.l2n.extract_devices(db.DeviceExtractorDiode(model),
                                      {"P": regions[f"{model}_p"], "N": regions[f"{model}_n"]})
@@ -141,11 +176,14 @@ class Extraction:
 
     def _connect(self):
         regions, connect = self.regions, self.l2n.connect
-        for name in ["nwell", "pwell", "poly", "nsd", "psd", "ntap", "ptap", "Cont"] + METALS + VIAS:
+        for name in ["nwell", "pwell", "pwell_sub", "nbulay", "poly", "nsd", "psd", "pplus", "ntap", "ptap",
+                     "Cont"] + METALS + VIAS:
             connect(regions[name])
         connect(regions["nwell"], regions["ntap"])
+        connect(regions["nwell"], regions["nbulay"])
+        connect(regions["pwell"], regions["pwell_sub"])
         self.l2n.soft_connect(regions["ptap"], regions["pwell"])
-        for name in ["ntap", "ptap", "poly", "nsd", "psd"]:
+        for name in ["ntap", "ptap", "poly", "nsd", "psd", "pplus"]:
             connect(regions[name], regions["Cont"])
         connect(regions["Cont"], regions["Metal1"])
         for lower, via, upper in zip(METALS, VIAS, METALS[1:]):
@@ -154,18 +192,31 @@ class Extraction:
         connect(regions["nsd"], regions["nsd_ptap"])
         connect(regions["nsd_ptap"], regions["ptap"])
         connect(regions["psd"], regions["psd_ntap"])
+        connect(regions["pplus"], regions["psd_ntap"])
         connect(regions["psd_ntap"], regions["ntap"])
-        connect(regions["dantenna_n"], regions["Cont"])
-        connect(regions["dantenna_p"], regions["pwell"])
-        connect(regions["dpantenna_n"], regions["nwell"])
-        connect(regions["dpantenna_p"], regions["Cont"])
+        for model in P_SIDE_DIODES:
+            connect(regions[f"{model}_p"], regions["pplus"])
+            connect(regions[f"{model}_n"], regions["nwell"])
+        for model in N_SIDE_DIODES:
+            connect(regions[f"{model}_n"], regions["Cont"])
+            connect(regions[f"{model}_p"], regions["pwell"])
 
     def region(self, name):
         return self.regions[name]
 
     def probe(self, conductor, x, y):
         # Give the net under a point of a conductor, or None
-        return self.l2n.probe_net(self.regions[CONDUCTORS[conductor]], db.Point(x, y))
+        return self.probe_region(CONDUCTORS[conductor], db.Point(x, y))
+
+    def probe_region(self, name, point):
+        return self.l2n.probe_net(self.regions[name], point)
+
+    def unrecognised(self):
+        # Give (mark, polygon) of each Recog.diode or Recog.esd region that holds no device
+        devices = self.regions["gate"] + self.regions["dantenna_n"] + self.regions["diodevss_n"] \
+            + self.regions["dpantenna_p"] + self.regions["diodevdd_p"]
+        return [(mark, polygon) for mark, region in self.recognition.items()
+                for polygon in region.merged().not_interacting(devices).each()]
 
     def shapes(self, net, name):
         return self.l2n.shapes_of_net(net, self.regions[name], True)

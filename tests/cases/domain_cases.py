@@ -5,7 +5,7 @@ import klayout.db as db
 import well_gap
 import writer
 from iface_audit import build, frame
-from iface_audit.decks.domainfile import entry_text
+from iface_audit.decks import domainfile
 from iface_audit.kit import layer, rule
 from iface_audit.pcells import ntap1, poly_contact, ptap1, via1, via2
 from iface_audit.pcells.mos import chain
@@ -14,7 +14,6 @@ from iface_audit.pcells.shapes import draw, label
 WIDTH = 10 * frame.SITE
 STRIP = rule("Cnt_a")
 LV_GATE_Y = (frame.LV_NMOS_BAND[1] + frame.LV_PMOS_BAND[0]) / 2
-HV_GATE_Y = (frame.HV_NMOS_BAND[1] + frame.HV_PMOS_BAND[0]) / 2
 
 
 def vline(cell, x, y1, y2, name="Metal1"):
@@ -89,23 +88,55 @@ def core_inverter(layout):
     return cell
 
 
-def hv_inverter(layout, name="case_hv_inverter"):
-    # Draw an hv inverter on VDDH with its input A as a Metal2 pin on track 2
-    cell = slice_cell(layout, name)
+def hv_inverter_devices(cell, pmos_y=frame.HV_PMOS_BAND[0], pmos_source_y=frame.VDDH_TRACK[0], gate_y=None):
+    # Draw an hv inverter with its input A as a Metal2 pin on track 2 and its PMOS source run to pmos_source_y
     nmos = chain(cell, "sg13_hv_nmos", 1.4, frame.HV_NMOS_BAND[1], [(0.45, 1.0)], top=True)
-    pmos = chain(cell, "sg13_hv_pmos", 1.4, frame.HV_PMOS_BAND[0], [(0.45, 1.0)])
+    pmos = chain(cell, "sg13_hv_pmos", 1.4, pmos_y, [(0.45, 1.0)])
     gate = nmos.gates[0]
+    gate_y = (nmos.y2 + pmos.y1) / 2 if gate_y is None else gate_y
     draw(cell, "GatPoly", gate.x - gate.length / 2, nmos.y2, gate.x + gate.length / 2, pmos.y1)
     pin_x = frame.track_x(2)
-    draw(cell, "GatPoly", pin_x, HV_GATE_Y - 0.1, gate.x, HV_GATE_Y + 0.1)
-    poly_contact(cell, pin_x, HV_GATE_Y, metal_horizontal=False)
-    via1(cell, pin_x, HV_GATE_Y, metal1_horizontal=False)
-    frame.signal_pin(cell, "A", 2, 1.0, 5.0, text_y=HV_GATE_Y)
+    draw(cell, "GatPoly", pin_x, gate_y - 0.1, gate.x, gate_y + 0.1)
+    poly_contact(cell, pin_x, gate_y, metal_horizontal=False)
+    via1(cell, pin_x, gate_y, metal1_horizontal=False)
+    frame.signal_pin(cell, "A", 2, 1.0, 5.0, text_y=gate_y)
     vline(cell, nmos.columns[0].x, nmos.y1, 0.0)
-    vline(cell, pmos.columns[0].x, pmos.y2, frame.VDDH_TRACK[0])
+    vline(cell, pmos.columns[0].x, pmos.y2, pmos_source_y)
     vline(cell, nmos.columns[1].x, nmos.y1, pmos.y2)
     label(cell, "Metal1.text", "Y", nmos.columns[1].x, (nmos.y1 + nmos.y2) / 2)
+    return nmos, pmos
+
+
+def hv_inverter(layout, name="case_hv_inverter"):
+    cell = slice_cell(layout, name)
+    hv_inverter_devices(cell)
     return cell
+
+
+def hv_slice(layout):
+    # Draw an hv inverter slice that ties its own wells and uses no VDDL, though its top rail carries VDDL
+    cell = slice_cell(layout, "case_hv_slice", ports=False)
+    frame.rail_taps(cell, 0.24, WIDTH - 0.24)
+    frame.vddh_tap(cell, 0.24, WIDTH - 0.24)
+    hv_inverter_devices(cell)
+    return cell
+
+
+def hv_row(layout, name="case_hv_row"):
+    # Draw an hv inverter in the style of a thick-oxide standard cell: VDDH on the top rail over its NWell
+    cell = frame.new_cell(layout, name, WIDTH)
+    draw(cell, "NWell", 0.0, frame.VDDL_WELL[0], WIDTH, frame.VDDL_WELL[1])
+    draw(cell, "ThickGateOx", 0.0, frame.TGO_MARGIN, WIDTH, frame.HEIGHT - frame.TGO_MARGIN)
+    for supply, (bottom, top) in (("VSS", frame.VSS_RAIL), ("VDDH", frame.VDDL_RAIL)):
+        draw(cell, "Metal1", 0.0, bottom, WIDTH, top)
+        frame.pin(cell, supply, "Metal1", 0.0, bottom, WIDTH, top)
+    frame.rail_taps(cell, 0.24, WIDTH - 0.24)
+    hv_inverter_devices(cell, pmos_y=frame.LV_PMOS_BAND[0], pmos_source_y=frame.HEIGHT, gate_y=4.0)
+    return cell
+
+
+def hv_row_on_vddl_rails(layout):
+    return hv_row(layout, "case_hv_row_on_vddl_rails")
 
 
 def pplus_above_tie(layout):
@@ -276,22 +307,31 @@ def block_conflict(layout):
     return block(layout, "case_block_conflict", ["iface_lsup_1", "case_hv_inverter"])
 
 
-MAKERS = [lv_inverter, lv_input_vddh, well_untied, core_inverter, hv_inverter, pplus_above_tie,
+MAKERS = [lv_inverter, lv_input_vddh, well_untied, core_inverter, hv_inverter, hv_slice, hv_row,
+          hv_row_on_vddl_rails, pplus_above_tie,
           hv_pmos_from_vddl, empty_band_right, empty_band_on_vddl, vddl_vddh_joined, two_grounds,
           rail_vddh, rail_unlabelled, ntap_no_supply, gap_under, gap_at, gap_joined, block_clean,
           block_conflict]
 
 # Domains files of the cases
 GENERATOR = "tests/cases/domain_cases.py"
+SLICE_RAILS = ("VSS", "VDDL")
 SUPPLIES = {"VSS": ("VSS", 0.0), "VDDL": ("VDDL", 1.32), "VDDH": ("VDDH", 3.60)}
 ALL = list(SUPPLIES)
 PORTS = writer.well_ports("VNWL", "VNWH", "VSUB")
+
+
+def entry_text(name, kind, supplies, pins=(), row=None, rails=SLICE_RAILS):
+    # Give a slice the frame's rails unless it is not a row cell
+    row_cell = row if row is not None else kind != "block"
+    return domainfile.entry_text(name, kind, supplies, pins, row, rails if row_cell else None)
 
 
 def inverter_pins(domain):
     return [("A", "input", domain), ("Y", "output", "VDDL")]
 
 
+HV_PINS = [("A", "input", "VDDH"), ("Y", "output", "VDDH")]
 CORE_INVERTER = entry_text("case_core_inverter", "function", ["VSS", "VDDL"],
                       inverter_pins("VDDL") + writer.well_ports("VNWL", "VSUB"))
 DOMAINS = writer.domains_file({**SUPPLIES, "vss": ("VSS", 0.0), "iovss": ("VSS", 0.0)}, [
@@ -299,7 +339,10 @@ DOMAINS = writer.domains_file({**SUPPLIES, "vss": ("VSS", 0.0), "iovss": ("VSS",
     entry_text("case_lv_input_vddh", "function", ALL, inverter_pins("VDDH") + PORTS),
     entry_text("case_well_untied", "function", ALL, inverter_pins("VDDL")),
     CORE_INVERTER,
-    entry_text("case_hv_inverter", "function", ALL, [("A", "input", "VDDH"), ("Y", "output", "VDDH")] + PORTS),
+    entry_text("case_hv_inverter", "function", ALL, HV_PINS + PORTS),
+    entry_text("case_hv_slice", "function", ["VSS", "VDDH"], HV_PINS),
+    entry_text("case_hv_row", "function", ["VSS", "VDDH"], HV_PINS, rails=("VSS", "VDDH")),
+    entry_text("case_hv_row_on_vddl_rails", "function", ["VSS", "VDDH"], HV_PINS),
     entry_text("case_pplus_above_tie", "function", ALL, PORTS),
     entry_text("case_hv_pmos_from_vddl", "function", ALL, PORTS),
     entry_text("case_empty_band_right", "tie", ALL),

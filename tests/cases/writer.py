@@ -14,10 +14,15 @@ def main(description, makers, argv=None):
     # Write each case's layout as a GDS named after its cell
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("out")
+    parser.add_argument("--only", action="append", help="write only the case of this maker; may be repeated")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for make in makers:
+    unknown = set(args.only or ()) - {make.__name__ for make in makers}
+    if unknown:
+        parser.error(f"unknown makers: {', '.join(sorted(unknown))}")
+    chosen = [make for make in makers if not args.only or make.__name__ in args.only]
+    for make in chosen:
         layout = frame.new_layout()
         cell = make(layout)
         layout.write(str(out / f"{cell.name}.gds"))
@@ -37,7 +42,9 @@ def library_entry(name):
     # Copy a cell's entry from the project's own domains file
     cell = tomllib.loads((ROOT / "cells" / "domains.toml").read_text())["cells"][name]
     pins = [(pin, value["direction"], value.get("domain")) for pin, value in cell.get("pins", {}).items()]
-    return entry_text(name, cell["kind"], cell["supplies"], pins, cell.get("row"))
+    rails = cell.get("rails")
+    rails = (rails["bottom"], rails["top"]) if rails else None
+    return entry_text(name, cell["kind"], cell["supplies"], pins, cell.get("row"), rails, cell.get("ignore", ()))
 
 
 def domains_file(supplies, entries, generator):
