@@ -1,6 +1,7 @@
 # Domains deck
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -112,6 +113,30 @@ def test_case(maker, code, says, cases_file, tmp_path):
         assert says in result.stdout
 
 
+PLACE = re.compile(r"at \(-?[0-9.]+, -?[0-9.]+\) um")
+
+
+def test_every_finding_gives_its_place(cases_file, tmp_path):
+    # Run every flagged case and hold each printed finding and each marker to a place in um
+    checks = set()
+    flagged = [maker for maker, code, _ in CASES if code == FOUND] + ["ntap_no_supply"]
+    for maker in flagged:
+        gds, top = write_case(getattr(domain_cases, maker), tmp_path)
+        result = deck(gds, top, cases_file, tmp_path / maker)
+        findings = [line.strip() for line in result.stdout.splitlines() if line.startswith("  ")]
+        assert findings, f"{maker} gave no finding"
+        for line in findings:
+            assert PLACE.search(line), line
+            checks.add(line.split(":", 1)[0])
+        markers = rdb.ReportDatabase("")
+        markers.load(str(tmp_path / maker / "out" / f"{top}.lyrdb"))
+        for item in markers.each_item():
+            values = list(item.each_value())
+            assert PLACE.search(values[0].string()), values[0].string()
+            assert len(values) > 1, f"{maker}: a marker without a shape"
+    assert checks == set(CHECKS + ["input domain"])
+
+
 def test_distances_hold_at_a_finer_database_unit(cases_file, tmp_path):
     # Redraw the case at 0.5 nm, so that a distance read in database units is off by two
     layout = frame.new_layout()
@@ -195,6 +220,27 @@ def library_without(tmp_path, old, new=""):
 def cannot_run(result, says):
     assert result.returncode == CANNOT_RUN
     assert says in result.stderr
+
+
+def move_label(name, target):
+    def change(layout, cell):
+        moved = 0
+        for index in layout.layer_indexes():
+            for shape in list(cell.shapes(index).each(db.Shapes.STexts)):
+                if shape.text.string == name:
+                    cell.shapes(layout.layer(*layer(target))).insert(shape.text)
+                    shape.delete()
+                    moved += 1
+        assert moved == 1
+    return change
+
+
+def test_label_purpose_is_read_like_text(tmp_path):
+    gds, top = lsup_with(tmp_path, move_label("A", "Metal2.label"))
+    result = deck(gds, top, LIBRARY, tmp_path)
+    assert result.returncode == CLEAN
+    report = (tmp_path / "out" / f"{top}.txt").read_text()
+    assert "labels on conductor layers: A, VDDH" in report
 
 
 def test_misspelt_supply_label_fails(tmp_path):
