@@ -11,7 +11,7 @@ VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 CONDUCTORS = {"GatPoly": "poly", "NWell": "nwell", "Substrate": "pwell",
               **{metal: metal for metal in METALS}}
 LABEL_PURPOSES = ("drawing", "pin", "label", "text")
-WELLS = ("nwell", "pwell")
+WELLS = ("NWell", "Substrate")
 
 MOS = ["sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos"]
 
