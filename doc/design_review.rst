@@ -114,6 +114,71 @@ D5      the supplies of each cell in the file            pytest, test_domains (a
                                                          VDDH, passes on both)
 ======= ================================================ ==================================== ==========
 
+Findings on layouts drawn elsewhere
+-----------------------------------
+
+The probe's findings (H) and the reviewer's (R) on the deck's behaviour with layouts
+that this project did not draw. Each case is drawn by the project in tests/cases/.
+
+======= ================================================ ==================================== ==========
+Finding Handled by                                       Shown by                             State
+======= ================================================ ==================================== ==========
+H1      a well whose ntap1 carries no supply is a well   pytest, test_foreign (two floating   handled
+        tie finding, all of them in one run              guard rings give two findings at two
+                                                         places, exit 1); test_domains (an
+                                                         ntap1 on an unlabelled track is a
+                                                         finding, VDD_H still ends the run)
+H2      a child's label named as CELL/LABEL              pytest, test_foreign (a VDDH label   handled
+                                                         and an input label only in pad
+                                                         cells: exit 2 without the names,
+                                                         clean with them)
+H3      rails from the entry                             pytest, test_domains (an hv row cell handled
+                                                         with VDDH on its top rail is clean
+                                                         with rails VSS and VDDH)
+H4      a function or block cell stops only with no MOS  pytest, test_foreign (the kit's      handled
+        and no diode                                     antenna cell runs clean);
+                                                         test_domains (a fill slice entered
+                                                         as a function cell ends the run)
+H5      a place in um on every finding                   pytest, test_domains (every printed  handled
+                                                         finding and every marker of every
+                                                         flagged case, all six checks)
+H6      linear steps and kept hierarchy at chip scale    the chip-sized layout timed beside   open,
+                                                         the kit's DRC                        plan:review:H6
+H7      nBuLay joins the NWells it touches, drawn and    pytest, test_foreign (two wells      handled
+        generated; drawn nBuLay under a ring isolates    joined only by nBuLay are one tied
+        its PWell                                        net; an isolation box with no ntap1
+                                                         gives one finding; the substrate is
+                                                         one net under plain rings and two
+                                                         with a box)
+R1      the entry gives the rails; rail use never        pytest, test_domains (the planted    handled
+        infers them                                      vddh_on_shared_rail applied to a
+                                                         copy and drawn on an hv slice that
+                                                         lists no VDDL is caught; the hv row
+                                                         cell entered with VDDL rails is
+                                                         flagged); faults,
+                                                         vddh_on_shared_rail
+R2      a child's label read only in its named cell      pytest, test_foreign (the same text  handled
+                                                         in two pad cells on two nets: the
+                                                         named one is read and the other
+                                                         listed as ignored; naming the other
+                                                         cell gives a supply short)
+R3      every P+ region in an NWell judged against its   pytest, test_foreign (the kit's      handled
+        well's tie; the kit's ESD diodes extracted; a    diodevdd_2kv with its cathode on
+        Recog region without a device stops the run      VDDL is flagged, on VDDH it is
+                                                         clean; a stray Recog.esd or
+                                                         Recog.diode region ends the run)
+R4      a supply label ties a well only as a declared    pytest, test_foreign (a macro whose  handled
+        well port                                        PMOS well carries NWell text VDDH
+                                                         and no ntap1 gives a well tie
+                                                         finding, with the text listed as
+                                                         ignored)
+R5      an ignore list of label names or patterns        pytest, test_foreign (a flattened    handled
+                                                         block of the kit's standard cells
+                                                         with an lv inverter on VDDH: flagged
+                                                         with the list, exit 2 naming the
+                                                         first unknown label without it)
+======= ================================================ ==================================== ==========
+
 Cases of the second review
 --------------------------
 

@@ -6,7 +6,7 @@ belong. It extracts the layout's transistors, diodes, resistors and wells with i
 own KLayout netlist extraction, carries each supply's level over the channels of
 the extracted netlist, and then checks thin-oxide devices, supply shorts, boundary
 rails, well ties and well spacing. The kit's DRC and LVS decks see no supply
-domains, so this deck runs beside them on every cell and block.
+domains, so this deck runs beside them on every cell, block and chip.
 
 Run it on one cell of a GDS file:
 
@@ -37,6 +37,9 @@ Code Meaning
      counts as passed.
 ==== ======================================================================
 
+Every finding names its place in um, in the printed line, in the report and in
+its marker, which also carries the shapes involved.
+
 ``make audit`` and ``make domains`` run the deck on every built cell with
 cells/domains.toml, and ``make cell CELL=NAME`` on one. ``make routed`` runs it on
 the routed block (doc/routed.rst describes the block).
@@ -60,6 +63,7 @@ The project's own file is cells/domains.toml.
    [cells.my_shifter]
    kind = "function"
    supplies = ["vss", "vdd", "iovdd"]
+   rails = {bottom = "vss", top = "vdd"}
    pins.in = {direction = "input", domain = "vdd"}
    pins.out = {direction = "output", domain = "iovdd"}
 
@@ -76,9 +80,18 @@ cells.NAME.row       whether the cell is a row cell. Function, tie and fill cell
                      macro). A block never is one.
 cells.NAME.supplies  the supply labels that the cell uses. A library file may give
                      each cell only some of its supplies.
+cells.NAME.rails     on row cells only, and there required: the supply label of
+                     the ``bottom`` and the ``top`` boundary rail
 cells.NAME.pins      every pin with its ``direction`` (``input``, ``output``,
                      ``inout`` or ``well``) and the supply label of its ``domain``
+cells.NAME.ignore    label names or patterns (``*`` and ``?``, case sensitive) of
+                     top-cell text that the deck lists as ignored
 ==================== ==========================================================
+
+The deck reads a rail's label as the rail's supply even where the cell lists no
+such supply, so that a slice which uses only VSS and VDDH may still carry VDDL on
+its shared top rail. The project's slices give VSS at the bottom and VDDL at the
+top. A cell for rows of thick-oxide cells gives VSS and its VDDH supply.
 
 A pin of direction ``well`` ties the well or substrate under its label to its
 domain. The project's function slices bring out VNWL, VNWH and VSUB this way. A
@@ -87,12 +100,48 @@ input pins that it feeds. The deck finds those pins by the labels of the cells
 placed directly in the block's top cell, and their domains in the entries of those
 cells in the same file.
 
+A pad cell
+~~~~~~~~~~
+
+Chips drawn elsewhere often keep their supply and pad labels in pad cells. Name
+such a label as ``CELL/LABEL``. The deck then reads the text LABEL only in CELL's
+own shapes, at every placement of CELL, and gives it to the net it lies on in the
+top cell. The same text in any other cell stays ignored.
+
+.. code-block:: toml
+
+   [cells.pad_ring]
+   kind = "function"
+   row = false
+   supplies = ["vss", "vdd", "iopad/iovdd"]
+   pins."inpad/in" = {direction = "input", domain = "vdd"}
+   pins.out = {direction = "output", domain = "iovdd"}
+
+A pin's domain names the supply label itself (``iovdd`` here), wherever that label
+is read.
+
+A flattened block
+~~~~~~~~~~~~~~~~~
+
+A block whose standard cells are flattened brings their pin text into its top cell.
+List that text under ``ignore`` and give the block's own labels as usual:
+
+.. code-block:: toml
+
+   [cells.std_block]
+   kind = "block"
+   supplies = ["vss", "vdd", "iovdd"]
+   pins.in = {direction = "input", domain = "vdd"}
+   ignore = ["A", "B", "Y", "VDD", "VSS"]
+
+A label that the entry names is always read, even where a pattern matches it.
+
 What the deck reads
 -------------------
 
 The deck flattens the top cell and reads every layer by its name from the kit's
-KLayout layer file. It reads NW.b1 from the kit's rule-value file by its key, with
-no default.
+KLayout layer file. It reads the rule values NW_b1, NW_NBL and NBL_a from the kit's
+rule-value file by their keys, with no default.
 
 =============== ===============================================================
 It extracts     from
@@ -101,19 +150,37 @@ sg13_lv_nmos,   gate poly over N+ or P+ Activ, outside ThickGateOx
 sg13_lv_pmos
 sg13_hv_nmos,   the same, inside ThickGateOx
 sg13_hv_pmos
-dantenna,       N+ or P+ Activ under Recog.diode, with the substrate or its
-dpantenna       NWell as the other terminal
+dantenna,       N+ Activ in the substrate or P+ Activ in an NWell, outside every
+dpantenna       gate, under Recog.diode
+diodevss,       the same under Recog.esd: the kit's ESD diodes diodevss and
+diodevdd        diodevdd in all their variants. Their ties are read as ties.
 rsil, rppd,     gate poly under PolyRes and EXTBlock, as two-terminal devices.
 rhigh           Metal resistor marks read as plain metal.
-wells           NWell, joined to metal through N+ ties (ntap1)
-substrate       the cell's extent outside NWell. P+ ties (ptap1) join it
-                softly: with one ground it joins that ground's net, and two
-                grounds that both tap it stay two nets.
+wells           NWell, joined to metal through N+ ties (ntap1) and to other
+                NWells through nBuLay. Like the kit's DRC deck, the deck adds
+                the nBuLay that the process generates under wide NWells.
+substrate       the cell's extent outside NWell, one net under NWell rings. A
+                PWell inside an NWell ring over drawn nBuLay is a net of its
+                own. P+ ties (ptap1) join the substrate softly: with one ground
+                it joins that ground's net, and two grounds that both tap it
+                stay two nets.
 =============== ===============================================================
 
-Labels are read from the top cell only, on GatPoly, NWell, Substrate and Metal1 to
-TopMetal2, in their drawing, pin and text purposes. Every other text, such as the
-kit PCells' ``well`` and ``sub!`` annotations, is listed in the report as ignored.
+Labels are read on GatPoly, NWell, Substrate and Metal1 to TopMetal2, in their
+drawing, pin, label and text purposes:
+
+* in the top cell, every label. A label that the entry names is read. A label that
+  an ``ignore`` pattern matches is listed as ignored. Any other label stops the run.
+* in a child cell, only the labels that the entry names as ``CELL/LABEL``.
+  Every other child label is listed as ignored.
+* on NWell and Substrate, only well ports. Such text ties a well only as a well
+  port that the entry declares. The deck lists every other text there as ignored,
+  a supply label included, and the kit tap PCells' ``well`` and ``sub!`` among
+  them.
+* text on any other layer is listed as ignored.
+
+An NWell is otherwise tied only through ntap1, and the substrate only through
+ptap1.
 
 Checks
 ------
@@ -130,10 +197,13 @@ Check          Flags
 lv exposure    an sg13_lv device whose gate, source, drain or bulk is on a net
                that can reach a VDDH supply
 supply short   a net that carries labels of different supplies or voltages
-rail use       on row cells, a Metal1 rail on the outline's top or bottom edge
-               that carries VDDH, or that is not VSS or VDDL
-well tie       an NWell net tied to no supply or to more than one. A P+ region
-               (PMOS source or drain, or dpantenna anode) that reaches a level
+rail use       on row cells, a Metal1 rail on the outline's bottom or top edge
+               that carries another supply than the entry gives that edge, or
+               no supply at all
+well tie       an NWell net tied to no supply, whether it has no ntap1 or its
+               ntap1 carries no supply, or tied to more than one. Any P+ region
+               inside an NWell and outside every gate (a PMOS source or drain,
+               a dpantenna or diodevdd anode, or plain P+) that reaches a level
                above its well's tie. On row cells, a P+ region whose highest
                level lies below its band's supply, and a well with no P+ tied
                to another supply than its band's.
@@ -142,10 +212,10 @@ input domain   on blocks, an input whose slice pins have different domains
 ============== ==============================================================
 
 A row cell's bands follow the slice frame (doc/frame.rst). An NWell that crosses
-the outline's top or bottom edge lies in that rail's band and takes the rail's
-supply. An NWell inside the outline lies in the VDDH band. A fill cell's wells carry
-no tie of their own. The report lists them as left to the row, whose ties the
-deck checks on the block.
+the outline's top or bottom edge lies in that rail's band and takes the supply
+that the entry gives the rail. An NWell inside the outline lies in the VDDH band. A
+fill cell's wells carry no tie of their own. The report lists them as left to the
+row, whose ties the deck checks on the block.
 
 The band rule flags every P+ region below its band's supply, a diode anode on VSS
 in the VDDH band of a row cell included. Give such a cell ``row = false``.
@@ -159,11 +229,12 @@ The deck stops with code 2, and says why, on any of these:
 * a domains file it cannot read, with an unknown key, a wrong value or another kit
 * a kit layer or rule-value file that is missing
 * a supply or pin that the file gives the cell and the layout lacks
-* a label that is not a supply or pin of the cell, or that lies on no shape of its
-  layer
+* a top-cell label that is not a supply, rail or pin of the cell nor matched by
+  its ignore list. The message names the first such label and counts the rest.
+* a label that lies on no shape of its layer
 * an input with no domain
-* a net with an ntap1 that carries no supply
-* a function or block cell with no MOS device
+* a Recog.diode or Recog.esd region that yields no device
+* a function or block cell with no MOS device and no diode
 
 Results on the library
 ----------------------
@@ -194,12 +265,21 @@ on the deck of commit f0ce479, after ``make audit`` and ``make routed``.
 Tests and faults
 ----------------
 
-tests/test_domains.py and tests/test_kit_parts.py run the deck on the built cells
-and on cases that tests/cases/domain_cases.py and tests/cases/kit_parts.py draw:
-one passing and one flagged layout for each check, a failed run for each missing
-seed, blocks with and without an input conflict, and layouts drawn with the kit's
-own PCells and label names. The test of device counts holds the deck's extraction
-of every cell to the netlist that ``signoff extract`` writes.
+tests/test_domains.py, tests/test_kit_parts.py and tests/test_foreign.py run the
+deck on the built cells and on cases that tests/cases/domain_cases.py,
+tests/cases/kit_parts.py and tests/cases/foreign.py draw:
+
+* one passing and one flagged layout for each check, and a failed run for each
+  missing seed
+* blocks with and without an input conflict
+* layouts drawn with the kit's own PCells and label names
+* layouts in the style of pad cells, macros and flattened blocks drawn elsewhere:
+  floating guard rings, labels in pad cells, a block of the kit's standard cells
+  read from the kit's GDS, ESD pads, a well named only by NWell text, wells joined
+  by nBuLay and an isolation box
+
+The test of device counts holds the deck's extraction of every cell to the netlist
+that ``signoff extract`` writes.
 
 Three faults planted in a copy of the project must each fail ``make domains``
 in signoff's faults check:
@@ -211,3 +291,6 @@ lv_pmos_on_vddh        draws iface_lsup_1's MP2 without ThickGateOx     lv expos
 vddh_well_on_vddl      ties iface_tap's VDDH well to the VDDL rail      well tie
 vddh_on_shared_rail    puts VDDH on the shared top rail of every slice  rail use
 ====================== ================================================ ============
+
+A test also applies vddh_on_shared_rail to a copy of the sources and draws an hv
+slice that lists no VDDL supply: rail use catches it there too.

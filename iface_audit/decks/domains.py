@@ -132,18 +132,18 @@ class Deck:
                 owner = None if shapes.cell_index() == self.top.cell_index() else shapes.cell().name
                 shapes.next()
                 name = named.get((owner, text.string))
-                place = (kit_layer, text.string)
+                seen = (kit_layer, text.string)
                 if owner is not None and name is None:
-                    self.ignored.append((*place, f"in {owner}, not named by the entry"))
+                    self.ignored.append((*seen, f"in {owner}, not named by the entry"))
                 elif conductor is None:
-                    self.ignored.append((*place, "not a conductor layer"))
+                    self.ignored.append((*seen, "not a conductor layer"))
                 elif conductor in WELLS and not self._is_well_port(name):
                     why = "a supply or pin, which ties a well only as a well port" if name else "not named by the entry"
-                    self.ignored.append((*place, f"on {conductor}, {why}"))
+                    self.ignored.append((*seen, f"on {conductor}, {why}"))
                 elif name is None:
                     patterns = [pattern for pattern in self.cell.ignore if fnmatch.fnmatchcase(text.string, pattern)]
                     if patterns:
-                        self.ignored.append((*place, f"matches {patterns[0]} of the entry's ignore list"))
+                        self.ignored.append((*seen, f"matches {patterns[0]} of the entry's ignore list"))
                     else:
                         unknown.append((text, kit_layer))
                 else:
@@ -157,7 +157,7 @@ class Deck:
         cell, path = self.cell, self.domains.path
         if unknown:
             text, kit_layer = unknown[0]
-            more = f"; {len(unknown) - 1} more labels are not either" if len(unknown) > 1 else ""
+            more = f"; {len(unknown) - 1} more labels are unknown too" if len(unknown) > 1 else ""
             raise DeckError(f"label {text.string} on {kit_layer} is not a supply or pin of {cell.name} in {path}, "
                             f"nor in its ignore list (at {self._at(text.x, text.y)}){more}")
         names = {label.text for label in self.labels}
