@@ -144,9 +144,9 @@ H5      a place in um on every finding                   pytest, test_domains (e
                                                          flagged case, all six checks)
 H6      linear steps and kept hierarchy at chip scale    the chip-sized layout timed beside   open,
                                                          the kit's DRC                        plan:review:H6
-H7      nBuLay joins the NWells it touches, drawn and    pytest, test_foreign (two wells      handled
-        generated; drawn nBuLay under a ring isolates    joined only by nBuLay are one tied
-        its PWell                                        net; an isolation box with no ntap1
+H7      drawn nBuLay joins the NWells it touches, and    pytest, test_foreign (two wells      handled
+        isolates the PWell inside a ring over it         joined only by nBuLay are one tied
+                                                         net; an isolation box with no ntap1
                                                          gives one finding; the substrate is
                                                          one net under plain rings and two
                                                          with a box)

@@ -140,8 +140,8 @@ What the deck reads
 -------------------
 
 The deck flattens the top cell and reads every layer by its name from the kit's
-KLayout layer file. It reads the rule values NW_b1, NW_NBL and NBL_a from the kit's
-rule-value file by their keys, with no default.
+KLayout layer file. It reads NW.b1 from the kit's rule-value file by its key, with
+no default.
 
 =============== ===============================================================
 It extracts     from
@@ -157,8 +157,9 @@ diodevdd        diodevdd in all their variants. Their ties are read as ties.
 rsil, rppd,     gate poly under PolyRes and EXTBlock, as two-terminal devices.
 rhigh           Metal resistor marks read as plain metal.
 wells           NWell, joined to metal through N+ ties (ntap1) and to other
-                NWells through nBuLay. Like the kit's DRC deck, the deck adds
-                the nBuLay that the process generates under wide NWells.
+                NWells through drawn nBuLay. The kit's DRC deck also joins
+                the nBuLay that the process generates under wide NWells, but
+                that lies inside its own NWell and joins nothing more.
 substrate       the cell's extent outside NWell, one net under NWell rings. A
                 PWell inside an NWell ring over drawn nBuLay is a net of its
                 own. P+ ties (ptap1) join the substrate softly: with one ground

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from ..kit import KIT, layer, layer_names, rule
+from ..kit import KIT, layer, layer_names
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
@@ -87,12 +87,8 @@ class Extraction:
         holes = nwell.holes() - nwell
         self._keep("pwell_sub", pwell_allowed - nbulay_drawn.interacting(holes))
 
-        # Generate nBuLay under wide NWells as the kit's main DRC deck does, 5 nm short of the rule values
-        shrink = rule("NW_NBL") + rule("NBL_a") / 2 - 0.005
-        grow = rule("NBL_a") / 2 - 0.005
-        generated = nwell.sized(-round(shrink / self.layout.dbu)).sized(round(grow / self.layout.dbu))
-        generated -= get("nBuLay.block") + res_mark
-        self._keep("nbulay", generated + nbulay_drawn)
+        # Join NWells through drawn nBuLay only, since the nBuLay generated under wide NWells lies inside them
+        self._keep("nbulay", nbulay_drawn)
 
         # Diffusions, gates and ties
         nactiv = activ - (psd + nsd_block)
