@@ -248,20 +248,21 @@ the kit deck taken in turn on one machine of 8 cores.
 ============== =========== ============= ==========
 Cell           Deck, s     Kit DRC, s    Ratio
 ============== =========== ============= ==========
-iface_lsup_1   0.27        5.08          0.053
-iface_tap      0.27        5.66          0.040
-iface_end      0.25        5.31          0.047
-iface_fill_1   0.24        5.07          0.048
-iface_fill_2   0.22        5.01          0.045
-iface_fill_4   0.26        5.03          0.051
-iface_routed   0.49        6.59          0.078
+iface_lsup_1   0.194       4.90          0.040
+iface_tap      0.196       5.03          0.039
+iface_end      0.192       4.87          0.039
+iface_fill_1   0.187       4.76          0.039
+iface_fill_2   0.178       4.79          0.037
+iface_fill_4   0.181       4.83          0.037
+iface_routed   0.257       5.48          0.047
 ============== =========== ============= ==========
 
 Each ratio is the median of the five ratios of one deck run to the kit deck run
 beside it. Both times include starting the process and reading the GDS. The deck
 ran as ``python -m iface_audit.decks.domains GDS TOP --domains FILE`` and the kit
-deck as ``klayout -b -r ihp-sg13g2.drc -rd input=GDS -rd topcell=TOP -rd threads=1``,
-on the deck of commit f0ce479, after ``make audit`` and ``make routed``.
+deck as ``klayout -b -r ihp-sg13g2.drc -rd input=GDS -rd topcell=TOP -rd threads=1
+-rd run_dir=DIR``, on the deck of commit e376d3f, after ``make audit`` and
+``make routed``.
 
 Tests and faults
 ----------------
