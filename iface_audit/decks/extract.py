@@ -120,7 +120,7 @@ class Extraction:
                      **{model: ("pplus", pplus & recog[marker]) for model, marker in P_SIDE_DIODES.items()},
                      "P+ diffusion": ("pplus", pplus - recog_all)}
 
-        # N+ diodes in the substrate, outside every gate and tie
+        # N+ diodes in the substrate, outside every gate
         nplus = ((nactiv - nwell) - gatpoly).not_interacting(ngate)
         for model, marker in N_SIDE_DIODES.items():
             self._keep(f"{model}_n", nplus & recog[marker])
