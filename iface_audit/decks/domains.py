@@ -108,7 +108,7 @@ class Deck:
         # Every Recog.diode and Recog.esd region must yield a device
         for mark, polygon in self.extraction.unrecognised():
             point = inner_point(polygon)
-            raise DeckError(f"{mark} region at {self._at(point.x, point.y)} yields no device")
+            raise DeckError(f"{mark} region at {self._at_point(point)} yields no device")
 
     def _named(self):
         # Give (cell or None, text) of each label name the entry reads, with the name
@@ -322,7 +322,7 @@ class Deck:
             return "/".join(labels)
         for polygon in self._net_shapes(net_id):
             point = inner_point(polygon)
-            return f"net at {self._at(point.x, point.y)}"
+            return f"net at {self._at_point(point)}"
         return f"net {net_id}"
 
     def _at(self, x, y):
@@ -383,7 +383,7 @@ class Deck:
             strip = self._edge_box(edge)
             self.rails[edge] = {}
             for polygon in metal.interacting(strip).each():
-                net = self.extraction.l2n.probe_net(metal, inner_point(polygon))
+                net = self.extraction.probe_region("Metal1", inner_point(polygon))
                 if net is None:
                     raise DeckError(f"Metal1 on the {edge} edge at {self._at_point(polygon.bbox().center())} "
                                     "has no net")
