@@ -13,6 +13,7 @@ CELLS := iface_lsup_1 iface_tap iface_end iface_fill_1 iface_fill_2 iface_fill_4
 CONFIG := signoff/iface.toml
 DOMAINS := cells/domains.toml
 ROUTED := build/routed
+BENCH := build/bench
 OPENROAD := openroad -exit -no_init -threads 1
 
 # Run one step of the routed flow, keeping its whole log and printing its steps and errors
@@ -28,7 +29,7 @@ define domains_deck
 	if [ -n "$$failed" ]; then echo "domains deck failed on:$$failed"; exit 1; fi
 endef
 
-.PHONY: all audit test cell gds lef frame domains routed pytest signoff venv clean
+.PHONY: all audit test cell gds lef frame domains routed bench-deck pytest signoff venv clean
 
 all: audit
 
@@ -67,6 +68,11 @@ routed: gds
 	$(call routed_step,route)
 	$(PYTHON) -m iface_audit.stream --def $(ROUTED)/final.def --out $(ROUTED)/final.gds
 	$(PYTHON) -m iface_audit.decks.domains $(ROUTED)/final.gds iface_routed --domains $(ROUTED)/domains.toml
+
+# Time the domains deck beside the kit's DRC on the chip-sized case; a benchmark, not a test
+bench-deck: routed
+	$(PYTHON) tests/cases/chip.py $(BENCH)
+	$(PYTHON) -m iface_audit.bench $(BENCH)
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

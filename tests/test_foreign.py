@@ -169,6 +169,6 @@ def test_nbulay_joins_two_wells_into_one_net(make, wells, tmp_path):
 def test_substrate_is_one_net_outside_isolation_boxes(make, substrates, tmp_path):
     # A plain NWell ring leaves the substrate one net; nBuLay under a ring isolates the PWell inside
     checked = deck_in_process(make, tmp_path)
-    nets = checked._net_regions("pwell")
+    nets = checked.extraction.substrate_nets()
     print(f"{make.__name__}: {len(nets)} substrate nets")
     assert len(nets) == substrates

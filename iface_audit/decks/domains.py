@@ -14,11 +14,22 @@ import klayout.rdb as rdb
 
 from ..kit import KIT, KitError, layer, layer_name, rule
 from .domainfile import EDGES, DomainsError, read, split_name
-from .extract import CONDUCTORS, DIODES, WELLS, Extraction, ExtractionError, label_layers
+from .extract import (CONDUCTORS, DIODES, LINKS, MOS, P_JUNCTION, P_SIDE_DIODES, RESISTORS, SUBSTRATE_TIE, WELLS,
+                      Extraction, ExtractionError, inner_point, key, label_layers)
 
 CHECKS = ["lv exposure", "supply short", "rail use", "well tie", "well spacing"]
 BLOCK_CHECK = "input domain"
 TERMINALS = {"G": "gate", "S": "source", "D": "drain", "B": "bulk"}
+PLUS_KINDS = {P_JUNCTION: "P+ diffusion"}
+
+# Terminal ids of the kit's MOS, and of diodes and resistors (anode or A first)
+MOS_S, MOS_G, MOS_D, MOS_B = 0, 1, 2, 3
+MOS_TERMINALS = {MOS_G: "G", MOS_S: "S", MOS_D: "D", MOS_B: "B"}
+TWO_A, TWO_B = 0, 1
+
+# Layers whose net shapes mark a finding, and those searched in turn for a place on an unlabelled net
+MARKER_LAYERS = list(CONDUCTORS.values())
+PLACE_LAYERS = MARKER_LAYERS + ["nsd", "psd", "pplus", "ntap", "ptap", "nbody_substrate"]
 
 # Exit codes
 CLEAN, FOUND, CANNOT_RUN = 0, 1, 2
@@ -35,7 +46,7 @@ class Label:
     layer: str
     x: int
     y: int
-    net: int = None
+    net: str = None
 
 
 @dataclass
@@ -43,12 +54,18 @@ class Finding:
     check: str
     message: str
     shapes: list = field(default_factory=list)
+    nets: list = field(default_factory=list)
+    layers: list = None
 
 
-def inner_point(polygon):
-    # Give a point inside a polygon; its first trapezoid is convex
-    piece = polygon.decompose_trapezoids()[0]
-    return piece.bbox().center()
+def first_polygon(polygons):
+    # Pick the lowest polygon, then the leftmost, whatever order the polygons come in
+    return min(polygons, key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left, polygon.bbox().top,
+                                              polygon.bbox().right, polygon.num_points()))
+
+
+def net_key(net):
+    return None if net is None else key(net)
 
 
 def _texts(cell, index):
@@ -66,7 +83,7 @@ class Deck:
         self.cell = domains.cell(top.name)
         self.findings = []
         self.read = []
-        self.ignored = []
+        self.ignored = defaultdict(lambda: defaultdict(int))
         self.notes = {check: [] for check in CHECKS + [BLOCK_CHECK]}
         self.ran = []
         self.not_applicable = {}
@@ -77,22 +94,31 @@ class Deck:
     def run(self):
         self.nw_b1 = rule("NW_b1")
         self.read.append(f"rule NW_b1 = {self.nw_b1:g} um from the kit's rule values")
-        self.extraction = Extraction(self.layout, self.top)
-        self.nets = {net.cluster_id: net for net in self.extraction.nets()}
+        named_cells = {owner for owner, _ in self._named() if owner is not None}
+        self.steps = []
+        self._step("extraction", lambda: self._extract(named_cells))
+        for name, step in (("labels", self._labels), ("devices", self._devices), ("domains", self._domains),
+                           ("lv exposure", self.check_lv_exposure), ("supply short", self.check_supply_short),
+                           ("rail use", self.check_rail_use), ("well tie", self.check_well_tie),
+                           ("well spacing", self.check_well_spacing), ("markers", self._markers)):
+            self._step(name, step)
+        return self.findings
+
+    def _step(self, name, step):
+        # Run one step and keep its time for the report
+        start = time.perf_counter()
+        step()
+        self.steps.append((name, time.perf_counter() - start))
+
+    def _extract(self, named_cells):
+        self.extraction = Extraction(self.layout, self.top, named_cells)
         self._recognition()
-        self._labels()
-        self._devices()
+
+    def _domains(self):
         self._outline()
         self._net_labels()
-        self._soft_links()
         self._input_domains()
         self._propagate()
-        self.check_lv_exposure()
-        self.check_supply_short()
-        self.check_rail_use()
-        self.check_well_tie()
-        self.check_well_spacing()
-        return self.findings
 
     def _layers(self):
         # Give (index, kit layer name, conductor or None) of each layer in the layout
@@ -120,38 +146,54 @@ class Deck:
         return pin is not None and pin.direction == "well"
 
     def _labels(self):
-        # Read the named labels in one pass over all text, and list every other text as ignored
+        # Read the top cell's text and the named cells' text at every placement, in one pass
         self.labels = []
         named = self._named()
+        named_cells = {owner for owner, _ in named if owner is not None}
+        read_in = [self.top.cell_index()] + [cell.cell_index() for cell in map(self.layout.cell, named_cells) if cell]
         unknown = []
+        substrate = []
+        owners = {}
+        top_index = self.top.cell_index()
         for index, kit_layer, conductor in self._layers():
             shapes = self.top.begin_shapes_rec(index)
             shapes.shape_flags = db.Shapes.STexts
+            shapes.unselect_all_cells()
+            shapes.select_cells(read_in)
             while not shapes.at_end():
+                cell_index = shapes.cell_index()
+                owner = None if cell_index == top_index else owners.get(cell_index)
+                if owner is None and cell_index != top_index:
+                    owner = owners[cell_index] = self.layout.cell(cell_index).name
                 text = shapes.shape().text.transformed(shapes.trans())
-                owner = None if shapes.cell_index() == self.top.cell_index() else shapes.cell().name
                 shapes.next()
                 name = named.get((owner, text.string))
                 seen = (kit_layer, text.string)
                 if owner is not None and name is None:
-                    self.ignored.append((*seen, f"in {owner}, not named by the entry"))
+                    self._ignore(*seen, f"in {owner}, not named by the entry")
                 elif conductor is None:
-                    self.ignored.append((*seen, "not a conductor layer"))
+                    self._ignore(*seen, "not a conductor layer")
                 elif conductor in WELLS and not self._is_well_port(name):
                     why = "a supply or pin, which ties a well only as a well port" if name else "not named by the entry"
-                    self.ignored.append((*seen, f"on {conductor}, {why}"))
+                    self._ignore(*seen, f"on {conductor}, {why}")
                 elif name is None:
                     patterns = [pattern for pattern in self.cell.ignore if fnmatch.fnmatchcase(text.string, pattern)]
                     if patterns:
-                        self.ignored.append((*seen, f"matches {patterns[0]} of the entry's ignore list"))
+                        self._ignore(*seen, f"matches {patterns[0]} of the entry's ignore list")
                     else:
                         unknown.append((text, kit_layer))
                 else:
+                    found = Label(name, conductor, kit_layer, text.x, text.y)
                     net = self.extraction.probe(conductor, text.x, text.y)
-                    if net is None:
-                        raise DeckError(f"label {name} on {kit_layer} at {self._at(text.x, text.y)} "
-                                        f"lies on no {conductor}")
-                    self.labels.append(Label(name, conductor, kit_layer, text.x, text.y, net.cluster_id))
+                    if net is not None:
+                        found.net = key(net)
+                        self.labels.append(found)
+                    elif conductor == "Substrate":
+                        substrate.append(found)
+                    else:
+                        self._no_conductor(found)
+        self._other_text(set(read_in))
+        self._substrate_labels(substrate)
 
         # Hold the labels to the domains file
         cell, path = self.cell, self.domains.path
@@ -167,19 +209,94 @@ class Deck:
                     owner, _ = split_name(name)
                     hint = f"; the layout has no cell {owner}" if owner and self.layout.cell(owner) is None else ""
                     raise DeckError(f"{kind} {name} that {path} gives {cell.name} is not labelled in the layout{hint}")
+        self.labels_by_net = defaultdict(list)
+        for found in self.labels:
+            self.labels_by_net[found.net].append(found)
         self.read.append(f"{len(self.labels)} labels on conductor layers: " + ", ".join(sorted(names)))
 
+    def _ignore(self, kit_layer, text, why, count=1):
+        self.ignored[(kit_layer, why)][text] += count
+
+    def _other_text(self, read_in):
+        # List the text of every other child as ignored, counted once a cell and multiplied by its placements
+        placements = defaultdict(int)
+        placements[self.top.cell_index()] = 1
+        for cell_index in self._below_top():
+            parent = self.layout.cell(cell_index)
+            for instance in parent.each_inst():
+                placements[instance.cell_index] += placements[cell_index] * instance.size()
+        layers = self._layers()
+        for cell_index, count in placements.items():
+            if cell_index in read_in or not count:
+                continue
+            child = self.layout.cell(cell_index)
+            for index, kit_layer, _ in layers:
+                for text, _, _ in _texts(child, index):
+                    self._ignore(kit_layer, text, f"in {child.name}, not named by the entry", count)
+
+    def _below_top(self):
+        # Give the top cell and every cell below it, each parent before its children
+        below = set(self.top.called_cells()) | {self.top.cell_index()}
+        return [cell_index for cell_index in self.layout.each_cell_top_down() if cell_index in below]
+
+    def _no_conductor(self, found):
+        raise DeckError(f"label {found.text} on {found.layer} at {self._at(found.x, found.y)} "
+                        f"lies on no {found.conductor}")
+
+    def _substrate_labels(self, pending):
+        # Give Substrate text outside isolation boxes the global substrate net, found for all in one pass
+        if not pending:
+            return
+        points = [db.Point(found.x, found.y) for found in pending]
+        on = set(self.extraction.on_substrate(points))
+        for found, point in zip(pending, points):
+            if point not in on:
+                self._no_conductor(found)
+            found.net = self.extraction.substrate_key()
+            self.labels.append(found)
+
     def _devices(self):
-        self.devices = self.extraction.devices()
+        # Read every device once: channels, lv devices, P+ regions with their wells, and substrate ties
         counts = defaultdict(int)
-        for device in self.devices:
-            counts[device.device_class().name] += 1
-        self.device_counts = dict(counts)
+        self.channels = []
+        self.lv = {}
+        self.p_regions = defaultdict(set)
+        self.soft = defaultdict(set)
+        for device in self.extraction.devices():
+            model = device.device_class().name
+            counts[model] += 1
+            if model in MOS:
+                source, drain = (net_key(device.net_for_terminal(end)) for end in (MOS_S, MOS_D))
+                self._channel(source, drain)
+                if model.startswith("sg13_lv"):
+                    self.lv[device.id()] = device
+                if model.endswith("pmos"):
+                    well = net_key(device.net_for_terminal(MOS_B))
+                    for end in (source, drain):
+                        if end is not None and well is not None:
+                            self.p_regions[well].add((end, model))
+            elif model in RESISTORS:
+                self._channel(*(net_key(device.net_for_terminal(end)) for end in (TWO_A, TWO_B)))
+            elif model in P_SIDE_DIODES or model == P_JUNCTION:
+                anode, cathode = (net_key(device.net_for_terminal(end)) for end in (TWO_A, TWO_B))
+                if anode is not None and cathode is not None:
+                    self.p_regions[cathode].add((anode, PLUS_KINDS.get(model, model)))
+            elif model == SUBSTRATE_TIE:
+                tap, substrate = (net_key(device.net_for_terminal(end)) for end in (TWO_A, TWO_B))
+                if tap is not None and substrate is not None:
+                    self.soft[substrate].add(tap)
+        self.device_counts = {model: count for model, count in counts.items() if model not in LINKS}
         active = sum(count for model, count in counts.items() if model.endswith("mos") or model in DIODES)
         if self.cell.kind in ("function", "block") and active == 0:
             raise DeckError(f"{self.cell.name} is a {self.cell.kind} cell and yields no MOS and no diode")
-        listed = ", ".join(f"{model} {count}" for model, count in sorted(counts.items())) or "none"
+        listed = ", ".join(f"{model} {count}" for model, count in sorted(self.device_counts.items())) or "none"
         self.read.append(f"devices: {listed}")
+        links = ", ".join(f"{model} {counts.get(model, 0)}" for model in LINKS)
+        self.read.append(f"links extracted as devices: {links}")
+
+    def _channel(self, first, second):
+        if first is not None and second is not None:
+            self.channels.append((first, second))
 
     def _outline(self):
         # Row cells need their outline for the boundary rails and bands
@@ -199,39 +316,23 @@ class Deck:
     def _net_labels(self):
         # Give each net its supply labels and well ports as supplies
         self.net_supplies = defaultdict(dict)
-        for label in self.labels:
-            supply = self.cell.supply_named(label.text)
+        for found in self.labels:
+            supply = self.cell.supply_named(found.text)
             if supply is not None:
-                self.net_supplies[label.net][label.text] = supply
-            elif self._is_well_port(label.text):
-                self.net_supplies[label.net][label.text] = self.cell.pins[label.text].domain
+                self.net_supplies[found.net][found.text] = supply
+            elif self._is_well_port(found.text):
+                self.net_supplies[found.net][found.text] = self.cell.pins[found.text].domain
         self.sources = set(self.net_supplies)
-
-    def _net_regions(self, name):
-        # Give each net that has shapes on a layer its merged region there
-        found = {}
-        for net_id, net in self.nets.items():
-            region = self.extraction.shapes(net, name)
-            if not region.is_empty():
-                found[net_id] = region.merged()
-        return found
-
-    def _soft_links(self):
-        # Pair each substrate net with the ptap1 nets that tap it
-        self.soft = defaultdict(set)
-        taps = self._net_regions("ptap")
-        for lower, substrate in self._net_regions("pwell").items():
-            for upper, tap in taps.items():
-                if not tap.interacting(substrate).is_empty():
-                    self.soft[lower].add(upper)
 
     def _input_domains(self):
         # Seed each input at its domain; a block's input also takes the domains of the slice pins it feeds
         self.input_seeds = defaultdict(set)
         fed = self._slice_inputs() if self.cell.kind == "block" else defaultdict(list)
+        by_text = defaultdict(dict)
+        for found in self.labels:
+            by_text[found.text].setdefault(found.net, found)
         for pin in self.cell.inputs:
-            nets = {label.net: label for label in self.labels if label.text == pin.name}
-            for net, label in nets.items():
+            for net, found in by_text[pin.name].items():
                 domains = [(f"{self.cell.name} {pin.name}", pin.domain)] if pin.domain else []
                 domains += fed.get(net, [])
                 if not domains:
@@ -240,8 +341,8 @@ class Deck:
                 levels = {supply.level for _, supply in domains}
                 if len(levels) > 1:
                     listed = ", ".join(f"{where} {supply}" for where, supply in domains)
-                    self._find(BLOCK_CHECK, f"input {pin.name} at {self._at(label.x, label.y)} has more than one "
-                               f"domain: {listed}", self._net_shapes(net))
+                    self._find(BLOCK_CHECK, f"input {pin.name} at {self._at(found.x, found.y)} has more than one "
+                               f"domain: {listed}", nets=[net])
                 self.input_seeds[net] |= {supply for _, supply in domains}
         if self.cell.kind == "block":
             self.ran.append(BLOCK_CHECK)
@@ -265,7 +366,7 @@ class Deck:
                         point = trans * db.Point(x, y)
                         net = self.extraction.probe(conductor, point.x, point.y)
                         if net is not None:
-                            fed[net.cluster_id].append((f"{child.name} {text}", pins[text].domain))
+                            fed[key(net)].append((f"{child.name} {text}", pins[text].domain))
         return fed
 
     # Propagation
@@ -273,23 +374,25 @@ class Deck:
     def _propagate(self):
         # Carry each supply over channels through unlabelled nets; supply nets never pass a level on
         neighbours = defaultdict(set)
-        for device in self.devices:
-            if device.device_class().name in DIODES:
-                continue
-            ends = ("S", "D") if device.device_class().name.endswith("mos") else ("A", "B")
-            first, second = (device.net_for_terminal(end) for end in ends)
-            if first is not None and second is not None:
-                neighbours[first.cluster_id].add(second.cluster_id)
-                neighbours[second.cluster_id].add(first.cluster_id)
+        for first, second in self.channels:
+            neighbours[first].add(second)
+            neighbours[second].add(first)
 
         self.reach = defaultdict(set)
+        starts = defaultdict(set)
         for net, supplies in self.net_supplies.items():
             self.reach[net] = set(supplies.values())
-        starts = [(net, supply) for net, supplies in self.net_supplies.items() for supply in supplies.values()]
-        starts += [(net, supply) for net, supplies in self.input_seeds.items() for supply in supplies]
-        for net, supply in starts:
-            self.reach[net].add(supply)
-            queue = [net]
+            for supply in supplies.values():
+                starts[supply].add(net)
+        for net, supplies in self.input_seeds.items():
+            for supply in supplies:
+                starts[supply].add(net)
+
+        # Search from all starts of one supply at once
+        for supply, nets in starts.items():
+            queue = list(nets)
+            for net in nets:
+                self.reach[net].add(supply)
             while queue:
                 current = queue.pop()
                 for other in neighbours[current]:
@@ -303,27 +406,53 @@ class Deck:
             if lower not in self.sources:
                 for upper in uppers:
                     self.reach[lower] |= self.reach[upper]
+        self.high_nets = sorted(net for net, levels in self.reach.items()
+                                if any(supply.kind == "VDDH" for supply in levels))
 
     # Helpers
 
-    def _find(self, check, message, shapes=()):
-        self.findings.append(Finding(check, message, list(shapes)))
+    def _find(self, check, message, shapes=(), nets=(), layers=None):
+        # Keep a finding; the shapes of its nets are gathered for all findings at once
+        self.findings.append(Finding(check, message, list(shapes), list(nets), layers))
 
-    def _net_shapes(self, net_id, names=None):
-        net = self.nets[net_id]
-        found = []
-        for name in names or (list(CONDUCTORS.values())):
-            found += list(self.extraction.shapes(net, name).each())
-        return found
+    def _markers(self):
+        # Gather the net shapes of every finding's marker in one pass a layer
+        wanted = defaultdict(set)
+        for finding in self.findings:
+            for name in finding.layers or MARKER_LAYERS:
+                wanted[name] |= set(finding.nets)
+        shapes = {name: self.extraction.net_shapes(name, nets) for name, nets in wanted.items()}
+        for finding in self.findings:
+            for net in finding.nets:
+                for name in finding.layers or MARKER_LAYERS:
+                    finding.shapes += shapes[name].get(net, [])
 
-    def _net_name(self, net_id):
-        labels = sorted({label.text for label in self.labels if label.net == net_id})
-        if labels:
-            return "/".join(labels)
-        for polygon in self._net_shapes(net_id):
-            point = inner_point(polygon)
-            return f"net at {self._at_point(point)}"
-        return f"net {net_id}"
+    def _places(self, nets):
+        # Give a point on each net, from the first layer that has its shapes, in one pass a layer
+        places = {}
+        remaining = set(nets)
+        for name in PLACE_LAYERS:
+            if not remaining:
+                break
+            for net, polygons in self.extraction.net_shapes(name, remaining).items():
+                places[net] = inner_point(first_polygon(polygons))
+            remaining -= set(places)
+        return places
+
+    def _net_names(self, nets):
+        # Name nets by their labels, or else by a place on them
+        names = {}
+        unlabelled = [net for net in nets if not self.labels_by_net.get(net)]
+        places = self._places(unlabelled)
+        for net in nets:
+            labels = sorted({found.text for found in self.labels_by_net.get(net, ())})
+            if labels:
+                names[net] = "/".join(labels)
+            elif net in places:
+                names[net] = f"net at {self._at_point(places[net])}"
+            else:
+                names[net] = f"net {net}"
+        return names
 
     def _at(self, x, y):
         return f"({x * self.dbu:.6g}, {y * self.dbu:.6g}) um"
@@ -335,41 +464,37 @@ class Deck:
         levels = self.reach.get(net_id, set())
         return max(levels, key=lambda supply: supply.volts) if levels else None
 
-    def _terminal_shapes(self, device, terminal):
-        terminal_id = device.device_class().terminal_id(terminal)
-        found = []
-        for region in self.extraction.l2n.shapes_of_terminal(device.terminal_ref(terminal_id)).values():
-            found += list(region.each())
-        return found
-
     # Checks
 
     def check_lv_exposure(self):
+        # Walk the terminals of the nets that reach VDDH, rather than every lv device
         self.ran.append("lv exposure")
-        lv = [device for device in self.devices if device.device_class().name.startswith("sg13_lv")]
-        for device in lv:
-            exposed = []
-            for terminal, word in TERMINALS.items():
-                net = device.net_for_terminal(terminal)
-                if net is None:
-                    continue
-                high = sorted(str(supply) for supply in self.reach.get(net.cluster_id, ()) if supply.kind == "VDDH")
-                if high:
-                    exposed.append(f"{word} on {self._net_name(net.cluster_id)} reaches {', '.join(high)}")
-            if exposed:
-                gate = self._terminal_shapes(device, "G")
-                where = f"at {self._at_point(gate[0].bbox().center())}" if gate else "(no gate shape)"
-                self._find("lv exposure", f"{device.device_class().name} {where}: " + "; ".join(exposed), gate)
-        self.notes["lv exposure"].append(f"{len(lv)} lv devices")
+        exposed = defaultdict(dict)
+        for net in self.high_nets:
+            high = sorted(str(supply) for supply in self.reach[net] if supply.kind == "VDDH")
+            if net not in self.extraction.by_key:
+                continue
+            for terminal in self.extraction.by_key[net].each_terminal():
+                device_id = terminal.device().id()
+                if device_id in self.lv:
+                    exposed[device_id][MOS_TERMINALS[terminal.terminal_id()]] = (net, high)
+        names = self._net_names({net for found in exposed.values() for net, _ in found.values()})
+        for device_id, found in sorted(exposed.items()):
+            device = self.lv[device_id]
+            parts = [f"{TERMINALS[terminal]} on {names[found[terminal][0]]} reaches {', '.join(found[terminal][1])}"
+                     for terminal in TERMINALS if terminal in found]
+            outline = self.extraction.device_outline(device)
+            self._find("lv exposure", f"{device.device_class().name} at {self._at_point(outline.bbox().center())}: "
+                       + "; ".join(parts), [outline])
+        self.notes["lv exposure"].append(f"{len(self.lv)} lv devices")
 
     def check_supply_short(self):
         self.ran.append("supply short")
         for net, supplies in self.net_supplies.items():
             if len({supply.level for supply in supplies.values()}) > 1:
-                listed = ", ".join(f"{label} as {supply}" for label, supply in sorted(supplies.items()))
-                first = min((label for label in self.labels if label.net == net), key=lambda label: label.text)
-                self._find("supply short", f"one net at {self._at(first.x, first.y)} carries {listed}",
-                           self._net_shapes(net))
+                listed = ", ".join(f"{name} as {supply}" for name, supply in sorted(supplies.items()))
+                first = min(self.labels_by_net[net], key=lambda found: (found.text, found.y, found.x))
+                self._find("supply short", f"one net at {self._at(first.x, first.y)} carries {listed}", nets=[net])
         self.notes["supply short"].append(f"{len(self.net_supplies)} labelled nets")
 
     def _edge_box(self, edge):
@@ -387,7 +512,7 @@ class Deck:
                 if net is None:
                     raise DeckError(f"Metal1 on the {edge} edge at {self._at_point(polygon.bbox().center())} "
                                     "has no net")
-                self.rails[edge].setdefault(net.cluster_id, (db.Region(polygon) & strip).bbox().center())
+                self.rails[edge].setdefault(key(net), (db.Region(polygon) & strip).bbox().center())
         return self.rails[edge]
 
     def check_rail_use(self):
@@ -400,16 +525,16 @@ class Deck:
             rails = self._rails(edge)
             for net, point in rails.items():
                 supplies = self.net_supplies.get(net, {})
-                other = sorted(label for label, supply in supplies.items() if supply.level != rail.level)
+                other = sorted(name for name, supply in supplies.items() if supply.level != rail.level)
                 at = self._at_point(point)
-                shapes = self._net_shapes(net, ["Metal1"])
                 if not supplies:
                     self._find("rail use", f"the {edge} boundary rail at {at} carries no supply, where the entry "
-                               f"gives {rail}", shapes)
+                               f"gives {rail}", nets=[net], layers=["Metal1"])
                 elif other:
                     self._find("rail use", f"{'/'.join(other)} on the {edge} boundary rail at {at}, where the "
-                               f"entry gives {rail}", shapes)
-            listed = ", ".join(self._net_name(net) for net in rails) or "no rail"
+                               f"entry gives {rail}", nets=[net], layers=["Metal1"])
+            names = self._net_names(list(rails))
+            listed = ", ".join(names[net] for net in rails) or "no rail"
             self.notes["rail use"].append(f"{edge} {rail.label}: {listed}")
 
     def _bands(self, polygon):
@@ -425,84 +550,113 @@ class Deck:
             bands.append(("the interior VDDH band", levels))
         return bands
 
-    def _p_regions(self):
-        # Give each well net its P+ regions as (P+ net, kind, point), from the geometry gathered once
-        found = defaultdict(list)
+    def _p_polygons(self, plus_nets):
+        # Give (P+ net, kind, point, well net) of each P+ region on the nets asked for, or on all nets
+        found = []
         for kind, (conductor, region) in self.extraction.plus.items():
-            for polygon in region.merged().each():
-                point = inner_point(polygon)
-                plus = self.extraction.probe_region(conductor, point)
-                well = self.extraction.probe_region("nwell", point)
-                if plus is None or well is None:
-                    raise DeckError(f"P+ of {kind} at {self._at_point(point)} has no net of its own or of its well")
-                found[well.cluster_id].append((plus.cluster_id, kind, point))
-        return found
+            nets = None if plus_nets is None else {net for net, wanted in plus_nets if wanted == kind}
+            if nets == set():
+                continue
+            for net, polygons in self.extraction.net_shapes(conductor, nets, region()).items():
+                for polygon in polygons:
+                    point = inner_point(polygon)
+                    well = self.extraction.probe_region("nwell", point)
+                    if well is None:
+                        raise DeckError(f"P+ of {kind} at {self._at_point(point)} has no well")
+                    found.append((net, kind, point, key(well)))
+        return sorted(found, key=lambda item: (item[2].y, item[2].x, item[1]))
 
     def check_well_tie(self):
         self.ran.append("well tie")
-        wells = self._net_regions("nwell")
-        tapped = set(self._net_regions("ntap"))
-        p_regions = self._p_regions()
-        for net, region in wells.items():
+        wells = self.extraction.merged_nets("nwell")
+        untied = [net for net in wells if not self.net_supplies.get(net)]
+        tapped = self.extraction.net_keys("ntap", untied)
+        failing = {}
+        found = []
+        for net, polygons in wells.items():
             ties = {supply.level: supply for supply in self.net_supplies.get(net, {}).values()}
-            shapes = list(region.each())
-            at = self._at_point(inner_point(shapes[0]))
-            name = self._net_name(net)
             if not ties:
                 if self.cell.kind == "fill":
-                    self.notes["well tie"].append(f"NWell at {at} untied, left to the row (fill cell)")
+                    found.append((net, None, "untied, left to the row (fill cell)"))
                 else:
                     why = "its ntap1 carries no supply" if net in tapped else "it has no ntap1 and no well port"
-                    self._find("well tie", f"NWell at {at} is tied to no supply: {why}", shapes)
+                    found.append((net, "well tie", f"is tied to no supply: {why}"))
                 continue
             if len(ties) > 1:
-                listed = ", ".join(str(supply) for supply in ties.values())
-                self._find("well tie", f"NWell at {at} is tied to {listed}", shapes)
+                found.append((net, "well tie", "is tied to " + ", ".join(str(supply) for supply in ties.values())))
                 continue
-            tie = next(iter(ties.values()))
 
-            # Each P+ region against its well's tie
-            plus_regions = p_regions.get(net, [])
-            for plus, kind, point in plus_regions:
+            # Each P+ region against its well's tie, placed later for those above it
+            tie = next(iter(ties.values()))
+            for plus, kind in self.p_regions.get(net, ()):
                 high = self._highest(plus)
                 if high is not None and high.volts > tie.volts:
-                    self._find("well tie", f"P+ of {kind} at {self._at_point(point)} on {self._net_name(plus)} "
-                               f"reaches {high}, above its well's tie {tie}",
-                               self._net_shapes(plus, ["Metal1"]) or shapes)
-            if self.cell.row:
-                self._check_bands(name, tie, region, plus_regions)
+                    failing[(plus, kind, net)] = (tie, high)
+
+        # Place and report the wells in order of place
+        places = {net: inner_point(first_polygon(wells[net])) for net, _, _ in found}
+        for net, check, what in sorted(found, key=lambda item: (places[item[0]].y, places[item[0]].x)):
+            message = f"NWell at {self._at_point(places[net])} {what}"
+            if check is None:
+                self.notes["well tie"].append(message)
+            else:
+                self._find(check, message, wells[net])
+        self._place_forward_bias(failing)
+        if self.cell.row:
+            self._check_bands(wells)
         self.notes["well tie"].append(f"{len(wells)} NWell nets, "
-                                      f"{sum(len(found) for found in p_regions.values())} P+ regions")
+                                      f"{sum(len(found) for found in self.p_regions.values())} P+ nets on them")
         self.wells = wells
 
-    def _check_bands(self, name, tie, region, plus_regions):
+    def _place_forward_bias(self, failing):
+        # Report each P+ region of a failing net inside the failing well, at its own place
+        if not failing:
+            return
+        names = self._net_names({plus for plus, _, _ in failing})
+        for plus, kind, point, well in self._p_polygons({(plus, kind) for plus, kind, _ in failing}):
+            if (plus, kind, well) not in failing:
+                continue
+            tie, high = failing[(plus, kind, well)]
+            self._find("well tie", f"P+ of {kind} at {self._at_point(point)} on {names[plus]} reaches {high}, above "
+                       f"its well's tie {tie}", nets=[plus], layers=["Metal1"])
+
+    def _check_bands(self, wells):
         # On row cells each well polygon answers to its band: P+ not below it, and a well with no P+ tied to it
-        for polygon in region.each():
-            inside = [(plus, kind, point) for plus, kind, point in plus_regions if polygon.inside(point)]
-            at = self._at_point(inner_point(polygon))
-            for band_name, band in self._bands(polygon):
-                wanted = ", ".join(str(supply) for supply in band.values())
-                if not band:
-                    self._find("well tie", f"NWell {name} in {band_name} at {at}: the cell has no supply for this "
-                               "band", [polygon])
-                    continue
-                for plus, kind, point in inside:
-                    high = self._highest(plus)
-                    if high is not None and high.volts < max(supply.volts for supply in band.values()):
-                        self._find("well tie", f"P+ of {kind} at {self._at_point(point)} on {self._net_name(plus)} "
-                                   f"reaches at most {high}, below {wanted} of {band_name}",
-                                   self._net_shapes(plus, ["Metal1"]) or [polygon])
-                if not inside and tie.level not in band:
-                    self._find("well tie", f"NWell {name} in {band_name} at {at} has no P+ and is tied to {tie}, "
-                               f"not to {wanted}", [polygon])
+        plus_regions = defaultdict(list)
+        for plus, kind, point, well in self._p_polygons(None):
+            plus_regions[well].append((plus, kind, point))
+        names = self._net_names(set(wells) | {plus for found in plus_regions.values() for plus, _, _ in found})
+        for net, polygons in wells.items():
+            ties = {supply.level: supply for supply in self.net_supplies.get(net, {}).values()}
+            if len(ties) != 1:
+                continue
+            tie = next(iter(ties.values()))
+            for polygon in polygons:
+                inside = [(plus, kind, point) for plus, kind, point in plus_regions[net] if polygon.inside(point)]
+                at = self._at_point(inner_point(polygon))
+                for band_name, band in self._bands(polygon):
+                    wanted = ", ".join(str(supply) for supply in band.values())
+                    if not band:
+                        self._find("well tie", f"NWell {names[net]} in {band_name} at {at}: the cell has no supply "
+                                   "for this band", [polygon])
+                        continue
+                    for plus, kind, point in inside:
+                        high = self._highest(plus)
+                        if high is not None and high.volts < max(supply.volts for supply in band.values()):
+                            self._find("well tie", f"P+ of {kind} at {self._at_point(point)} on {names[plus]} "
+                                       f"reaches at most {high}, below {wanted} of {band_name}",
+                                       nets=[plus], layers=["Metal1"])
+                    if not inside and tie.level not in band:
+                        self._find("well tie", f"NWell {names[net]} in {band_name} at {at} has no P+ and is tied to "
+                                   f"{tie}, not to {wanted}", [polygon])
 
     def check_well_spacing(self):
         self.ran.append("well spacing")
         by_level = defaultdict(db.Region)
-        for net, region in self.wells.items():
+        for net, polygons in self.wells.items():
             ties = {supply.level for supply in self.net_supplies.get(net, {}).values()}
             if len(ties) == 1:
-                by_level[ties.pop()] += region
+                by_level[ties.pop()].insert(polygons)
         levels = sorted(by_level)
         distance = round(self.nw_b1 / self.dbu)
         for index, first in enumerate(levels):
@@ -537,11 +691,8 @@ def report_lines(deck, gds, elapsed):
              f"{'row cell' if deck.cell.row else 'not a row cell'}, kit {KIT}", "", "read:"]
     lines += [f"  {item}" for item in deck.read]
     lines += ["", "ignored text:"]
-    grouped = defaultdict(list)
-    for name, text, where in deck.ignored:
-        grouped[(name, where)].append(text)
-    lines += [f"  {len(texts)} on {name} ({where}): {', '.join(sorted(set(texts)))}"
-              for (name, where), texts in sorted(grouped.items())] or ["  none"]
+    lines += [f"  {sum(texts.values())} on {name} ({where}): {', '.join(sorted(texts))}"
+              for (name, where), texts in sorted(deck.ignored.items())] or ["  none"]
     lines += ["", "checks:"]
     counts = defaultdict(int)
     for finding in deck.findings:
@@ -557,6 +708,7 @@ def report_lines(deck, gds, elapsed):
             lines.append(f"  {check:<14} not run")
     lines += ["", "findings:"]
     lines += [f"  {finding.check}: {finding.message}" for finding in deck.findings] or ["  none"]
+    lines += ["", "steps: " + ", ".join(f"{name} {seconds:.2f} s" for name, seconds in deck.steps)]
     lines += ["", f"result: {result(deck)} in {elapsed:.2f} s"]
     return lines
 

@@ -21,6 +21,19 @@ P_SIDE_DIODES = {"dpantenna": "Recog.diode", "diodevdd": "Recog.esd"}
 N_SIDE_DIODES = {"dantenna": "Recog.diode", "diodevss": "Recog.esd"}
 RESISTORS = ["rsil", "rppd", "rhigh"]
 
+# Links that extraction gives as devices, so that they join no nets: each ptap1 to the substrate below it, and
+# each P+ region in an NWell that no MOS or diode owns to its well
+SUBSTRATE_TIE = "substrate_tie"
+P_JUNCTION = "p_junction"
+LINKS = [SUBSTRATE_TIE, P_JUNCTION]
+
+# The substrate outside isolation boxes is one global net, so that no layer spans the whole chip
+SUBSTRATE = "substrate"
+
+# Layers that the kit's LVS joins with their filler shapes, and cuts by their slits where the kit has them
+FILLED = ["Activ", "GatPoly"] + METALS
+
+NET_PROPERTY = "net"
 
 
 class ExtractionError(Exception):
@@ -34,18 +47,27 @@ def label_layers(kit=KIT):
             for purpose in LABEL_PURPOSES if f"{conductor}.{purpose}" in known]
 
 
-class Extraction:
-    # A flat copy of a cell and its netlist, with the regions that the checks read
+def inner_point(polygon):
+    # Give a point inside a polygon; its first trapezoid is convex
+    piece = polygon.decompose_trapezoids()[0]
+    return piece.bbox().center()
 
-    def __init__(self, layout, top):
-        self.layout = db.Layout()
-        self.layout.dbu = layout.dbu
-        self.cell = self.layout.create_cell(top.name)
-        self.cell.copy_tree(top)
-        self.cell.flatten(True)
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.cell, []))
+
+def key(net):
+    # Name a net of the flattened netlist; flattening leaves no cluster id to tell nets apart
+    return net.expanded_name()
+
+
+class Extraction:
+    # A cell's netlist, extracted with its hierarchy and then flattened, with the regions that the checks read
+
+    def __init__(self, layout, top, keep_cells=()):
+        self.layout = layout
+        self.cell = top
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.l2n.threads = 1
         self.regions = {}
+        self._outlines = {}
         self._derive()
         self._devices()
         self._connect()
@@ -53,15 +75,56 @@ class Extraction:
         errors = [entry for entry in self.l2n.each_log_entry() if entry.severity == db.LogEntryData.Error]
         if errors:
             raise ExtractionError("; ".join(str(entry) for entry in errors))
-        self.circuit = self.l2n.netlist().circuit_by_name(top.name)
-        if self.circuit is None:
+        netlist = self.l2n.netlist()
+        if netlist.circuit_by_name(top.name) is None:
             raise ExtractionError(f"extraction gave no circuit for {top.name}")
+        self._drop_floating(netlist, top.name, set(keep_cells))
+        netlist.flatten()
+        self.circuit = netlist.circuit_by_name(top.name)
+        self._by_key = None
+
+    @property
+    def by_key(self):
+        # Map each net's name to the net, once a check first asks
+        if self._by_key is None:
+            self._by_key = {key(net): net for net in self.circuit.each_net()}
+        return self._by_key
+
+    @staticmethod
+    def _drop_floating(netlist, top_name, keep_cells):
+        # Drop the unconnected nets of cells with no device below them, such as fill and via cells, since
+        # flattening would copy each once for every placement; cells whose labels the entry names keep theirs
+        active = set()
+        for circuit in netlist.each_circuit_bottom_up():
+            devices = next(circuit.each_device(), None) is not None
+            below = any(subcircuit.circuit_ref().name in active for subcircuit in circuit.each_subcircuit())
+            if devices or below:
+                active.add(circuit.name)
+            elif circuit.name != top_name and circuit.name not in keep_cells:
+                circuit.purge_nets_keep_pins()
+
+    def _layer(self, name):
+        # Give the layout's index of a kit layer, adding the layer when the layout lacks it
+        number, datatype = layer(name)
+        return self.layout.layer(number, datatype)
 
     def _input(self, name):
-        # Read a kit layer, which may be absent from the layout
-        number, datatype = layer(name)
-        index = self.layout.layer(number, datatype)
-        return self.l2n.make_polygon_layer(index, name)
+        # Read a kit layer, joined with its filler and cut by its slits as the kit's LVS reads it
+        region = self.l2n.make_polygon_layer(self._layer(name), name)
+        if name not in FILLED:
+            return region
+        filler, slit = (self._present(f"{name}.{purpose}") for purpose in ("filler", "slit"))
+        if filler is not None:
+            region += self.l2n.make_polygon_layer(filler, f"{name}.filler")
+        if slit is not None:
+            region -= self.l2n.make_polygon_layer(slit, f"{name}.slit")
+        return region
+
+    def _present(self, name):
+        # Give the index of a kit layer that the layout holds, or None
+        if name not in layer_names():
+            return None
+        return self.layout.find_layer(*layer(name))
 
     def _keep(self, name, region):
         if not self.l2n.is_persisted(region):
@@ -76,59 +139,65 @@ class Extraction:
         thick, recog = get("ThickGateOx"), {name: get(name) for name in ("Recog.diode", "Recog.esd")}
         polyres, res_mark, extblock = get("PolyRes"), get("RES"), get("EXTBlock")
 
-        # Wells: the substrate is the cell's extent outside NWell and PWell blocks
-        extent = db.Region(self.cell.bbox())
-        pwell_allowed = extent - get("PWell.block")
+        # Wells: a PWell inside an NWell ring over drawn nBuLay is a net of its own, the rest is the substrate
         self._keep("nwell", nwell)
-        pwell = self._keep("pwell", pwell_allowed - nwell)
+        nbulay_drawn = self._keep("nbulay", get("nBuLay"))
+        pwell_block = get("PWell.block")
+        isolated = nbulay_drawn.interacting(nwell.holes() - nwell) if not nbulay_drawn.is_empty() else db.Region()
+        self._keep("pwell", isolated - nwell - pwell_block)
+        self.off_substrate = nwell + isolated + pwell_block
+        self.off_wells = isolated + pwell_block
 
-        # Join the substrate under NWell rings, except where drawn nBuLay isolates a PWell
-        nbulay_drawn = get("nBuLay")
-        holes = nwell.holes() - nwell
-        self._keep("pwell_sub", pwell_allowed - nbulay_drawn.interacting(holes))
-
-        # Join NWells through drawn nBuLay only, since the nBuLay generated under wide NWells lies inside them
-        self._keep("nbulay", nbulay_drawn)
-
-        # Diffusions, gates and ties
-        nactiv = activ - (psd + nsd_block)
-        pactiv = activ & psd
+        # Diffusions and gates, split by each implant and by the NWell edge in one pass a split
+        pactiv, nactiv = activ.andnot(psd)
+        nactiv -= nsd_block
+        nactiv_inside, nactiv_outside = nactiv.andnot(nwell)
+        pactiv_inside, pactiv_outside = pactiv.andnot(nwell)
         res_mark_all = polyres + res_mark
-        poly = self._keep("poly", gatpoly - res_mark_all)
+        self._keep("poly", gatpoly - res_mark_all)
         gate = (gatpoly & activ) - res_mark_all
-        ngate, pgate = nactiv & gate, pactiv & gate
-        self._keep("ngate_lv", ngate - thick)
-        self._keep("ngate_hv", ngate & thick)
-        pgate_lv = self._keep("pgate_lv", pgate - thick)
-        pgate_hv = self._keep("pgate_hv", pgate & thick)
-        self._keep("gate", gate)
-        self._keep("nsd", (nactiv - nwell).interacting(ngate) - ngate)
-        psd_fet = self._keep("psd", (pactiv & nwell).interacting(pgate) - pgate)
+        pgate, ngate = gate.andnot(psd)
+        ngate -= nsd_block
+        ngate_hv, ngate_lv = ngate.andnot(thick)
+        pgate_hv, pgate_lv = pgate.andnot(thick)
+        for name, region in (("ngate_lv", ngate_lv), ("ngate_hv", ngate_hv), ("pgate_lv", pgate_lv),
+                             ("pgate_hv", pgate_hv), ("gate", gate)):
+            self._keep(name, region)
+        self._keep("nsd", nactiv_outside.interacting(ngate) - ngate)
+        psd_fet = self._keep("psd", pactiv_inside.interacting(pgate) - pgate)
+
+        # NMOS bodies, which carry the bulk terminal, on the substrate side of the NWell edge
+        self._keep("nbody", ngate - nwell)
+
+        # Ties, with each ptap1 a link to the substrate below it
         recog_all = recog["Recog.diode"] + recog["Recog.esd"]
-        self._keep("ntap", ((nactiv & nwell) - recog["Recog.diode"]) - gatpoly)
-        self._keep("ptap", ((pactiv & pwell) - recog["Recog.diode"]) - gatpoly)
+        self._keep("ntap", nactiv_inside - (recog["Recog.diode"] + gatpoly))
+        ptap = self._keep("ptap", pactiv_outside - (pwell_block + recog["Recog.diode"] + gatpoly))
+        self._keep(f"{SUBSTRATE_TIE}_p", ptap.dup())
+        self._keep(f"{SUBSTRATE_TIE}_n", ptap.dup())
 
         # P+ in NWell outside MOS, and each diode's P+ once for each of its two layers
-        pplus = self._keep("pplus", ((pactiv & nwell) - gatpoly).not_interacting(pgate))
+        pplus = self._keep("pplus", (pactiv_inside - gatpoly).not_interacting(pgate))
         for model, marker in P_SIDE_DIODES.items():
             self._keep(f"{model}_p", pplus & recog[marker])
             self._keep(f"{model}_n", pplus & recog[marker])
+        junction = pplus - recog_all
+        self._keep(f"{P_JUNCTION}_p", junction.dup())
+        self._keep(f"{P_JUNCTION}_n", junction.dup())
 
-        # Keep the P+ regions by what they belong to apart from the device layers, to which extraction adds terminals
-        self.plus = {"sg13_lv_pmos": ("psd", psd_fet.interacting(pgate_lv)),
-                     "sg13_hv_pmos": ("psd", psd_fet.interacting(pgate_hv)),
-                     **{model: ("pplus", pplus & recog[marker]) for model, marker in P_SIDE_DIODES.items()},
-                     "P+ diffusion": ("pplus", pplus - recog_all)}
+        # Keep how to find the P+ regions of each kind apart from the device layers, to which extraction adds
+        # terminals; they are derived only when a check needs their places
+        self.plus = {"sg13_lv_pmos": ("psd", lambda: psd_fet.interacting(pgate_lv)),
+                     "sg13_hv_pmos": ("psd", lambda: psd_fet.interacting(pgate_hv)),
+                     **{model: ("pplus", lambda marker=marker: pplus & recog[marker])
+                        for model, marker in P_SIDE_DIODES.items()},
+                     "P+ diffusion": ("pplus", lambda: junction)}
 
-        # N+ diodes in the substrate, outside every gate
-        nplus = ((nactiv - nwell) - gatpoly).not_interacting(ngate)
+        # N+ diodes in the substrate, outside every gate; N+ counts only under a recognition mark
+        nplus = ((nactiv_outside & recog_all) - gatpoly).not_interacting(ngate)
         for model, marker in N_SIDE_DIODES.items():
             self._keep(f"{model}_n", nplus & recog[marker])
             self._keep(f"{model}_p", nplus & recog[marker])
-
-        # Butted taps join a source to its tie
-        self._keep("nsd_ptap", self._abutment(self.regions["nsd"], self.regions["ptap"]))
-        self._keep("psd_ntap", self._abutment(psd_fet + pplus, self.regions["ntap"]))
 
         # Poly resistors: the body is PolyRes, with GatPoly only at its ends
         # rhigh has both implants, rppd pSD only, and rsil neither but the RES mark.
@@ -145,11 +214,6 @@ class Extraction:
         for name in METALS + VIAS:
             self._keep(name, get(name))
 
-    @staticmethod
-    def _abutment(source, tie):
-        # Give a strip one database unit wide on each edge that a source shares with a tie
-        return (source.edges() & tie.edges()).extended(0, 0, 1, 1, False)
-
     def _devices(self):
         regions = self.regions
         for model in MOS:
@@ -158,10 +222,10 @@ class Extraction:
             extractor = db.DeviceExtractorMOS4Transistor(model)
             self.l2n.extract_devices(extractor, {"SD": regions[f"{kind}sd"], "G": regions[f"{kind}gate_{flavour}"],
                                                  "tG": regions["poly"],
-                                                 "W": regions["pwell" if kind == "n" else "nwell"]})
+                                                 "W": regions["nbody" if kind == "n" else "nwell"]})
 
         # Each diode's two layers are the same region: one joins the contacts, the other the well below
-        for model in DIODES:
+        for model in DIODES + LINKS:
             self.l2n.extract_devices(db.DeviceExtractorDiode(model),
                                      {"P": regions[f"{model}_p"], "N": regions[f"{model}_n"]})
 
@@ -172,40 +236,115 @@ class Extraction:
 
     def _connect(self):
         regions, connect = self.regions, self.l2n.connect
-        for name in ["nwell", "pwell", "pwell_sub", "nbulay", "poly", "nsd", "psd", "pplus", "ntap", "ptap",
+        for name in ["nwell", "pwell", "nbulay", "poly", "nsd", "psd", "pplus", "ntap", "ptap",
                      "Cont"] + METALS + VIAS:
             connect(regions[name])
         connect(regions["nwell"], regions["ntap"])
         connect(regions["nwell"], regions["nbulay"])
-        connect(regions["pwell"], regions["pwell_sub"])
-        self.l2n.soft_connect(regions["ptap"], regions["pwell"])
         for name in ["ntap", "ptap", "poly", "nsd", "psd", "pplus"]:
             connect(regions[name], regions["Cont"])
         connect(regions["Cont"], regions["Metal1"])
         for lower, via, upper in zip(METALS, VIAS, METALS[1:]):
             connect(regions[lower], regions[via])
             connect(regions[via], regions[upper])
-        connect(regions["nsd"], regions["nsd_ptap"])
-        connect(regions["nsd_ptap"], regions["ptap"])
-        connect(regions["psd"], regions["psd_ntap"])
-        connect(regions["pplus"], regions["psd_ntap"])
-        connect(regions["psd_ntap"], regions["ntap"])
+
+        # Join a butted tap to the source it touches; N+ and P+ diffusions touch nowhere else
+        connect(regions["nsd"], regions["ptap"])
+        connect(regions["psd"], regions["ntap"])
+        connect(regions["pplus"], regions["ntap"])
         for model in P_SIDE_DIODES:
             connect(regions[f"{model}_p"], regions["pplus"])
             connect(regions[f"{model}_n"], regions["nwell"])
         for model in N_SIDE_DIODES:
             connect(regions[f"{model}_n"], regions["Cont"])
-            connect(regions[f"{model}_p"], regions["pwell"])
+        connect(regions[f"{SUBSTRATE_TIE}_p"], regions["ptap"])
+        connect(regions[f"{P_JUNCTION}_p"], regions["pplus"])
+        connect(regions[f"{P_JUNCTION}_n"], regions["nwell"])
+
+        # Join the substrate side of NMOS, N+ diodes and ties to an isolated PWell, or else to the global substrate;
+        # each of these layers lies outside NWell already
+        for name in ["nbody", f"{SUBSTRATE_TIE}_n"] + [f"{model}_p" for model in N_SIDE_DIODES]:
+            connect(regions[name])
+            connect(regions[name], regions["pwell"])
+            outside = self._keep(f"{name}_substrate", regions[name] - self.off_wells)
+            connect(regions[name], outside)
+            self.l2n.connect_global(outside, SUBSTRATE)
 
     def region(self, name):
         return self.regions[name]
 
     def probe(self, conductor, x, y):
-        # Give the net under a point of a conductor, or None
+        # Give the net under a point of a conductor, or None; the substrate outside isolation boxes has no shape
         return self.probe_region(CONDUCTORS[conductor], db.Point(x, y))
 
     def probe_region(self, name, point):
         return self.l2n.probe_net(self.regions[name], point)
+
+    def on_substrate(self, points):
+        # Give the points that lie on the global substrate, in one pass
+        marks = db.Region([db.Box(point, point).enlarged(1) for point in points])
+        inside = marks.not_interacting(self.off_substrate).interacting(db.Region(self.cell.bbox()))
+        kept = {polygon.bbox().center() for polygon in inside.each()}
+        return [point for point in points if point in kept]
+
+    def substrate_key(self):
+        # Name the global substrate, which has no net when nothing in the layout reaches it
+        net = self.circuit.net_by_name(SUBSTRATE)
+        return SUBSTRATE if net is None else key(net)
+
+    def _net_region(self, name, keys):
+        nets = None if keys is None else [self.by_key[found] for found in keys if found in self.by_key]
+        if nets == []:
+            return None
+        return self.regions[name].nets(self.l2n, NET_PROPERTY, nets)
+
+    def substrate_nets(self):
+        # Give the global substrate, where something reaches it, and each isolated PWell
+        found = self.net_keys("pwell")
+        if self.circuit.net_by_name(SUBSTRATE) is not None:
+            found.add(self.substrate_key())
+        return found
+
+    def net_shapes(self, name, keys=None, clip=None):
+        # Give the merged polygons of each net on a layer, in one pass, for all nets or the keyed ones
+        shaped = self._net_region(name, keys)
+        if shaped is None:
+            return {}
+        shaped = shaped.merged()
+        if clip is not None:
+            shaped = shaped.and_(clip, db.Region.NoPropertyConstraint)
+        found = {}
+        for polygon in shaped.each():
+            found.setdefault(polygon.properties()[NET_PROPERTY][0], []).append(polygon)
+        return found
+
+    def merged_nets(self, name):
+        # Give each net its merged polygons on a layer: merge a flat copy, then probe one point of each polygon
+        flat = db.Region()
+        flat.insert(self.regions[name])
+        found = {}
+        for polygon in flat.merged().each():
+            net = self.l2n.probe_net(self.regions[name], inner_point(polygon))
+            if net is None:
+                raise ExtractionError(f"{name} at {polygon.bbox().center()} has no net")
+            found.setdefault(key(net), []).append(polygon)
+        return found
+
+    def net_keys(self, name, keys=None):
+        # Give the nets, of all or of the keyed ones, that have shapes on a layer
+        shaped = self._net_region(name, keys)
+        if shaped is None:
+            return set()
+        return {polygon.properties()[NET_PROPERTY][0] for polygon in shaped.each()}
+
+    def device_outline(self, device):
+        # Give a device's extent from its abstract, placed as the flattened netlist places it
+        abstract = device.device_abstract
+        if abstract.cell_index() not in self._outlines:
+            self._outlines[abstract.cell_index()] = self.l2n.internal_layout().cell(abstract.cell_index()).bbox()
+        box = self._outlines[abstract.cell_index()]
+        placed = box.to_dtype(self.layout.dbu).transformed(device.trans)
+        return db.Polygon(placed.to_itype(self.layout.dbu))
 
     def unrecognised(self):
         # Give (mark, polygon) of each Recog.diode or Recog.esd region that holds no device
@@ -214,11 +353,5 @@ class Extraction:
         return [(mark, polygon) for mark, region in self.recognition.items()
                 for polygon in region.merged().not_interacting(devices).each()]
 
-    def shapes(self, net, name):
-        return self.l2n.shapes_of_net(net, self.regions[name], True)
-
     def devices(self):
-        return list(self.circuit.each_device())
-
-    def nets(self):
-        return list(self.circuit.each_net())
+        return self.circuit.each_device()

@@ -1,0 +1,386 @@
+# Chip-sized case
+
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# Find the project's package when run as a script, as pytest's conftest does for tests
+if __name__ == "__main__":
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+import foreign  # noqa: E402
+import writer  # noqa: E402
+from iface_audit.decks.domainfile import entry_text  # noqa: E402
+from iface_audit.kit import layer, rule  # noqa: E402
+from iface_audit.pcells import via1, via2  # noqa: E402
+from iface_audit.pcells.shapes import draw, label  # noqa: E402
+from foreign import kit_cell, kit_text, place_cell  # noqa: E402
+
+GENERATOR = "tests/cases/chip.py"
+ROUTED_GDS = writer.ROOT / "build" / "routed" / "final.gds"
+ROUTED = "iface_routed"
+SHIFTER = "iface_lsup_1"
+FULL_SIDE = 1400.0
+
+SUPPLIES = {"vss": ("VSS", 0.0), "vdd": ("VDDL", 1.32), "iovdd": ("VDDH", 3.60),
+            "VSS": ("VSS", 0.0), "VDDL": ("VDDL", 1.32), "VDDH": ("VDDH", 3.60)}
+
+# Core rows of kit standard cells, repeated in this order
+ROW_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_buf_1",
+             "sg13g2_xor2_1", "sg13g2_mux2_1", "sg13g2_dfrbp_1", "sg13g2_nand2_1", "sg13g2_inv_1"]
+ROW_HEIGHT = 3.78
+CORE_ORIGIN = (100.0, 100.0)
+CORE_WIDTH = 980.0
+CORE_ROWS = 56
+STRAP_PITCH = 49.0
+STRAP_WIDTH = 1.0
+
+# Signal wiring: each cell's output to the next cell's first input, by Metal2 stubs and a Metal3 track
+OUTPUTS = ("Y", "X", "Q")
+INPUTS = ("A", "A1", "B1", "D")
+TRACKS = (0.90, 3.00)
+STRAP_CLEAR = 1.20
+STUB_CLEAR = 0.50
+
+# Slice rows: end, tap, then groups of shifters each closed by a tap, and an end
+SLICE_GROUPS = 10
+SHIFTERS_PER_GROUP = 4
+SLICE_ROW_GAP = 4.0
+SLICE_COLUMNS = 2
+SLICE_ROWS = 16
+SLICE_COLUMN_GAP = 20.0
+
+# Copies of the routed block
+ROUTED_PITCH = 60.0
+ROUTED_COLUMNS = 8
+ROUTED_ROWS = 4
+ROUTED_INPUTS = 8
+
+# Pads on the perimeter, each the kit's ESD diode in an N+ guard ring
+PAD_INSET = 10.0
+PAD_PITCH = 100.0
+RING_MARGIN = 2.0
+RING_WIDTH = 2.0
+RING_ACTIV_INSET = 0.4
+RING_CONTACT_PITCH = 1.0
+
+# Fill tiles of filler shapes, as a fill tool leaves them: arrays of one tile cell
+TILE = 20.0
+FILL_PITCH = 5.0
+FILL_CLEAR = 3.0
+INTERIOR = 80.0
+
+# Planted findings: a lone lv inverter on iovdd, and one pad whose guard ring is left open
+DEFECT_AT = (90.0, 60.0)
+EXPECTED = {"lv exposure": 2, "well tie": 1}
+
+
+def side(scale):
+    return FULL_SIDE * math.sqrt(scale)
+
+
+# Core: abutted rows, every other row flipped to share rails, with Metal2 straps down to the rails
+
+def row_trans(row, x):
+    if row % 2:
+        return db.DTrans(db.DTrans.M0, db.DVector(x, (row + 1) * ROW_HEIGHT))
+    return db.DTrans(db.DVector(x, row * ROW_HEIGHT))
+
+
+def core(layout, scale):
+    cell = layout.create_cell("core")
+    linear = math.sqrt(scale)
+    width, rows = CORE_WIDTH * linear, round(CORE_ROWS * linear)
+    boundary = layout.find_layer(*layer("prBoundary.boundary"))
+    cells = [kit_cell(layout, name) for name in ROW_CELLS]
+    widths = [child.dbbox_per_layer(boundary).width() for child in cells]
+    count = 0
+    placed = []
+    for row in range(rows):
+        x, turn = 0.0, row
+        placed.append([])
+        while x < width:
+            index = turn % len(cells)
+            cell.insert(db.DCellInstArray(cells[index].cell_index(), row_trans(row, x)))
+            placed[-1].append((cells[index], x))
+            x += widths[index]
+            turn += 1
+            count += 1
+    right = x
+
+    # Drop a VDD and a VSS strap at every pitch, with a via on each rail of their own
+    straps = []
+    strap_x = STRAP_PITCH / 2
+    while strap_x + STRAP_PITCH / 2 < right:
+        straps.append(("vdd", strap_x))
+        straps.append(("vss", strap_x + STRAP_PITCH / 2))
+        strap_x += STRAP_PITCH
+    for name, x in straps:
+        draw(cell, "Metal2", x - STRAP_WIDTH / 2, 0.0, x + STRAP_WIDTH / 2, rows * ROW_HEIGHT)
+        first = 0 if name == "vss" else 1
+        for rail in range(first, rows + 1, 2):
+            via1(cell, x, rail * ROW_HEIGHT)
+    wires = sum(wire_row(cell, row, placed[row], [x for _, x in straps]) for row in range(rows))
+    return cell, count, rows * ROW_HEIGHT, straps, wires
+
+
+def pin(child, names):
+    # Give the point of a kit cell's first pin of those named
+    for name in names:
+        try:
+            return kit_text(child, name)
+        except ValueError:
+            continue
+    raise ValueError(f"{child.name} has none of the pins {', '.join(names)}")
+
+
+def wire_row(cell, row, placed, straps):
+    # Join each cell's output to the next cell's input, skipping a join whose stubs would meet a strap
+    wires = 0
+    for index, ((first, first_x), (second, second_x)) in enumerate(zip(placed, placed[1:])):
+        out_pin, in_pin = pin(first, OUTPUTS), pin(second, INPUTS)
+        start, end = first_x + out_pin.x, second_x + in_pin.x
+        if any(abs(x - strap) < STRAP_CLEAR for x in (start, end) for strap in straps):
+            continue
+        if abs(end - (second_x + pin(second, OUTPUTS).x)) < STUB_CLEAR:
+            continue
+        track = TRACKS[index % 2]
+        trans = row_trans(row, 0.0)
+        ends = [(trans * db.DPoint(start, out_pin.y), trans * db.DPoint(start, track)),
+                (trans * db.DPoint(end, in_pin.y), trans * db.DPoint(end, track))]
+        for at_pin, at_track in ends:
+            via1(cell, at_pin.x, at_pin.y)
+            draw(cell, "Metal2", at_pin.x - 0.1, min(at_pin.y, at_track.y), at_pin.x + 0.1, max(at_pin.y, at_track.y))
+            via2(cell, at_track.x, at_track.y)
+        left, right = sorted((ends[0][1].x, ends[1][1].x))
+        y = ends[0][1].y
+        draw(cell, "Metal3", left, y - 0.1, right, y + 0.1)
+        wires += 1
+    return wires
+
+
+# Slices
+
+def slice_row(layout):
+    cell = layout.create_cell("slice_row")
+    end, tap, shifter = (layout.cell(name) for name in ("iface_end", "iface_tap", SHIFTER))
+    if None in (end, tap, shifter):
+        raise ValueError(f"{ROUTED_GDS} lacks the slices; build it with make routed")
+    order = [end, tap] + ([shifter] * SHIFTERS_PER_GROUP + [tap]) * SLICE_GROUPS
+    boundary = layout.find_layer(*layer("prBoundary.boundary"))
+    x = 0.0
+    for child in order:
+        place_cell(cell, child, x, 0.0)
+        x += child.dbbox_per_layer(boundary).width()
+
+    # Mirror the closing end, as the routed flow places it, so that its ties face the row
+    width = end.dbbox_per_layer(boundary).width()
+    cell.insert(db.DCellInstArray(end.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(x + width, 0.0))))
+    return cell, SHIFTERS_PER_GROUP * SLICE_GROUPS
+
+
+# Pads
+
+def ring(cell, outer, width):
+    # Draw an N+ tie ring inside the box outer: NWell, Activ, contacts and Metal1
+    inner = outer.enlarged(-width, -width)
+    for name, inset in (("NWell", 0.0), ("Activ", RING_ACTIV_INSET), ("Metal1", RING_ACTIV_INSET)):
+        frame = db.DBox(outer).enlarged(-inset, -inset)
+        hole = db.DBox(inner).enlarged(inset, inset)
+        shapes = db.Region(frame.to_itype(0.001)) - db.Region(hole.to_itype(0.001))
+        number, datatype = layer(name)
+        cell.shapes(cell.layout().layer(number, datatype)).insert(shapes)
+
+    # Step contacts along the middle of each side
+    size = rule("Cnt_a")
+    middle = outer.enlarged(-width / 2, -width / 2)
+    for edge_y in (middle.bottom, middle.top):
+        x = middle.left + RING_CONTACT_PITCH
+        while x < middle.right - RING_CONTACT_PITCH / 2:
+            draw(cell, "Cont", x - size / 2, edge_y - size / 2, x + size / 2, edge_y + size / 2)
+            x += RING_CONTACT_PITCH
+    for edge_x in (middle.left, middle.right):
+        y = middle.bottom + RING_CONTACT_PITCH
+        while y < middle.top - RING_CONTACT_PITCH / 2:
+            draw(cell, "Cont", edge_x - size / 2, y - size / 2, edge_x + size / 2, y + size / 2)
+            y += RING_CONTACT_PITCH
+    return middle
+
+
+def pad(layout, name, tied):
+    cell = foreign.esd_pad(layout, name, "iovdd")
+    diode = cell.dbbox()
+    outer = diode.enlarged(RING_MARGIN + RING_WIDTH, RING_MARGIN + RING_WIDTH)
+    middle = ring(cell, outer, RING_WIDTH)
+
+    # Join the ring to the cathode's Metal2 with one via on its right side
+    if tied:
+        y = foreign.ESD_CATHODE_TEXT[1]
+        draw(cell, "Metal2", foreign.ESD_CATHODE_TEXT[0], y - 0.5, middle.right, y + 0.5)
+        via1(cell, middle.right, y)
+    return cell
+
+
+def pad_places(chip_side, width, height):
+    # Give the pads' lower left corners along the four sides, clear of the corners
+    places = []
+    count = int((chip_side - 2 * INTERIOR) // PAD_PITCH)
+    for index in range(count):
+        along = INTERIOR + index * PAD_PITCH
+        places += [(along, PAD_INSET), (along, chip_side - PAD_INSET - height),
+                   (PAD_INSET, along), (chip_side - PAD_INSET - width, along)]
+    return places
+
+
+# Fill
+
+def fill_tile(layout, name, layers, size, offset):
+    cell = layout.create_cell(name)
+    for kit_layer in layers:
+        steps = int(TILE // FILL_PITCH)
+        for i in range(steps):
+            for j in range(steps):
+                x, y = i * FILL_PITCH + offset, j * FILL_PITCH + offset
+                draw(cell, f"{kit_layer}.filler", x, y, x + size, y + size)
+    return cell
+
+
+def fill(top, tile, area, keep_out):
+    # Cover the area with runs of whole tiles clear of the keep-out, one array a run
+    blocked = db.Region([box.enlarged(FILL_CLEAR, FILL_CLEAR).to_itype(0.001) for box in keep_out])
+    columns = int(area.width() // TILE)
+    rows = int(area.height() // TILE)
+    tiles = 0
+    for row in range(rows):
+        y = area.bottom + row * TILE
+        start = None
+        for column in range(columns + 1):
+            x = area.left + column * TILE
+            free = column < columns and not blocked.interacting(
+                db.Region(db.DBox(x, y, x + TILE, y + TILE).to_itype(0.001))).count()
+            if free and start is None:
+                start = column
+            elif not free and start is not None:
+                run = column - start
+                top.insert(db.DCellInstArray(tile.cell_index(), db.DTrans(area.left + start * TILE, y),
+                                             db.DVector(TILE, 0), db.DVector(0, TILE), run, 1))
+                tiles += run
+                start = None
+    return tiles
+
+
+# Chip
+
+def chip_cell(layout, name, scale):
+    if not ROUTED_GDS.is_file():
+        raise FileNotFoundError(f"{ROUTED_GDS} is missing; build it with make routed")
+    layout.read(str(ROUTED_GDS))
+    top = layout.create_cell(name)
+    chip_side = side(scale)
+    linear = math.sqrt(scale)
+    keep_out = []
+
+    # Place the core and label its straps
+    core_cell, gates, core_height, straps, wires = core(layout, scale)
+    place_cell(top, core_cell, *CORE_ORIGIN)
+    core_box = core_cell.dbbox().moved(*CORE_ORIGIN)
+    keep_out.append(core_box)
+    for text, x in straps[:2]:
+        label(top, "Metal2.text", text, CORE_ORIGIN[0] + x, CORE_ORIGIN[1] + core_height / 2)
+
+    # Array the slice rows above the core
+    row_cell, shifters = slice_row(layout)
+    row_box = row_cell.dbbox()
+    slice_origin = db.DPoint(CORE_ORIGIN[0], core_box.top + 2 * INTERIOR / 4)
+    columns, rows = max(1, round(SLICE_COLUMNS * linear)), round(SLICE_ROWS * linear)
+    column_pitch = row_box.width() + SLICE_COLUMN_GAP
+    row_pitch = row_box.height() + SLICE_ROW_GAP
+    top.insert(db.DCellInstArray(row_cell.cell_index(), db.DTrans(slice_origin.x, slice_origin.y),
+                                 db.DVector(column_pitch, 0), db.DVector(0, row_pitch), columns, rows))
+    slices_box = db.DBox(slice_origin.x, slice_origin.y + row_box.bottom,
+                         slice_origin.x + columns * column_pitch, slice_origin.y + rows * row_pitch)
+    keep_out.append(slices_box)
+
+    # Array the routed block above the slices
+    routed = layout.cell(ROUTED)
+    routed_origin = db.DPoint(CORE_ORIGIN[0], slices_box.top + INTERIOR / 2)
+    routed_columns, routed_rows = round(ROUTED_COLUMNS * linear), round(ROUTED_ROWS * linear)
+    top.insert(db.DCellInstArray(routed.cell_index(), db.DTrans(routed_origin.x, routed_origin.y),
+                                 db.DVector(ROUTED_PITCH, 0), db.DVector(0, ROUTED_PITCH),
+                                 routed_columns, routed_rows))
+    keep_out.append(db.DBox(routed_origin.x, routed_origin.y - 1.0, routed_origin.x + routed_columns * ROUTED_PITCH,
+                            routed_origin.y + routed_rows * ROUTED_PITCH))
+
+    # Ring the chip with pads, the first with its guard ring open
+    tied, open_pad = pad(layout, "chip_pad", True), pad(layout, "chip_pad_open", False)
+    pad_box = tied.dbbox()
+    places = pad_places(chip_side, pad_box.width(), pad_box.height())
+    for index, (x, y) in enumerate(places):
+        child = open_pad if index == 0 else tied
+        origin = (x - pad_box.left, y - pad_box.bottom)
+        place_cell(top, child, *origin)
+        keep_out.append(pad_box.moved(*origin))
+
+    # Put a lone lv inverter on iovdd and vss
+    inverter = kit_cell(layout, "sg13g2_inv_1")
+    place_cell(top, inverter, *DEFECT_AT)
+    for text, kit_label in (("iovdd", "VDD"), ("vss", "VSS")):
+        point = kit_text(inverter, kit_label)
+        label(top, "Metal1.text", text, DEFECT_AT[0] + point.x, DEFECT_AT[1] + point.y)
+    keep_out.append(inverter.dbbox().moved(*DEFECT_AT))
+
+    # Fill the free interior, and put upper-metal fill over the core
+    lower = ["Activ", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    upper = ["Metal4", "Metal5"]
+    full_tile = fill_tile(layout, "fill_tile", lower, 2.0, 0.5)
+    poly_tile = fill_tile(layout, "fill_poly", ["GatPoly"], 1.0, 3.2)
+    upper_tile = fill_tile(layout, "fill_upper", upper, 2.0, 0.5)
+    interior = db.DBox(INTERIOR, INTERIOR, chip_side - INTERIOR, chip_side - INTERIOR)
+    tiles = fill(top, full_tile, interior, keep_out)
+    fill(top, poly_tile, interior, keep_out)
+    tiles += fill(top, upper_tile, core_box, [])
+
+    routed_gates = sum(1 for _ in routed.each_inst())
+    total = gates + columns * rows * shifters + routed_columns * routed_rows * routed_gates
+    print(f"{name}: {chip_side:g} um side, {total} gates ({gates} kit standard cells with {wires} wires, "
+          f"{columns * rows * shifters} shifters in slice rows, {routed_columns * routed_rows} routed blocks), "
+          f"{len(places)} pads, {tiles} fill tiles")
+    return top
+
+
+def iface_chip(layout):
+    return chip_cell(layout, "iface_chip", 1.0)
+
+
+def iface_chip_quarter(layout):
+    return chip_cell(layout, "iface_chip_quarter", 0.25)
+
+
+# Domains file
+
+def _entry(name):
+    slices = [f"{SHIFTER}/{supply}" for supply in ("VSS", "VDDL", "VDDH")]
+    routed = [f"{ROUTED}/{supply}" for supply in ("VSS", "VDDL", "VDDH")]
+    pads = [f"{pad_name}/{supply}" for pad_name in ("chip_pad", "chip_pad_open") for supply in ("vss", "iovdd")]
+    pins = [(f"{pad_name}/pad", "input", "iovdd") for pad_name in ("chip_pad", "chip_pad_open")]
+    pins += [(f"{SHIFTER}/A", "input", "VDDL"), (f"{SHIFTER}/X", "output", "VDDH")]
+    pins += [(f"{SHIFTER}/{port}", direction, domain) for port, direction, domain in writer.well_ports(
+        "VNWL", "VNWH", "VSUB")]
+    for index in range(ROUTED_INPUTS):
+        pins += [(f"{ROUTED}/lsup_1_A[{index}]", "input", "VDDL"), (f"{ROUTED}/lsup_1_X[{index}]", "output", "VDDH")]
+    return entry_text(name, "block", ["vss", "vdd", "iovdd"] + slices + routed + pads, pins, row=False)
+
+
+DOMAINS = writer.domains_file(SUPPLIES, [_entry("iface_chip"), _entry("iface_chip_quarter")], GENERATOR)
+
+
+def write_domains(path):
+    Path(path).write_text(DOMAINS)
+    return Path(path)
+
+
+if __name__ == "__main__":
+    writer.main("Write the chip-sized case and its quarter", [iface_chip, iface_chip_quarter])
+    write_domains(Path(sys.argv[1]) / "domains.toml")
