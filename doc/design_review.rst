@@ -142,8 +142,13 @@ H4      a function or block cell stops only with no MOS  pytest, test_foreign (t
 H5      a place in um on every finding                   pytest, test_domains (every printed  handled
                                                          finding and every marker of every
                                                          flagged case, all six checks)
-H6      linear steps and kept hierarchy at chip scale    the chip-sized layout timed beside   open,
-                                                         the kit's DRC                        plan:review:H6
+H6      linear steps and kept hierarchy at chip scale:   pytest, test_chip (the quarter chip  handled
+        extraction keeps the hierarchy and flattens the  gives its planted findings, and its
+        netlist after, places come from shapes gathered  extraction matches a flattened
+        once a layer, the substrate's ties are one-way   copy's devices, used nets and
+        link devices, and lv exposure walks the nets     labels); make bench-deck (both
+        that reach VDDH                                  chips timed beside the kit's DRC,
+                                                         doc/domains.rst)
 H7      drawn nBuLay joins the NWells it touches, and    pytest, test_foreign (two wells      handled
         isolates the PWell inside a ring over it         joined only by nBuLay are one tied
                                                          net; an isolation box with no ntap1

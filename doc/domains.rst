@@ -38,7 +38,10 @@ Code Meaning
 ==== ======================================================================
 
 Every finding names its place in um, in the printed line, in the report and in
-its marker, which also carries the shapes involved.
+its marker, which also carries the shapes involved. A net with no label is named by
+a point on its lowest shape, on the first of GatPoly, NWell, Metal1 and the layers
+above that it has shapes on. The report's ``steps`` line gives the time of each step
+of the run.
 
 ``make audit`` and ``make domains`` run the deck on every built cell with
 cells/domains.toml, and ``make cell CELL=NAME`` on one. ``make routed`` runs it on
@@ -139,9 +142,12 @@ A label that the entry names is always read, even where a pattern matches it.
 What the deck reads
 -------------------
 
-The deck flattens the top cell and reads every layer by its name from the kit's
-KLayout layer file. It reads NW.b1 from the kit's rule-value file by its key, with
-no default.
+The deck extracts the layout with its hierarchy, so that a cell placed many times,
+an array or a fill cell is extracted once, and then flattens the netlist. It reads
+every layer by its name from the kit's KLayout layer file. As the kit's LVS does,
+it joins each layer's filler shapes to Activ, GatPoly and the metals, and cuts the
+metals by their slits. It reads NW.b1 from the kit's rule-value file by its key,
+with no default.
 
 =============== ===============================================================
 It extracts     from
@@ -160,12 +166,16 @@ wells           NWell, joined to metal through N+ ties (ntap1) and to other
                 NWells through drawn nBuLay. The kit's DRC deck also joins
                 the nBuLay that the process generates under wide NWells, but
                 that lies inside its own NWell and joins nothing more.
-substrate       the cell's extent outside NWell, one net under NWell rings. A
-                PWell inside an NWell ring over drawn nBuLay is a net of its
-                own. P+ ties (ptap1) join the substrate softly: with one ground
-                it joins that ground's net, and two grounds that both tap it
-                stay two nets.
+substrate       one net outside NWell, under NWell rings too. A PWell inside an
+                NWell ring over drawn nBuLay is a net of its own. Each P+ tie
+                (ptap1) is a one-way link to the substrate below it: the
+                substrate takes the levels of its ties, and two grounds that
+                both tap it stay two nets.
 =============== ===============================================================
+
+Two kinds of link are extracted as devices, so that they join no nets:
+``substrate_tie`` for each ptap1 and ``p_junction`` for each P+ region in an
+NWell that no MOS or diode owns. The report counts them apart from the devices.
 
 Labels are read on GatPoly, NWell, Substrate and Metal1 to TopMetal2, in their
 drawing, pin, label and text purposes:
@@ -182,6 +192,11 @@ drawing, pin, label and text purposes:
 
 An NWell is otherwise tied only through ntap1, and the substrate only through
 ptap1.
+
+A cell that holds no device anywhere below it, such as a fill or via cell, keeps
+only the nets that connect to its parent, so that flattening the netlist does not
+copy each fill shape once for every placement. A cell whose label the entry names
+keeps all its nets.
 
 Checks
 ------

@@ -16,7 +16,7 @@ import domain_cases
 from iface_audit import build, frame
 from iface_audit.decks import domainfile
 from iface_audit.decks.domainfile import DomainsError, Supply
-from iface_audit.decks.domains import CANNOT_RUN, CHECKS, CLEAN, FOUND, Deck
+from iface_audit.decks.domains import CANNOT_RUN, CHECKS, CLEAN, FOUND, Deck, Label, first_polygon
 from iface_audit.kit import layer
 from iface_audit.library import CELLS
 from iface_audit.pcells.shapes import label
@@ -381,6 +381,45 @@ def test_highest_level_in_either_order(order):
         stub.reach[7].add(supply)
     assert Deck._highest(stub, 7) == high
     assert Deck._highest(stub, 8) is None
+
+
+# Places picked whatever order the shapes or labels come in
+
+LOWER = db.Polygon(db.Box(3000, 1000, 4000, 2000))
+HIGHER = db.Polygon(db.Box(0, 5000, 1000, 6000))
+RIGHT = db.Polygon(db.Box(6000, 1000, 7000, 2500))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_first_polygon_is_the_lowest_in_either_order(order):
+    polygons = [[LOWER, HIGHER], [HIGHER, LOWER]][order]
+    assert first_polygon(polygons) == LOWER
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_first_polygon_breaks_a_tie_by_the_leftmost_in_either_order(order):
+    polygons = [[LOWER, RIGHT], [RIGHT, LOWER]][order]
+    assert first_polygon(polygons) == LOWER
+
+
+def supply_short_message(labels):
+    # Run the supply short check alone on one net that carries the labels given
+    low, high = Supply("VDDL", "VDDL", 1.32), Supply("VDDH", "VDDH", 3.6)
+    checked = Deck.__new__(Deck)
+    checked.dbu, checked.ran, checked.findings = 0.001, [], []
+    checked.notes = {"supply short": []}
+    checked.net_supplies = {"net": {"VDDL": low, "VDDH": high}}
+    checked.labels_by_net = {"net": labels}
+    checked.check_supply_short()
+    return checked.findings[0].message
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_supply_short_places_at_the_first_label_by_name_in_either_order(order):
+    labels = [Label("VDDL", "Metal1", "Metal1.text", 500, 100, "net"),
+              Label("VDDH", "Metal1", "Metal1.text", 2500, 900, "net")]
+    message = supply_short_message(labels if order else labels[::-1])
+    assert "one net at (2.5, 0.9) um carries" in message
 
 
 # Device counts against the sign-off extraction

@@ -172,3 +172,33 @@ def test_substrate_is_one_net_outside_isolation_boxes(make, substrates, tmp_path
     nets = checked.extraction.substrate_nets()
     print(f"{make.__name__}: {len(nets)} substrate nets")
     assert len(nets) == substrates
+
+
+# Fill, slits and device-free child cells
+
+def test_filler_bridge_is_flagged_by_supply_short(tmp_path):
+    # A Metal1 filler shape joins the vdd and iovdd rails, as the kit's LVS joins filler to its metal
+    run = run_deck(foreign.filler_bridge, tmp_path)
+    assert run.code == FOUND
+    assert "supply short" in run.checks
+
+
+def test_slit_cut_passes(tmp_path):
+    # The same bridge drawn in Metal1 is cut by a slit, so the rails stay apart
+    run = run_deck(foreign.slit_cut, tmp_path)
+    assert (run.code, run.findings) == (CLEAN, [])
+
+
+def test_named_label_on_an_island_of_a_device_free_cell_is_read(tmp_path):
+    # The island's net floats inside its cell, which extraction keeps because the entry names the cell
+    run = run_deck(foreign.tagged_island, tmp_path)
+    assert (run.code, run.findings) == (CLEAN, [])
+
+
+def test_child_text_is_counted_once_for_every_placement(tmp_path):
+    checked = deck_in_process(foreign.text_array, tmp_path)
+    columns, rows = foreign.TEXT_ARRAY
+    placements = columns * rows * foreign.TEXT_ARRAY_COPIES
+    counted = dict(checked.ignored[("Metal1.text", "in text_leaf, not named by the entry")])
+    print(f"text_array: {counted} for {placements} placements")
+    assert counted == {"first": placements, "second": placements}

@@ -2,6 +2,7 @@
 
 import argparse
 import fnmatch
+import os
 import sys
 import time
 import traceback
@@ -24,6 +25,8 @@ PLUS_KINDS = {P_JUNCTION: "P+ diffusion"}
 
 # Terminal ids of the kit's MOS, and of diodes and resistors (anode or A first)
 MOS_S, MOS_G, MOS_D, MOS_B = 0, 1, 2, 3
+LV_MOS = {model for model in MOS if model.startswith("sg13_lv")}
+PMOS = {model for model in MOS if model.endswith("pmos")}
 MOS_TERMINALS = {MOS_G: "G", MOS_S: "S", MOS_D: "D", MOS_B: "B"}
 TWO_A, TWO_B = 0, 1
 
@@ -262,29 +265,32 @@ class Deck:
         self.lv = {}
         self.p_regions = defaultdict(set)
         self.soft = defaultdict(set)
+        channels, lv, p_regions = self.channels, self.lv, self.p_regions
+
+        # Keep this loop lean: it runs once for every device of a chip
         for device in self.extraction.devices():
             model = device.device_class().name
             counts[model] += 1
+            first, second = device.net_for_terminal(0), device.net_for_terminal(MOS_D if model in MOS else TWO_B)
+            first = None if first is None else first.expanded_name()
+            second = None if second is None else second.expanded_name()
             if model in MOS:
-                source, drain = (net_key(device.net_for_terminal(end)) for end in (MOS_S, MOS_D))
-                self._channel(source, drain)
-                if model.startswith("sg13_lv"):
-                    self.lv[device.id()] = device
-                if model.endswith("pmos"):
+                if first is not None and second is not None:
+                    channels.append((first, second))
+                if model in LV_MOS:
+                    lv[device.id()] = device
+                if model in PMOS:
                     well = net_key(device.net_for_terminal(MOS_B))
-                    for end in (source, drain):
-                        if end is not None and well is not None:
-                            self.p_regions[well].add((end, model))
+                    if well is not None:
+                        p_regions[well].update((end, model) for end in (first, second) if end is not None)
+            elif first is None or second is None:
+                continue
             elif model in RESISTORS:
-                self._channel(*(net_key(device.net_for_terminal(end)) for end in (TWO_A, TWO_B)))
+                channels.append((first, second))
             elif model in P_SIDE_DIODES or model == P_JUNCTION:
-                anode, cathode = (net_key(device.net_for_terminal(end)) for end in (TWO_A, TWO_B))
-                if anode is not None and cathode is not None:
-                    self.p_regions[cathode].add((anode, PLUS_KINDS.get(model, model)))
+                p_regions[second].add((first, PLUS_KINDS.get(model, model)))
             elif model == SUBSTRATE_TIE:
-                tap, substrate = (net_key(device.net_for_terminal(end)) for end in (TWO_A, TWO_B))
-                if tap is not None and substrate is not None:
-                    self.soft[substrate].add(tap)
+                self.soft[second].add(first)
         self.device_counts = {model: count for model, count in counts.items() if model not in LINKS}
         active = sum(count for model, count in counts.items() if model.endswith("mos") or model in DIODES)
         if self.cell.kind in ("function", "block") and active == 0:
@@ -293,10 +299,6 @@ class Deck:
         self.read.append(f"devices: {listed}")
         links = ", ".join(f"{model} {counts.get(model, 0)}" for model in LINKS)
         self.read.append(f"links extracted as devices: {links}")
-
-    def _channel(self, first, second):
-        if first is not None and second is not None:
-            self.channels.append((first, second))
 
     def _outline(self):
         # Row cells need their outline for the boundary rails and bands
@@ -373,10 +375,10 @@ class Deck:
 
     def _propagate(self):
         # Carry each supply over channels through unlabelled nets; supply nets never pass a level on
-        neighbours = defaultdict(set)
+        neighbours = defaultdict(list)
         for first, second in self.channels:
-            neighbours[first].add(second)
-            neighbours[second].add(first)
+            neighbours[first].append(second)
+            neighbours[second].append(first)
 
         self.reach = defaultdict(set)
         starts = defaultdict(set)
@@ -718,8 +720,8 @@ def result(deck):
     return "clean" if not count else f"{count} finding{'s' if count > 1 else ''}"
 
 
-def run(gds, top_name, domains_path, out_dir):
-    # Run the deck and write its markers and report; give the exit code
+def run(gds, top_name, domains_path, out_dir, kept=None):
+    # Run the deck and write its markers and report; give the exit code, and the deck to kept if given
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     report = out_dir / f"{top_name}.txt"
@@ -741,6 +743,8 @@ def run(gds, top_name, domains_path, out_dir):
             raise DeckError(f"{gds} has no cell {top_name}")
         deck = Deck(layout, top, domains)
         deck.run()
+        if kept is not None:
+            kept.append(deck)
     except (DeckError, DomainsError, KitError, ExtractionError) as error:
         lines = [f"domains deck on {top_name} in {gds}", f"cannot run: {error}",
                  "result: not run, no check passed"]
@@ -758,7 +762,7 @@ def run(gds, top_name, domains_path, out_dir):
     return FOUND if deck.findings else CLEAN
 
 
-def main(argv=None):
+def main(argv=None, kept=None):
     parser = argparse.ArgumentParser(description="Check supply domains, well ties and well spacing of a layout")
     parser.add_argument("gds")
     parser.add_argument("top")
@@ -768,7 +772,7 @@ def main(argv=None):
 
     # A crash is a run that did not happen, never a finding or a pass
     try:
-        return run(args.gds, args.top, args.domains, args.out)
+        return run(args.gds, args.top, args.domains, args.out, kept)
     except Exception:
         traceback.print_exc()
         print(f"{args.top}: domains deck crashed", file=sys.stderr)
@@ -776,4 +780,9 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Leave without freeing the deck's layout and netlist, which takes a third of a second on a chip
+    kept = []
+    code = main(kept=kept)
+    sys.stdout.flush()
+    sys.stderr.flush()
+    os._exit(code)

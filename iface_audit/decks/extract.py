@@ -163,8 +163,10 @@ class Extraction:
         for name, region in (("ngate_lv", ngate_lv), ("ngate_hv", ngate_hv), ("pgate_lv", pgate_lv),
                              ("pgate_hv", pgate_hv), ("gate", gate)):
             self._keep(name, region)
-        self._keep("nsd", nactiv_outside.interacting(ngate) - ngate)
-        psd_fet = self._keep("psd", pactiv_inside.interacting(pgate) - pgate)
+
+        # Source and drain diffusions; an island of N+ or P+ that no gate touches conducts too
+        self._keep("nsd", nactiv_outside - ngate)
+        pdiff = self._keep("psd", pactiv_inside - pgate)
 
         # NMOS bodies, which carry the bulk terminal, on the substrate side of the NWell edge
         self._keep("nbody", ngate - nwell)
@@ -177,7 +179,7 @@ class Extraction:
         self._keep(f"{SUBSTRATE_TIE}_n", ptap.dup())
 
         # P+ in NWell outside MOS, and each diode's P+ once for each of its two layers
-        pplus = self._keep("pplus", (pactiv_inside - gatpoly).not_interacting(pgate))
+        pplus = self._keep("pplus", pdiff.not_interacting(pgate))
         for model, marker in P_SIDE_DIODES.items():
             self._keep(f"{model}_p", pplus & recog[marker])
             self._keep(f"{model}_n", pplus & recog[marker])
@@ -187,8 +189,8 @@ class Extraction:
 
         # Keep how to find the P+ regions of each kind apart from the device layers, to which extraction adds
         # terminals; they are derived only when a check needs their places
-        self.plus = {"sg13_lv_pmos": ("psd", lambda: psd_fet.interacting(pgate_lv)),
-                     "sg13_hv_pmos": ("psd", lambda: psd_fet.interacting(pgate_hv)),
+        self.plus = {"sg13_lv_pmos": ("psd", lambda: pdiff.interacting(pgate_lv)),
+                     "sg13_hv_pmos": ("psd", lambda: pdiff.interacting(pgate_hv)),
                      **{model: ("pplus", lambda marker=marker: pplus & recog[marker])
                         for model, marker in P_SIDE_DIODES.items()},
                      "P+ diffusion": ("pplus", lambda: junction)}

@@ -50,6 +50,7 @@ PAD_LABELS_PLAIN = _pad_labels(["vss", "vdd", "iovdd"], [("in", "input", "vdd"),
 PAD_LABELS_CLAMP = _pad_labels(["vss", "vdd", "clamp/iovdd"],
                                [("inpad/in", "input", "vdd"), ("out", "output", "iovdd")])
 ESD_PAD = [("pad", "input", "iovdd")]
+SHIFTER_PINS = [("in", "input", "vdd"), ("out", "output", "iovdd")]
 
 DOMAINS = writer.domains_file(SUPPLIES, [
     _macro("floating_rings", ["vss", "iovdd"], [("pad1", "input", "iovdd"), ("pad2", "input", "iovdd")]),
@@ -65,6 +66,10 @@ DOMAINS = writer.domains_file(SUPPLIES, [
     _macro("nbulay_joined", ["vss", "iovdd"], HV_PINS),
     _macro("nbulay_apart", ["vss", "iovdd"], HV_PINS),
     _macro("iso_box", ["vss", "iovdd"], HV_PINS),
+    _macro("filler_bridge", ["vss", "vdd", "iovdd"], SHIFTER_PINS),
+    _macro("slit_cut", ["vss", "vdd", "iovdd"], SHIFTER_PINS),
+    _macro("tagged_island", ["vss", "vdd", "iovdd", "tag/vss"], SHIFTER_PINS),
+    _macro("text_array", ["vss", "vdd", "iovdd"], SHIFTER_PINS),
 ], GENERATOR)
 
 # Other entries of one cell, each in a file of its own
@@ -480,6 +485,64 @@ def iso_box(layout):
     return cell
 
 
+# Fill and slits, which the deck reads as the kit's LVS does: filler joins its metal, a slit cuts it
+
+BRIDGE = (1.00, 3.80)
+SLIT = (2.20, 2.60)
+SLIT_OVERHANG = 0.30
+
+
+def filler_bridge(layout):
+    # Join the vdd and iovdd rails with one Metal1 filler shape
+    cell = kit_parts.small_shifter(layout)
+    cell.name = "filler_bridge"
+    y = kit_parts.SHIFTER_TOP_Y
+    draw(cell, "Metal1.filler", BRIDGE[0], y - RAIL / 2, BRIDGE[1], y + RAIL / 2)
+    return cell
+
+
+def slit_cut(layout):
+    # Join the same rails with drawn Metal1, then cut the bridge across with a slit
+    cell = kit_parts.small_shifter(layout)
+    cell.name = "slit_cut"
+    y = kit_parts.SHIFTER_TOP_Y
+    draw(cell, "Metal1", BRIDGE[0], y - RAIL / 2, BRIDGE[1], y + RAIL / 2)
+    draw(cell, "Metal1.slit", SLIT[0], y - RAIL / 2 - SLIT_OVERHANG, SLIT[1], y + RAIL / 2 + SLIT_OVERHANG)
+    return cell
+
+
+# Child cells with no device: a named label on an unconnected island, and text placed many times
+
+ISLAND = (3.00, -2.00)
+TEXT_ARRAY = (2, 3)
+TEXT_PITCH = 1.00
+TEXT_ARRAY_AT = (0.0, -4.00)
+TEXT_ARRAY_COPIES = 2
+
+
+def tagged_island(layout):
+    cell = kit_parts.small_shifter(layout)
+    cell.name = "tagged_island"
+    place_cell(cell, label_cell(layout, "tag", "Metal1", "vss", LABEL_BOX, LABEL_BOX), *ISLAND)
+    return cell
+
+
+def text_array(layout):
+    # Place a cell of two texts as an array inside a cell that the top places twice
+    cell = kit_parts.small_shifter(layout)
+    cell.name = "text_array"
+    leaf = layout.create_cell("text_leaf")
+    label(leaf, "Metal1.text", "first", 0.0, 0.0)
+    label(leaf, "Metal1.text", "second", 0.1, 0.0)
+    middle = layout.create_cell("text_middle")
+    columns, rows = TEXT_ARRAY
+    middle.insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(), db.DVector(TEXT_PITCH, 0),
+                                    db.DVector(0, TEXT_PITCH), columns, rows))
+    for copy in range(TEXT_ARRAY_COPIES):
+        place_cell(cell, middle, TEXT_ARRAY_AT[0] + copy * columns * TEXT_PITCH * 2, TEXT_ARRAY_AT[1])
+    return cell
+
+
 # Kit standard cell as a row cell of its own
 
 def antenna_cell(layout):
@@ -490,7 +553,8 @@ def antenna_cell(layout):
 
 
 MAKERS = [floating_rings, pad_labels, std_block, flat_shifter, esd_pad_ok, esd_pad_vddl, esd_stray, diode_stray,
-          macro_nwell_text, antenna_cell, nbulay_joined, nbulay_apart, iso_box]
+          macro_nwell_text, antenna_cell, nbulay_joined, nbulay_apart, iso_box, filler_bridge, slit_cut, tagged_island,
+          text_array]
 
 
 if __name__ == "__main__":

@@ -34,6 +34,7 @@ Every script sets `PDK=ihp-sg13g2` itself, whatever your environment says.
 | `make audit` | builds every cell from source, writes its LEF abstract, checks it against the slice frame and runs the domains deck on it (doc/domains.rst) |
 | `make routed` | places and routes a block of every row cell with OpenROAD, streams its GDS (doc/routed.rst) and runs the domains deck on it |
 | `make test` | `make audit`, `make routed`, the pytest tests and `signoff run signoff/iface.toml` |
+| `make bench-deck` | writes a chip-sized layout and times the domains deck beside the kit's DRC on it and on a quarter of it (doc/domains.rst). A benchmark of about ten minutes, not a test. |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which holds every figure not yet met and every cell, deck, row and fault of the plan not built yet.
 
