@@ -39,9 +39,9 @@ Code Meaning
 
 Every finding names its place in um, in the printed line, in the report and in
 its marker, which also carries the shapes involved. A net with no label is named by
-a point on its lowest shape, on the first of GatPoly, NWell, Metal1 and the layers
-above that it has shapes on. The report's ``steps`` line gives the time of each step
-of the run.
+a point in its lowest shape on the first layer that it has shapes on, taken in the
+order GatPoly, NWell, an isolated PWell, Metal1 to TopMetal2, then the diffusions.
+The report's ``steps`` line gives the time of each step of the run.
 
 ``make audit`` and ``make domains`` run the deck on every built cell with
 cells/domains.toml, and ``make cell CELL=NAME`` on one. ``make routed`` runs it on
@@ -279,6 +279,69 @@ deck as ``klayout -b -r ihp-sg13g2.drc -rd input=GDS -rd topcell=TOP -rd threads
 -rd run_dir=DIR``, on the deck of commit e376d3f, after ``make audit`` and
 ``make routed``.
 
+At chip scale
+-------------
+
+The deck runs beside the kit's DRC on whole chips, so its time must stay a small
+part of the kit deck's and grow with the layout, no faster. tests/cases/chip.py
+writes a chip-sized layout at run time, and ``make bench-deck`` times the deck
+beside the kit's DRC on it and on a quarter of it.
+
+==================== ==========================================================
+Part of iface_chip   What it holds
+==================== ==========================================================
+core                 56 rows of the kit's standard cells, read from the kit's GDS
+                     at run time: 15,458 inverters, gates, multiplexers and flip
+                     flops. Each output is wired to the next cell's input on
+                     Metal2 and Metal3 where the power straps leave room (10,364
+                     wires), and VDD and VSS straps on Metal2 reach every rail.
+slice rows           a 2 by 16 array of rows, each of 40 iface_lsup_1 with their
+                     ends and taps
+routed blocks        an 8 by 4 array of iface_routed
+pads                 48 pads on the edges, each the kit's diodevdd_2kv in an N+
+                     guard ring tied to the pad's iovdd
+fill                 filler shapes of Activ, GatPoly and Metal1 to Metal5 in
+                     20 um tiles over the free area, placed as arrays, and Metal4
+                     and Metal5 fill over the core
+planted findings     a lone sg13g2_inv_1 on iovdd, which gives two lv exposure
+                     findings, and one pad whose guard ring is left open, which
+                     gives one well tie finding
+==================== ==========================================================
+
+iface_chip is 1.4 mm on a side and holds 20,578 gates, counting the cells of the
+slice rows and routed blocks. iface_chip_quarter is the same chip on a quarter of
+the area, with 5,132 gates. Both give exactly the three planted findings.
+
+The table gives whole-process figures: the median of five runs of each command,
+the deck and the kit's DRC taken in turn on one machine of 8 cores, one thread
+each. The deck is that of commit e2c7fed, and the commands are the ones that
+``make bench-deck`` runs.
+
+==================== ========== ============ ============ ==============
+Layout               Deck, s    Kit DRC, s   Deck peak,   Kit DRC peak,
+                                             MB           MB
+==================== ========== ============ ============ ==============
+iface_chip           8.33       89.5         526          870
+iface_chip_quarter   2.26       22.8         199          505
+==================== ========== ============ ============ ==============
+
+=========================================== =========== ========
+Figure                                      Limit       Result
+=========================================== =========== ========
+deck over kit DRC on iface_chip             at most 0.1 0.095
+deck over kit DRC on iface_chip_quarter     none        0.101
+deck on iface_chip over iface_chip_quarter  at most 4.5 3.68
+=========================================== =========== ========
+
+Each ratio to the kit DRC is the median of the five ratios of one deck run to the
+kit run beside it. Before the deck kept the hierarchy, it extracted a flat copy:
+on iface_chip that deck, of commit 6c1e02b, took 116 s and 1,024 MB in one run
+beside a kit DRC run of 85.8 s, a ratio of 1.35.
+
+``make bench-deck`` writes both layouts into build/bench, runs each command three
+times in turn under ``/usr/bin/time -v``, and prints the medians, the two ratios
+and whether each meets its limit. It needs the routed block and builds it first.
+
 Tests and faults
 ----------------
 
@@ -294,6 +357,14 @@ tests/cases/kit_parts.py and tests/cases/foreign.py draw:
   floating guard rings, labels in pad cells, a block of the kit's standard cells
   read from the kit's GDS, ESD pads, a well named only by NWell text, wells joined
   by nBuLay and an isolation box
+* filler that joins two rails, a slit that cuts a bridge between them, a named
+  label on an island in a cell with no device, and child text counted once for
+  every placement
+
+tests/test_chip.py writes iface_chip_quarter, holds the deck to its three planted
+findings, and compares its extraction with that of a flattened copy: the same
+devices and links, the same number of nets that devices use, and the same labels
+on each net.
 
 The test of device counts holds the deck's extraction of every cell to the netlist
 that ``signoff extract`` writes.

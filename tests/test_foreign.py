@@ -195,6 +195,11 @@ def test_named_label_on_an_island_of_a_device_free_cell_is_read(tmp_path):
     assert (run.code, run.findings) == (CLEAN, [])
 
 
+def test_top_label_over_an_island_of_a_device_free_cell_is_read(tmp_path):
+    run = run_deck(foreign.top_label_on_island, tmp_path)
+    assert (run.code, run.findings) == (CLEAN, [])
+
+
 def test_child_text_is_counted_once_for_every_placement(tmp_path):
     checked = deck_in_process(foreign.text_array, tmp_path)
     columns, rows = foreign.TEXT_ARRAY

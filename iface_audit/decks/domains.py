@@ -23,12 +23,12 @@ BLOCK_CHECK = "input domain"
 TERMINALS = {"G": "gate", "S": "source", "D": "drain", "B": "bulk"}
 PLUS_KINDS = {P_JUNCTION: "P+ diffusion"}
 
-# Terminal ids of the kit's MOS, and of diodes and resistors (anode or A first)
+# Terminal ids of the kit's MOS, and of diodes and resistors; the source and the anode or A are both the first
 MOS_S, MOS_G, MOS_D, MOS_B = 0, 1, 2, 3
 LV_MOS = {model for model in MOS if model.startswith("sg13_lv")}
 PMOS = {model for model in MOS if model.endswith("pmos")}
 MOS_TERMINALS = {MOS_G: "G", MOS_S: "S", MOS_D: "D", MOS_B: "B"}
-TWO_A, TWO_B = 0, 1
+TWO_B = 1
 
 # Layers whose net shapes mark a finding, and those searched in turn for a place on an unlabelled net
 MARKER_LAYERS = list(CONDUCTORS.values())
@@ -97,9 +97,8 @@ class Deck:
     def run(self):
         self.nw_b1 = rule("NW_b1")
         self.read.append(f"rule NW_b1 = {self.nw_b1:g} um from the kit's rule values")
-        named_cells = {owner for owner, _ in self._named() if owner is not None}
         self.steps = []
-        self._step("extraction", lambda: self._extract(named_cells))
+        self._step("extraction", self._extract)
         for name, step in (("labels", self._labels), ("devices", self._devices), ("domains", self._domains),
                            ("lv exposure", self.check_lv_exposure), ("supply short", self.check_supply_short),
                            ("rail use", self.check_rail_use), ("well tie", self.check_well_tie),
@@ -113,9 +112,20 @@ class Deck:
         step()
         self.steps.append((name, time.perf_counter() - start))
 
-    def _extract(self, named_cells):
-        self.extraction = Extraction(self.layout, self.top, named_cells)
+    def _extract(self):
+        # Keep the nets of the cells that named labels lie in or over, though they hold no device
+        named = self._named()
+        cells = {owner for owner, _ in named if owner is not None}
+        points = []
+        for index, _, conductor in self._layers():
+            if conductor is not None:
+                points += [(conductor, db.Point(x, y)) for text, x, y in _texts(self.top, index)
+                           if (None, text) in named]
+        self.extraction = Extraction(self.layout, self.top, cells, points)
         self._recognition()
+        substrates = len(self.extraction.substrate_nets())
+        self.read.append(f"substrate nets: {substrates}, the substrate where something reaches it and each isolated "
+                         "PWell")
 
     def _domains(self):
         self._outline()
@@ -271,7 +281,8 @@ class Deck:
         for device in self.extraction.devices():
             model = device.device_class().name
             counts[model] += 1
-            first, second = device.net_for_terminal(0), device.net_for_terminal(MOS_D if model in MOS else TWO_B)
+            first = device.net_for_terminal(MOS_S)
+            second = device.net_for_terminal(MOS_D if model in MOS else TWO_B)
             first = None if first is None else first.expanded_name()
             second = None if second is None else second.expanded_name()
             if model in MOS:

@@ -61,7 +61,7 @@ def key(net):
 class Extraction:
     # A cell's netlist, extracted with its hierarchy and then flattened, with the regions that the checks read
 
-    def __init__(self, layout, top, keep_cells=()):
+    def __init__(self, layout, top, keep_cells=(), keep_points=()):
         self.layout = layout
         self.cell = top
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
@@ -78,7 +78,7 @@ class Extraction:
         netlist = self.l2n.netlist()
         if netlist.circuit_by_name(top.name) is None:
             raise ExtractionError(f"extraction gave no circuit for {top.name}")
-        self._drop_floating(netlist, top.name, set(keep_cells))
+        self._drop_floating(netlist, top.name, set(keep_cells) | self._cells_under(keep_points))
         netlist.flatten()
         self.circuit = netlist.circuit_by_name(top.name)
         self._by_key = None
@@ -90,10 +90,15 @@ class Extraction:
             self._by_key = {key(net): net for net in self.circuit.each_net()}
         return self._by_key
 
+    def _cells_under(self, points):
+        # Give the cells whose nets lie under the points given, as (conductor, point), before the netlist is flat
+        return {net.circuit().name for net in (self.probe(conductor, point.x, point.y) for conductor, point in points)
+                if net is not None}
+
     @staticmethod
     def _drop_floating(netlist, top_name, keep_cells):
         # Drop the unconnected nets of cells with no device below them, such as fill and via cells, since
-        # flattening would copy each once for every placement; cells whose labels the entry names keep theirs
+        # flattening would copy each once for every placement; cells that a read label lies on keep theirs
         active = set()
         for circuit in netlist.each_circuit_bottom_up():
             devices = next(circuit.each_device(), None) is not None

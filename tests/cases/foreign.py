@@ -70,6 +70,7 @@ DOMAINS = writer.domains_file(SUPPLIES, [
     _macro("slit_cut", ["vss", "vdd", "iovdd"], SHIFTER_PINS),
     _macro("tagged_island", ["vss", "vdd", "iovdd", "tag/vss"], SHIFTER_PINS),
     _macro("text_array", ["vss", "vdd", "iovdd"], SHIFTER_PINS),
+    _macro("top_label_on_island", ["vss", "vdd", "iovdd"], SHIFTER_PINS),
 ], GENERATOR)
 
 # Other entries of one cell, each in a file of its own
@@ -527,6 +528,17 @@ def tagged_island(layout):
     return cell
 
 
+def top_label_on_island(layout):
+    # Put a top-cell vss label over an island that a child cell draws
+    cell = kit_parts.small_shifter(layout)
+    cell.name = "top_label_on_island"
+    island = layout.create_cell("island")
+    draw(island, "Metal1", -LABEL_BOX / 2, -LABEL_BOX / 2, LABEL_BOX / 2, LABEL_BOX / 2)
+    place_cell(cell, island, *ISLAND)
+    label(cell, "Metal1.text", "vss", *ISLAND)
+    return cell
+
+
 def text_array(layout):
     # Place a cell of two texts as an array inside a cell that the top places twice
     cell = kit_parts.small_shifter(layout)
@@ -554,7 +566,7 @@ def antenna_cell(layout):
 
 MAKERS = [floating_rings, pad_labels, std_block, flat_shifter, esd_pad_ok, esd_pad_vddl, esd_stray, diode_stray,
           macro_nwell_text, antenna_cell, nbulay_joined, nbulay_apart, iso_box, filler_bridge, slit_cut, tagged_island,
-          text_array]
+          text_array, top_label_on_island]
 
 
 if __name__ == "__main__":
