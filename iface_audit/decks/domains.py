@@ -496,9 +496,11 @@ class Deck:
             device = self.lv[device_id]
             parts = [f"{TERMINALS[terminal]} on {names[found[terminal][0]]} reaches {', '.join(found[terminal][1])}"
                      for terminal in TERMINALS if terminal in found]
-            outline = self.extraction.device_outline(device)
-            self._find("lv exposure", f"{device.device_class().name} at {self._at_point(outline.bbox().center())}: "
-                       + "; ".join(parts), [outline])
+            # Place the device at its gate, where extraction puts a MOS, and mark its whole extent
+            centre = device.trans.disp
+            at = f"({centre.x:.6g}, {centre.y:.6g}) um"
+            self._find("lv exposure", f"{device.device_class().name} at {at}: " + "; ".join(parts),
+                       [self.extraction.device_outline(device)])
         self.notes["lv exposure"].append(f"{len(self.lv)} lv devices")
 
     def check_supply_short(self):

@@ -148,7 +148,7 @@ class Extraction:
         self._keep("nwell", nwell)
         nbulay_drawn = self._keep("nbulay", get("nBuLay"))
         pwell_block = get("PWell.block")
-        isolated = nbulay_drawn.interacting(nwell.holes() - nwell) if not nbulay_drawn.is_empty() else db.Region()
+        isolated = nbulay_drawn.interacting(nwell.holes() - nwell) if not nbulay_drawn.is_empty() else nbulay_drawn
         self._keep("pwell", isolated - nwell - pwell_block)
         self.off_substrate = nwell + isolated + pwell_block
         self.off_wells = isolated + pwell_block
