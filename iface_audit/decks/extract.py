@@ -307,7 +307,7 @@ class Extraction:
 
     def substrate_nets(self):
         # Give the global substrate, where something reaches it, and each isolated PWell
-        found = self.net_keys("pwell")
+        found = set(self.merged_nets("pwell"))
         if self.circuit.net_by_name(SUBSTRATE) is not None:
             found.add(self.substrate_key())
         return found
