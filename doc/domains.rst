@@ -263,20 +263,20 @@ the kit deck taken in turn on one machine of 8 cores.
 ============== =========== ============= ==========
 Cell           Deck, s     Kit DRC, s    Ratio
 ============== =========== ============= ==========
-iface_lsup_1   0.194       4.90          0.040
-iface_tap      0.196       5.03          0.039
-iface_end      0.192       4.87          0.039
-iface_fill_1   0.187       4.76          0.039
-iface_fill_2   0.178       4.79          0.037
-iface_fill_4   0.181       4.83          0.037
-iface_routed   0.257       5.48          0.047
+iface_lsup_1   0.216       6.13          0.036
+iface_tap      0.236       6.10          0.040
+iface_end      0.214       6.08          0.036
+iface_fill_1   0.210       5.83          0.036
+iface_fill_2   0.206       5.68          0.038
+iface_fill_4   0.206       5.56          0.037
+iface_routed   0.268       6.86          0.041
 ============== =========== ============= ==========
 
 Each ratio is the median of the five ratios of one deck run to the kit deck run
 beside it. Both times include starting the process and reading the GDS. The deck
 ran as ``python -m iface_audit.decks.domains GDS TOP --domains FILE`` and the kit
 deck as ``klayout -b -r ihp-sg13g2.drc -rd input=GDS -rd topcell=TOP -rd threads=1
--rd run_dir=DIR``, on the deck of commit e376d3f, after ``make audit`` and
+-rd run_dir=DIR``, on the deck of commit 3f94231, after ``make audit`` and
 ``make routed``.
 
 At chip scale
@@ -308,35 +308,39 @@ planted findings     a lone sg13g2_inv_1 on iovdd, which gives two lv exposure
                      gives one well tie finding
 ==================== ==========================================================
 
-iface_chip is 1.4 mm on a side and holds 20,578 gates, counting the cells of the
-slice rows and routed blocks. iface_chip_quarter is the same chip on a quarter of
-the area, with 5,132 gates. Both give exactly the three planted findings.
+iface_chip is 1.4 mm on a side and holds 20,994 cells: the kit's standard cells,
+1,536 level shifters, and the ends, taps and fillers of the slices.
+iface_chip_quarter is the same chip on a quarter of the area, with 5,236 cells.
+Both give exactly the three planted findings.
 
-The table gives whole-process figures: the median of five runs of each command,
+The tables give whole-process figures: the median of five runs of each command,
 the deck and the kit's DRC taken in turn on one machine of 8 cores, one thread
-each. The deck is that of commit e2c7fed, and the commands are the ones that
+each. The deck is that of commit 3f94231, and the commands are the ones that
 ``make bench-deck`` runs.
 
 ==================== ========== ============ ============ ==============
 Layout               Deck, s    Kit DRC, s   Deck peak,   Kit DRC peak,
                                              MB           MB
 ==================== ========== ============ ============ ==============
-iface_chip           8.33       89.5         526          870
-iface_chip_quarter   2.26       22.8         199          505
+iface_chip           9.52       111.1        526          872
+iface_chip_quarter   2.40       24.8         199          506
 ==================== ========== ============ ============ ==============
 
 =========================================== =========== ========
 Figure                                      Limit       Result
 =========================================== =========== ========
-deck over kit DRC on iface_chip             at most 0.1 0.095
-deck over kit DRC on iface_chip_quarter     none        0.101
-deck on iface_chip over iface_chip_quarter  at most 4.5 3.68
+deck over kit DRC on iface_chip             at most 0.1 0.0935
+deck over kit DRC on iface_chip_quarter     none        0.0970
+deck on iface_chip over iface_chip_quarter  at most 4.5 3.96
 =========================================== =========== ========
 
 Each ratio to the kit DRC is the median of the five ratios of one deck run to the
-kit run beside it. Before the deck kept the hierarchy, it extracted a flat copy:
-on iface_chip that deck, of commit 6c1e02b, took 116 s and 1,024 MB in one run
-beside a kit DRC run of 85.8 s, a ratio of 1.35.
+kit run beside it. The machine's speed drifted during the runs: the kit's DRC on
+iface_chip took from 94 s to 131 s, and the five ratios there ran from 0.071 to
+0.102. Before the deck
+kept the hierarchy, it extracted a flat copy. On iface_chip that deck, of commit
+6c1e02b, took 142 s and 1,024 MB beside a kit DRC of 99.5 s, a ratio of 1.42, each
+the median of three runs taken the same way.
 
 ``make bench-deck`` writes both layouts into build/bench, runs each command three
 times in turn under ``/usr/bin/time -v``, and prints the medians, the two ratios

@@ -342,11 +342,14 @@ def chip_cell(layout, name, scale):
     fill(top, poly_tile, interior, keep_out)
     tiles += fill(top, upper_tile, core_box, [])
 
-    routed_gates = sum(1 for _ in routed.each_inst())
-    total = gates + columns * rows * shifters + routed_columns * routed_rows * routed_gates
-    print(f"{name}: {chip_side:g} um side, {total} gates ({gates} kit standard cells with {wires} wires, "
-          f"{columns * rows * shifters} shifters in slice rows, {routed_columns * routed_rows} routed blocks), "
-          f"{len(places)} pads, {tiles} fill tiles")
+    # Count the kit's cells, the level shifters, and every placed cell with the slices' ends, taps and fillers
+    routed_cells = [instance.cell.name for instance in routed.each_inst()]
+    copies = routed_columns * routed_rows
+    row_cells = sum(1 for _ in row_cell.each_inst())
+    shifter_count = columns * rows * shifters + copies * routed_cells.count(SHIFTER)
+    total = gates + columns * rows * row_cells + copies * len(routed_cells)
+    print(f"{name}: {chip_side:g} um side, {gates} kit standard cells with {wires} wires, {shifter_count} level "
+          f"shifters, {total} cells in all, {len(places)} pads, {tiles} fill tiles")
     return top
 
 
