@@ -91,6 +91,7 @@ class Deck:
         self.ran = []
         self.not_applicable = {}
         self.rails = {}
+        self.layer_list = None
 
     # Reading
 
@@ -134,14 +135,16 @@ class Deck:
         self._propagate()
 
     def _layers(self):
-        # Give (index, kit layer name, conductor or None) of each layer in the layout
-        conductors = {name: conductor for conductor, name in label_layers()}
-        found = []
-        for index in self.layout.layer_indexes():
-            info = self.layout.get_info(index)
-            name = layer_name(info.layer, info.datatype) or f"{info.layer}/{info.datatype}"
-            found.append((index, name, conductors.get(name)))
-        return found
+        # Give (index, kit layer name, conductor or None) of each layer that the layout was read with; the
+        # layers that extraction adds later are empty
+        if self.layer_list is None:
+            conductors = {name: conductor for conductor, name in label_layers()}
+            self.layer_list = []
+            for index in self.layout.layer_indexes():
+                info = self.layout.get_info(index)
+                name = layer_name(info.layer, info.datatype) or f"{info.layer}/{info.datatype}"
+                self.layer_list.append((index, name, conductors.get(name)))
+        return self.layer_list
 
     def _recognition(self):
         # Every Recog.diode and Recog.esd region must yield a device
@@ -166,18 +169,14 @@ class Deck:
         read_in = [self.top.cell_index()] + [cell.cell_index() for cell in map(self.layout.cell, named_cells) if cell]
         unknown = []
         substrate = []
-        owners = {}
-        top_index = self.top.cell_index()
+        owners = {index: None if index == self.top.cell_index() else self.layout.cell(index).name for index in read_in}
         for index, kit_layer, conductor in self._layers():
             shapes = self.top.begin_shapes_rec(index)
             shapes.shape_flags = db.Shapes.STexts
             shapes.unselect_all_cells()
             shapes.select_cells(read_in)
             while not shapes.at_end():
-                cell_index = shapes.cell_index()
-                owner = None if cell_index == top_index else owners.get(cell_index)
-                if owner is None and cell_index != top_index:
-                    owner = owners[cell_index] = self.layout.cell(cell_index).name
+                owner = owners[shapes.cell_index()]
                 text = shapes.shape().text.transformed(shapes.trans())
                 shapes.next()
                 name = named.get((owner, text.string))
@@ -468,7 +467,11 @@ class Deck:
         return names
 
     def _at(self, x, y):
-        return f"({x * self.dbu:.6g}, {y * self.dbu:.6g}) um"
+        return self._at_um(x * self.dbu, y * self.dbu)
+
+    @staticmethod
+    def _at_um(x, y):
+        return f"({x:.6g}, {y:.6g}) um"
 
     def _at_point(self, point):
         return self._at(point.x, point.y)
@@ -498,7 +501,7 @@ class Deck:
                      for terminal in TERMINALS if terminal in found]
             # Place the device at its gate, where extraction puts a MOS, and mark its whole extent
             centre = device.trans.disp
-            at = f"({centre.x:.6g}, {centre.y:.6g}) um"
+            at = self._at_um(centre.x, centre.y)
             self._find("lv exposure", f"{device.device_class().name} at {at}: " + "; ".join(parts),
                        [self.extraction.device_outline(device)])
         self.notes["lv exposure"].append(f"{len(self.lv)} lv devices")
