@@ -10,6 +10,7 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := iface_lsup_1 iface_tap iface_end iface_fill_1 iface_fill_2 iface_fill_4
+LOGIC := iface_lsup_1
 CONFIG := signoff/iface.toml
 DOMAINS := cells/domains.toml
 ROUTED := build/routed
@@ -29,7 +30,7 @@ define domains_deck
 	if [ -n "$$failed" ]; then echo "domains deck failed on:$$failed"; exit 1; fi
 endef
 
-.PHONY: all audit test cell gds lef frame domains routed bench-deck pytest signoff venv clean
+.PHONY: all audit test cell gds lef frame domains routed bench-deck extract char lib verilog datasheet pytest signoff venv clean
 
 all: audit
 
@@ -74,13 +75,34 @@ bench-deck: routed
 	$(PYTHON) tests/cases/chip.py $(BENCH)
 	$(PYTHON) -m iface_audit.bench $(BENCH)
 
+# Extract the cells and the kit's cells of the datasheet, the kit's I/O cell from a copy of its layout
+extract: gds
+	signoff extract $(CONFIG) $(LOGIC) sg13g2_buf_1
+	$(PYTHON) -m char.kit_gds build/kit
+	signoff extract signoff/kit.toml sg13g2_LevelUp
+
+# Simulate, then write Liberty and the Verilog models; CELL=NAME simulates one cell
+char: extract
+	$(PYTHON) -m char.simulate $(or $(CELL),$(LOGIC))
+	$(MAKE) --no-print-directory lib verilog
+	$(if $(CELL),,$(MAKE) --no-print-directory datasheet)
+
+lib: venv
+	$(PYTHON) -m char.liberty
+
+verilog: venv
+	$(PYTHON) -m char.verilog
+
+datasheet: venv
+	$(PYTHON) -m char.datasheet
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: audit routed
+signoff: audit routed char
 	signoff run $(CONFIG)
 
-test: audit routed pytest signoff
+test: audit routed char pytest signoff
 
 clean:
 	rm -rf build

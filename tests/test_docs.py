@@ -1,8 +1,11 @@
 # Guides against the frame
 
+import json
+
 import docutils.core
 import pytest
 
+from char import datasheet
 from iface_audit import build, frame
 
 DOCS = sorted((build.ROOT / "doc").glob("*.rst"))
@@ -37,3 +40,13 @@ def test_frame_guide_gives_the_bit_pitch():
     print(f"iface_lsup_1 is {sites} sites, {width:.2f} um wide")
     assert f"{sites} sites, {width:.2f} um" in text
     assert f"{width * frame.HEIGHT:.2f} um2" in text
+
+
+def test_datasheet_gives_the_last_characterisation():
+    # Compare the guide's tables with the last datasheet run and the committed Liberty
+    path = build.ROOT / "build" / "char" / "datasheet.json"
+    assert path.is_file(), f"no {path}; run make char"
+    text = (build.ROOT / "doc" / "datasheet.rst").read_text()
+    sheet = json.loads(path.read_text())
+    assert datasheet.table(sheet) in text
+    assert datasheet.corner_table() in text

@@ -1,5 +1,6 @@
 // DCVSL up-shifter
-`timescale 1ns/10ps
+// Written by char/verilog.py from lib/iface_typ_1p20V_3p30V_25C.lib, typical corner, at a 50 ps input edge into 10 fF
+`timescale 1ns/1ps
 `celldefine
 module iface_lsup_1 (X, A);
 
@@ -9,6 +10,12 @@ module iface_lsup_1 (X, A);
 	// Function
 
 	buf (X, A);
+
+	// Timing
+
+	specify
+		(A => X) = (0.294, 0.406);
+	endspecify
 
 endmodule
 `endcelldefine

@@ -8,12 +8,14 @@ iface-audit holds extra KLayout QA decks for dual-supply cells on IHP SG13G2 (1.
 | iface_audit/decks/ | the decks: the domains deck, its extraction and its domains file reader |
 | cells/NAME/ | each cell's schematic, layout generator and Verilog |
 | cells/domains.toml | the supplies, kind and pin domains of every cell, for the domains deck |
-| char/benches/ | ngspice benches |
+| char/ | the characterisation: the simulate step, the Liberty writer, the Verilog model writer, the lowest-VDDL search and the datasheet bench (doc/datasheet.rst) |
+| char/benches/ | ngspice benches of signoff's spec rows |
 | lef/ | committed LEF abstracts and the site |
+| lib/ | committed Liberty, one file a corner |
 | flow/routed/ | the OpenROAD flow of the routed block |
 | signoff/ | configuration, locked specification and the pending list |
 | tests/ | pytest tests, case generators in tests/cases/, planted faults in tests/faults/ |
-| doc/ | frame, domains deck, routed block, design review |
+| doc/ | frame, domains deck, routed block, datasheet and characterisation, design review |
 
 ## Tools you need
 
@@ -33,7 +35,8 @@ Every script sets `PDK=ihp-sg13g2` itself, whatever your environment says.
 |---|---|
 | `make audit` | builds every cell from source, writes its LEF abstract, checks it against the slice frame and runs the domains deck on it (doc/domains.rst) |
 | `make routed` | places and routes a block of every row cell with OpenROAD, streams its GDS (doc/routed.rst) and runs the domains deck on it |
-| `make test` | `make audit`, `make routed`, the pytest tests and `signoff run signoff/iface.toml` |
+| `make char` | extracts the cells, simulates them at every corner, writes Liberty to build/lib/ and the Verilog models, and runs the datasheet bench (doc/datasheet.rst) |
+| `make test` | `make audit`, `make routed`, `make char`, the pytest tests and `signoff run signoff/iface.toml` |
 | `make bench-deck` | writes a chip-sized layout and times the domains deck beside the kit's DRC on it and on a quarter of it (doc/domains.rst). A benchmark of about ten minutes, not a test. |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which holds every figure not yet met and every cell, deck, row and fault of the plan not built yet.
@@ -45,7 +48,10 @@ Run `make audit` once, so that every cell's layout is there; signoff's checks re
 | Command | What it does |
 |---|---|
 | `make cell CELL=NAME` | rebuilds one cell, its LEF, its frame check and its domains deck in seconds |
+| `make char CELL=NAME` | simulates one cell at every corner and writes Liberty and the Verilog models, in under a minute |
+| `make lib` | writes Liberty again from the last simulation, in seconds |
 | `signoff run signoff/iface.toml --only drc,lvs,lef` | the kit's DRC, LVS and the LEF check on every cell in about ten seconds |
+| `signoff run signoff/iface.toml --only logic,liberty,arcs` | signoff's checks of Liberty and the Verilog models against fresh ngspice runs |
 | `signoff sim signoff/iface.toml lsup_1 --corner typ_1p20V_3p30V_25C` | one bench at one corner, on the extracted netlist |
 
-After a change of layout, copy build/lef/NAME.lef to lef/ and commit it: signoff compares the committed LEF with the rebuilt one.
+After a change of layout, copy build/lef/NAME.lef to lef/ and commit it: signoff compares the committed LEF with the rebuilt one. After `make char`, copy build/lib/*.lib to lib/, run `make verilog`, and commit both.
