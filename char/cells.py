@@ -196,6 +196,11 @@ def subckt_ports(netlist, name):
     raise CellError(f"{netlist} has no .subckt {name}")
 
 
+def from_schematic(name):
+    # Describe a library cell from its committed schematic, whose ports are in the extracted order too
+    return load(name, netlist=ROOT / "cells" / name / f"{name}.spice")
+
+
 def load(name, cells_file=CELLS, domains_file=DOMAINS, extracted=EXTRACTED, netlist=None):
     # Describe one cell from the characterisation list and, for library cells, the domains file
     entries = tomllib.loads(Path(cells_file).read_text()).get("cells", {})

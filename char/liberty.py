@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .cells import ROOT, CellError, corners, load, volts
+from .cells import ROOT, CellError, corners, from_schematic, volts
 from .measure import MeasureError, greatest
 
 CONFIG = ROOT / "signoff" / "iface.toml"
@@ -248,7 +248,7 @@ def write(corner, data, names, kinds, every, out, lef=LEF):
     slews, loads = data["slews"], data["loads"]
     lines = header(corner, slews, loads, every)
     for name in names:
-        cell = load(name)
+        cell = from_schematic(name)
         if cell.logic:
             if name not in data["cells"]:
                 raise LibertyError(f"no figures of {name} at {corner['name']}; run the simulate step")

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import bench, libread
-from .cells import ROOT, CellError, load, names_in
+from .cells import ROOT, CellError, from_schematic, names_in
 from .liberty import library_cells
 
 SOURCE = "lib/iface_typ_1p20V_3p30V_25C.lib"
@@ -51,7 +51,7 @@ def title(name):
 
 
 def model(name, library, source):
-    cell = load(name)
+    cell = from_schematic(name)
     outputs, inputs = list(cell.outputs), list(cell.inputs)
     lines = [f"// {title(name)}",
              f"// Written by char/verilog.py from {source}, typical corner, at a 50 ps input edge into 10 fF",
@@ -83,7 +83,7 @@ def main(argv=None):
     try:
         library = libread.read(ROOT / args.lib)
         for name in library_cells():
-            if not load(name).logic:
+            if not from_schematic(name).logic:
                 continue
             path = args.out / name / f"{name}.v"
             path.parent.mkdir(parents=True, exist_ok=True)

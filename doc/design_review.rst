@@ -17,7 +17,10 @@ frame       ``make audit``, the frame check of every built cell
 domains     ``make audit``, the domains deck (doc/domains.rst) on every built
             cell, and ``make routed``, the same deck on the routed block
 faults      signoff's faults check: each planted patch in tests/faults/ must
-            fail ``make domains``
+            fail ``make domains``, or the check that its entry names after
+            its build
+char        ``make char`` (doc/datasheet.rst): the simulate step, the write
+            step and the datasheet bench
 routed      ``make routed`` and signoff's routed check: the routed block's GDS in
             the kit's DRC deck with its extra rules (LU.a included) and in LVS,
             every transistor's body on its supply
@@ -48,9 +51,13 @@ O4      a well with no P+ is tied to its band's supply   pytest, test_domains (a
                                                          VDDH band tied to VDDH passes, one
                                                          tied to VDDL is flagged); faults,
                                                          vddh_well_on_vddl
-O5      the cross corner                                 signoff, spec rows lsup_1_tplh and   delays handled; Liberty
-                                                         lsup_1_tphl at all four corners,     and lowest VDDL open,
-                                                         cross corner included                plan:char:library
+O5      the cross corner, with its own Liberty and       signoff, spec rows lsup_1_tplh and   handled
+        the lowest-VDDL search run there                 lsup_1_tphl, liberty and arcs at
+                                                         all four corners, the cross corner
+                                                         included; the stretch row
+                                                         lsup_1_lowest_vddl at all four;
+                                                         char, the datasheet's lowest VDDL
+                                                         at the typical and cross corners
 L1      fill slices in Release 1, in every gap of the    routed: drc and lvs with VDDH one    handled
         routed block                                     net; signoff drc and abutment of
                                                          iface_fill_1, _2 and _4; pytest,
@@ -72,14 +79,26 @@ L4      the kit deck may not see the well gap; the       pytest, test_well_gap: 
                                                          flags the joined bands, and bands
                                                          0.005 um under NW.b1, and passes
                                                          them at NW.b1
-B1      characterisation budget                          CI's printed run count and time      open, plan:char:library
-B2      bisection of the lowest VDDL                     bench on a case with a known limit   open, plan:char:library
-B3      separate simulate and write steps                the faults' build time in signoff    open, plan:char:library
-B4      ``make cell`` and ``signoff run --only``         the README's working section, run    handled
-                                                         from a fresh clone: ``make audit``,
+B1      5 by 5 tables, one ngspice process a table,      char, the run count and wall time    handled
+        the kit's cells at one point only, and a         that the simulate step and the
+        budget of 20 minutes on 2 cores                  datasheet bench print, in CI's log
+                                                         and on 2 cores (doc/datasheet.rst)
+B2      bisection of the lowest VDDL to 10 mV in a       pytest, test_char_second (the        handled
+        20 ns window                                     bisection agrees with a linear sweep
+                                                         of 10 mV steps 50 mV either side);
+                                                         test_char_lowest (an output 1 ps
+                                                         past the window or 1 mV short of
+                                                         the band does not convert)
+B3      separate simulate and write steps                faults, liberty_edges_swapped: a     handled
+                                                         writer fault rebuilt by ``make lib``
+                                                         alone and caught by signoff's arcs
+                                                         check
+B4      ``make cell``, ``make char CELL=NAME`` and       the README's working section, run    handled
+        ``signoff run --only``                           from a fresh clone: ``make audit``,
                                                          ``make cell CELL=iface_lsup_1``,
                                                          then drc, lvs and lef in about ten
-                                                         seconds
+                                                         seconds; ``make char
+                                                         CELL=iface_lsup_1``
 ======= ================================================ ==================================== ==========
 
 Findings of the domains file review

@@ -22,15 +22,6 @@ KINDS = liberty.kinds_of(ROOT / "cells" / "domains.toml")
 LIB = ROOT / verilog.SOURCE
 
 
-@pytest.fixture(autouse=True)
-def committed_netlists(monkeypatch):
-    # Describe the cells from their committed schematics, so that no test needs an extraction
-    def load(name):
-        return cells.load(name, netlist=ROOT / "cells" / name / f"{name}.spice")
-    monkeypatch.setattr(liberty, "load", load)
-    monkeypatch.setattr(verilog, "load", load)
-
-
 def grid(base, step):
     # Make a 5x5 table whose value at (i, j) is base + step * (10 i + j)
     return [[base + step * (10 * i + j) for j in range(5)] for i in range(5)]
