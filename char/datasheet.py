@@ -50,9 +50,8 @@ def reference_task(task):
     deck, used = bench.table_deck(cell, corner, arc, spice.header(corner), cell.netlist, [REFERENCE])
     spice.run(folder, deck)
     waves = spice.read_table(Path(folder) / REFERENCE[0])
-    ramp = bench.REFERENCE_RAMP
-    half = bench.settle_time(ramp, bench.REFERENCE_LOAD)
-    figures = edge_figures(cell, corner, arc, waves, used, ramp, bench.REFERENCE_LOAD, half)
+    half = bench.settle_time(bench.REFERENCE_RAMP, bench.REFERENCE_LOAD)
+    figures = edge_figures(cell, corner, arc, waves, used, half)
     shutil.rmtree(folder)
     return {"kind": "reference", "cell": cell.name, "figures": figures}
 

@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from . import bench, spice
-from .cells import ROOT, CellError, corners, load, volts
+from .cells import ROOT, CellError, corners, evaluate, load, volts
 from .measure import FALL, RISE, MeasureError, charge, delay, settled, transition
 
 OUT = ROOT / "build" / "char"
@@ -32,7 +32,7 @@ def points():
             for j, load in enumerate(bench.LOADS)]
 
 
-def edge_figures(cell, corner, arc, waves, used, ramp, load, half):
+def edge_figures(cell, corner, arc, waves, used, half):
     # Delay, transition, energy from each supply and input charge for the input's rise and its fall
     time = waves["time"]
     related, pin = arc.related.lower(), arc.pin.lower()
@@ -73,7 +73,7 @@ def table_task(task):
             ramp = bench.ramp_of(slew * 1e-9)
             half = bench.settle_time(ramp, load * 1e-12)
             try:
-                figures = edge_figures(cell, corner, arc, waves, used, ramp, load * 1e-12, half)
+                figures = edge_figures(cell, corner, arc, waves, used, half)
             except MeasureError as error:
                 raise CharError(f"{cell.name} {arc.related} to {arc.pin} at {corner['name']}, slew {slew} ns, "
                                 f"load {load} pF: {error}") from None
@@ -126,7 +126,6 @@ def run_task(task):
 
 def check_leakage(cell, corner, states):
     # Each output must sit at its function's level in every state
-    from .cells import evaluate
     for entry in states:
         for pin, level in entry["outputs"].items():
             swing = volts(cell.outputs[pin], corner)

@@ -30,7 +30,7 @@ def header(corner):
     # Load the kit's MOS models of the corner, as signoff does for every deck
     folder = kit_root() / "libs.tech" / "ngspice" / "models"
     lines = [f".lib {folder / name} mos_{corner['process']}" for name in MODELS]
-    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']} vddh={corner['vddh']}"]
+    lines += [".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']} vddh={corner['vddh']}"]
     return "\n".join(lines) + "\n"
 
 

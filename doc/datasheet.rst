@@ -60,7 +60,7 @@ Lowest VDDL, typ_1p20V_3p30V_25C (V)    0.88                      0.92
 Lowest VDDL, cross_1p08V_3p60V_m40C (V) 0.95                      0.99
 ======================================= ============ ============ ==============
 
-Run: ``make char`` at commit RUN_COMMIT. A negative energy means that the supply takes
+Run: ``make char`` at commit be54f95. A negative energy means that the supply takes
 charge back over that edge.
 
 At each corner
@@ -81,7 +81,7 @@ fast_1p32V_3p60V_m40C  172       268       10.69  43.6
 cross_1p08V_3p60V_m40C 612       493       9.81   8.4
 ====================== ========= ========= ====== ============
 
-Run: ``make char`` at commit RUN_COMMIT. The cross corner (mos_sf, VDDL 1.08 V, VDDH
+Run: ``make char`` at commit be54f95. The cross corner (mos_sf, VDDL 1.08 V, VDDH
 3.60 V, -40 C) pits the weakest pull-down from VDDL against the strongest hv PMOS, and
 gives the slowest rise after the slow corner. signoff's stretch row
 ``lsup_1_lowest_vddl`` bisects the lowest VDDL again at all four corners on its own
@@ -110,6 +110,18 @@ own folder under build/char/runs/ and one ngspice thread, and a pool runs one ru
 core. One ngspice process sweeps a whole table. Each run's folder is deleted once it is
 parsed, and kept when a run fails. The step writes build/char/CORNER.json and prints its
 run count and wall time.
+
+The characterisation must stay within 20 minutes on 2 cores. On 2 cores
+(``taskset -c 0,1 make char`` at commit be54f95) it took 39.7 s in all:
+
+================= ===== ================ ==========
+Step              Runs  Transient points Wall time
+================= ===== ================ ==========
+simulate          8     100              25.3 s
+datasheet bench   10                     12.0 s
+================= ===== ================ ==========
+
+Four of the datasheet's runs are bisections, which start ngspice once a trial.
 
 ================= ==============================================================
 Figure            How it is measured

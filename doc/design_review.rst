@@ -92,7 +92,9 @@ B2      bisection of the lowest VDDL to 10 mV in a       pytest, test_char_secon
 B3      separate simulate and write steps                faults, liberty_edges_swapped: a     handled
                                                          writer fault rebuilt by ``make lib``
                                                          alone and caught by signoff's arcs
-                                                         check
+                                                         check; the faults check ran all
+                                                         four faults in 3.6 s in CI at
+                                                         commit be54f95
 B4      ``make cell``, ``make char CELL=NAME`` and       the README's working section, run    handled
         ``signoff run --only``                           from a fresh clone: ``make audit``,
                                                          ``make cell CELL=iface_lsup_1``,

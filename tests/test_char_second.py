@@ -28,7 +28,7 @@ def plain_run(name, folder):
     return values
 
 
-@pytest.mark.parametrize("name", ["sg13g2_LevelUp", "iface_lsup_1"])
+@pytest.mark.parametrize("name", ["sg13g2_LevelUp", "sg13g2_buf_1", "iface_lsup_1"])
 def test_reference_bench_agrees_with_a_plain_transient(name, tmp_path):
     # Simulate the reference point through the datasheet's bench
     cell = load(name)
@@ -38,7 +38,8 @@ def test_reference_bench_agrees_with_a_plain_transient(name, tmp_path):
 
     # Measure the same in a plain deck
     plain = plain_run(name, tmp_path / "plain")
-    supplies = {"VDDL": ("vdd", 1.2), "VDDH": ("iovdd", 3.3)}
+    supplies = {supply: node for supply, node in {"VDDL": ("vdd", 1.2), "VDDH": ("iovdd", 3.3)}.items()
+                if supply in bench["rise"]["energy"]}
     print(f"{name}: tplh {bench['rise']['delay'] * 1e12:.1f} ps beside {plain['tplh'][0] * 1e12:.1f} ps, "
           f"tphl {bench['fall']['delay'] * 1e12:.1f} ps beside {plain['tphl'][0] * 1e12:.1f} ps")
     assert bench["rise"]["delay"] == pytest.approx(plain["tplh"][0], abs=1e-12)
