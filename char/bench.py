@@ -10,6 +10,9 @@ LOADS = (0.001, 0.005, 0.01, 0.03, 0.1)
 # Reference point of the datasheet and the locked rows: a 50 ps rail-to-rail edge into 10 fF
 REFERENCE_RAMP = 50e-12
 REFERENCE_LOAD = 10e-15
+# The same point in the tables' units, ns of 20% to 80% slew and pF
+REFERENCE_SLEW_NS = REFERENCE_RAMP * (SLEW_UPPER - SLEW_LOWER) / 1e-9
+REFERENCE_LOAD_PF = REFERENCE_LOAD / 1e-12
 
 # The edge starts once the operating point has been held this long
 START = 1e-9

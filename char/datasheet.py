@@ -22,7 +22,7 @@ from .simulate import OUT, CharError, edge_figures, leakage_task
 CELLS = ("iface_lsup_1", "sg13g2_buf_1", "sg13g2_LevelUp")
 TYPICAL = "typ_1p20V_3p30V_25C"
 LOWEST_CORNERS = ("typ_1p20V_3p30V_25C", "cross_1p08V_3p60V_m40C")
-REFERENCE = ("reference.txt", (bench.REFERENCE_RAMP * 0.6 / 1e-9, bench.REFERENCE_LOAD / 1e-12))
+REFERENCE = ("reference.txt", (bench.REFERENCE_SLEW_NS, bench.REFERENCE_LOAD_PF))
 
 
 def area(name):

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import multiprocessing
 import os
 import shutil
@@ -84,7 +85,7 @@ def table_task(task):
                     energy[edge][supply][i][j] = joules
 
             # Take pin capacitance at the reference slew and the lightest load
-            if slew == 0.03 and j == 0:
+            if math.isclose(slew, bench.REFERENCE_SLEW_NS) and j == 0:
                 swing = volts(cell.inputs[arc.related], corner)
                 for found in figures.values():
                     capacitance[found["input_sense"]] = found["input_charge"] / swing

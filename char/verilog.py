@@ -27,8 +27,7 @@ def reference(library, cell, pin, related):
     timings = [t for t in group.all("timing") if t.attributes.get("related_pin") == related]
     if len(timings) != 1:
         raise VerilogError(f"{cell}: {len(timings)} timing groups from {related} to {pin}")
-    slew = bench.REFERENCE_RAMP * (0.8 - 0.2) / 1e-9
-    load_pf = bench.REFERENCE_LOAD / 1e-12
+    slew, load_pf = bench.REFERENCE_SLEW_NS, bench.REFERENCE_LOAD_PF
     delays = []
     for key in ("cell_rise", "cell_fall"):
         slews, loads, rows = libread.table(timings[0].one(key), library)
