@@ -42,15 +42,15 @@ def instance(cell):
     return f"Xdut {' '.join(cell.node(port) for port in cell.ports)} {cell.name}"
 
 
-def input_sources(cell, corner, arc=None, ramp_parameter="ramp"):
+def input_sources(cell, corner, arc=None):
     # A PWL edge pair on the arc's input; side inputs held at their level
     lines = []
     side = dict(arc.side) if arc else {}
     for pin, domain in cell.inputs.items():
         high = f"{volts(domain, corner):g}"
         if arc and pin == arc.related:
-            lines.append(f"V{pin.lower()} {pin.lower()} 0 PWL(0 0 {{start}} 0 {{start+{ramp_parameter}}} {high} "
-                         f"{{start+half}} {high} {{start+half+{ramp_parameter}}} 0)")
+            lines.append(f"V{pin.lower()} {pin.lower()} 0 PWL(0 0 {{start}} 0 {{start+ramp}} {high} "
+                         f"{{start+half}} {high} {{start+half+ramp}} 0)")
         else:
             level = high if side.get(pin, 0) else "0"
             lines.append(f"V{pin.lower()} {pin.lower()} 0 {{level_{pin.lower()}}}")
@@ -99,7 +99,7 @@ def leakage_deck(cell, corner, header, netlist):
 
 def lowest_deck(cell, corner, arc, header, netlist, levels, window, name="trial"):
     # Input edges fall, rise, fall with VDDL at each level in turn; each edge is given the window
-    used, supplies = supply_sources(cell, corner, vddl=True)
+    _, supplies = supply_sources(cell, corner, vddl=True)
     lines = [f"* {cell.name} conversion at low VDDL, {corner['name']}", header.rstrip(), f".include {netlist}",
              f".param vddl={levels[0]:g} ramp={REFERENCE_RAMP:g} load={REFERENCE_LOAD:g}", *supplies]
     side = dict(arc.side)

@@ -4,7 +4,6 @@ import argparse
 import json
 import multiprocessing
 import os
-import re
 import shutil
 import sys
 import time
@@ -16,6 +15,7 @@ from iface_audit.kit import kit_root
 
 from . import bench, libread, lowest, spice, verilog
 from .cells import ROOT, CellError, corner_named, corners, load
+from .liberty import LibertyError, lef_area
 from .measure import MeasureError
 from .simulate import OUT, CharError, edge_figures, leakage_task
 
@@ -29,12 +29,9 @@ def area(name):
     # Area from the library's LEF, the kit's LEF, or the box over every layer of a kit cell with no outline
     sources = [ROOT / "lef" / f"{name}.lef", kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"]
     for path in sources:
-        if not path.is_file():
-            continue
-        found = re.search(rf"^MACRO {name}\s*$(.*?)^END {name}", path.read_text(), re.MULTILINE | re.DOTALL)
-        if found:
-            size = re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", found.group(1))
-            return float(size.group(1)) * float(size.group(2)), "LEF SIZE"
+        found = lef_area(path, name) if path.is_file() else None
+        if found is not None:
+            return found, "LEF SIZE"
     gds = ROOT / "build" / "kit" / f"{name}.gds"
     if not gds.is_file():
         raise CharError(f"no LEF or layout of {name}; run python -m char.kit_gds build/kit")
@@ -71,7 +68,7 @@ def run(task):
         if kind == "leakage":
             return leakage_task(rest)
         return lowest_task(rest)
-    except (spice.SpiceError, MeasureError, CharError, CellError) as error:
+    except (spice.SpiceError, MeasureError, CharError, CellError, LibertyError) as error:
         return {"kind": "error", "error": str(error)}
 
 
@@ -203,7 +200,7 @@ def main(argv=None):
             sheet = datasheet(args.out, args.jobs)
         print(table(sheet), end="")
         print(corner_table(), end="")
-    except (CharError, CellError, MeasureError, spice.SpiceError, libread.LibertyReadError, verilog.VerilogError,
+    except (CharError, CellError, MeasureError, LibertyError, spice.SpiceError, libread.LibertyReadError, verilog.VerilogError,
             json.JSONDecodeError, OSError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

@@ -30,15 +30,26 @@ def library_cells(config=CONFIG):
     return tomllib.loads(Path(config).read_text())["library"]["cells"]
 
 
+def lef_area(path, name):
+    # Area of one macro from a LEF file's SIZE; None where the file has no such macro
+    found = re.search(rf"^MACRO {name}\s*$(.*?)^END {name}\s*$", Path(path).read_text(), re.MULTILINE | re.DOTALL)
+    if not found:
+        return None
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", found.group(1), re.MULTILINE)
+    if not size:
+        raise LibertyError(f"{path} gives no SIZE for {name}")
+    return float(size.group(1)) * float(size.group(2))
+
+
 def area(name, folder=LEF):
     # Area from the committed LEF abstract's SIZE
     path = Path(folder) / f"{name}.lef"
     if not path.is_file():
         raise LibertyError(f"no LEF abstract {path}")
-    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.MULTILINE)
-    if not match:
-        raise LibertyError(f"{path} gives no SIZE")
-    return float(match.group(1)) * float(match.group(2))
+    found = lef_area(path, name)
+    if found is None:
+        raise LibertyError(f"{path} has no MACRO {name}")
+    return found
 
 
 def number(value):
@@ -150,10 +161,10 @@ def logic_cell(cell, figures, corner, slews, loads, every, cell_area):
     totals = [sum(entry["power"].values()) for entry in states]
     lines.append(f"    cell_leakage_power : {number(sum(totals) / len(totals) / PW)};")
     if cell.shifter:
-        low_in = ranges(next(iter(cell.inputs.values())), every)
-        low_out = ranges(next(iter(cell.outputs.values())), every)
-        lines += [f"    input_voltage_range ({number(low_in[0])}, {number(low_in[1])});",
-                  f"    output_voltage_range ({number(low_out[0])}, {number(low_out[1])});",
+        input_range = ranges(next(iter(cell.inputs.values())), every)
+        output_range = ranges(next(iter(cell.outputs.values())), every)
+        lines += [f"    input_voltage_range ({number(input_range[0])}, {number(input_range[1])});",
+                  f"    output_voltage_range ({number(output_range[0])}, {number(output_range[1])});",
                   "    is_level_shifter : true;", f"    level_shifter_type : {cell.shifter};"]
     lines += pg_pins(cell)
 
