@@ -9,8 +9,8 @@ SHELL := /bin/bash
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := iface_lsup_1 iface_tap iface_end iface_fill_1 iface_fill_2 iface_fill_4
-LOGIC := iface_lsup_1
+CELLS := iface_lsup_1 iface_lsup_2 iface_lsdn_1 iface_tap iface_end iface_fill_1 iface_fill_2 iface_fill_4
+LOGIC := iface_lsup_1 iface_lsup_2 iface_lsdn_1
 CONFIG := signoff/iface.toml
 DOMAINS := cells/domains.toml
 ROUTED := build/routed
@@ -30,7 +30,7 @@ define domains_deck
 	if [ -n "$$failed" ]; then echo "domains deck failed on:$$failed"; exit 1; fi
 endef
 
-.PHONY: all audit test cell gds lef frame domains routed bench-deck extract char lib verilog datasheet pytest signoff venv clean
+.PHONY: all audit test cell gds lef frame domains routed bench-deck extract char lib verilog datasheet powerstates pytest signoff venv clean
 
 all: audit
 
@@ -75,17 +75,17 @@ bench-deck: routed
 	$(PYTHON) tests/cases/chip.py $(BENCH)
 	$(PYTHON) -m iface_audit.bench $(BENCH)
 
-# Extract the cells and the kit's cells of the datasheet, the kit's I/O cell from a copy of its layout
+# Extract the cells and the kit's cells of the datasheet, the kit's I/O cells from copies of their layout
 extract: gds
 	signoff extract $(CONFIG) $(LOGIC) sg13g2_buf_1
 	$(PYTHON) -m char.kit_gds build/kit
-	signoff extract signoff/kit.toml sg13g2_LevelUp
+	signoff extract signoff/kit.toml sg13g2_LevelUp sg13g2_LevelDown_core
 
 # Simulate, then write Liberty and the Verilog models; CELL=NAME simulates one cell
 char: extract
 	$(PYTHON) -m char.simulate $(or $(CELL),$(LOGIC))
 	$(MAKE) --no-print-directory lib verilog
-	$(if $(CELL),,$(MAKE) --no-print-directory datasheet)
+	$(if $(CELL),,$(MAKE) --no-print-directory datasheet powerstates)
 
 lib: venv
 	$(PYTHON) -m char.liberty
@@ -95,6 +95,9 @@ verilog: venv
 
 datasheet: venv
 	$(PYTHON) -m char.datasheet
+
+powerstates: venv
+	$(PYTHON) -m char.powerstates
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -7,6 +7,7 @@ import os
 import shutil
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -14,12 +15,12 @@ import klayout.db as db
 from iface_audit.kit import kit_root
 
 from . import bench, libread, lowest, spice, verilog
-from .cells import ROOT, CellError, corner_named, corners, load
+from .cells import DOMAINS, ROOT, CellError, corner_named, corners, load
 from .liberty import LibertyError, lef_area
 from .measure import MeasureError
 from .simulate import OUT, CharError, edge_figures, leakage_task
 
-CELLS = ("iface_lsup_1", "sg13g2_buf_1", "sg13g2_LevelUp")
+CELLS = ("iface_lsup_1", "iface_lsup_2", "iface_lsdn_1", "sg13g2_buf_1", "sg13g2_LevelUp", "sg13g2_LevelDown_core")
 TYPICAL = "typ_1p20V_3p30V_25C"
 LOWEST_CORNERS = ("typ_1p20V_3p30V_25C", "cross_1p08V_3p60V_m40C")
 REFERENCE = ("reference.txt", (bench.REFERENCE_SLEW_NS, bench.REFERENCE_LOAD_PF))
@@ -72,10 +73,10 @@ def run(task):
         return {"kind": "error", "error": str(error)}
 
 
-def datasheet(out, jobs):
+def datasheet(out, jobs, names=CELLS):
     typical = corner_named(TYPICAL)
     folder = out / "runs" / "datasheet"
-    cells = [load(name) for name in CELLS]
+    cells = [load(name) for name in names]
     tasks = []
     for cell in cells:
         tasks.append(("reference", cell, typical, folder / cell.name / "reference"))
@@ -83,7 +84,7 @@ def datasheet(out, jobs):
         if cell.shifter:
             for name in LOWEST_CORNERS:
                 tasks.append(("lowest", cell, corner_named(name), folder / cell.name / f"lowest_{name}"))
-    print(f"datasheet: {len(tasks)} runs of {', '.join(CELLS)} on {jobs} workers", flush=True)
+    print(f"datasheet: {len(tasks)} runs of {', '.join(names)} on {jobs} workers", flush=True)
     began = time.monotonic()
     with multiprocessing.Pool(jobs) as pool:
         results = list(pool.imap_unordered(run, tasks))
@@ -116,75 +117,116 @@ def datasheet(out, jobs):
     return sheet
 
 
-def rows(sheet):
-    # Rows of the guide's table: a label and one figure a cell, blank where it does not apply
-    cells = list(sheet["cells"].values())
+def shown(value, scale, form):
+    # A figure in the table's unit, blank where it does not apply
+    if value is None:
+        return ""
+    text = form.format(value * scale)
 
-    def each(pick, form):
-        found = []
-        for figures in cells:
-            value = pick(figures)
-            found.append("" if value is None else form.format(value))
-        return found
+    # Drop the sign of a figure that rounds to zero
+    return text.lstrip("-") if float(text) == 0 else text
 
-    def energy(edge, supply):
-        return each(lambda f: f["energy"][edge][supply] * 1e15 if supply in f["energy"][edge] else None, "{:.1f}")
 
-    def leakage(level, supply):
-        return each(lambda f: next((state["power"][supply] * 1e12 for state in f["leakage"]
-                                    if set(state["state"].values()) == {level} and supply in state["power"]), None),
-                    "{:.1f}")
+def short(corner):
+    # A corner's first word, such as typ
+    return corner.split("_")[0]
 
-    lines = [("tplh (ps)", each(lambda f: f["tplh"] * 1e12, "{:.0f}")),
-             ("tphl (ps)", each(lambda f: f["tphl"] * 1e12, "{:.0f}"))]
-    for edge, label in (("rise", "X rise"), ("fall", "X fall")):
-        for supply in ("VDDL", "VDDH"):
-            lines.append((f"{label}, energy from {supply} (fJ)", energy(edge, supply)))
-    for level, label in ((0, "A low"), (1, "A high")):
-        for supply in ("VDDL", "VDDH"):
-            lines.append((f"{label}, leakage from {supply} (pW)", leakage(level, supply)))
-    lines.append(("Area (um2)", each(lambda f: f["area"], "{:.2f}")))
-    for corner in LOWEST_CORNERS:
-        lines.append((f"Lowest VDDL, {corner} (V)",
-                      each(lambda f: f["lowest"][corner]["volts"] if corner in f["lowest"] else None, "{:.2f}")))
+
+def leakage_of(figures, level, supply):
+    # A supply's leakage with every input at one level
+    for state in figures["leakage"]:
+        if set(state["state"].values()) == {level} and supply in state["power"]:
+            return state["power"][supply]
+    return None
+
+
+def delay_rows(sheet):
+    # Each cell's delays, area and lowest VDDL at each corner, a row a cell
+    lines = []
+    for name, figures in sheet["cells"].items():
+        lowest_levels = [figures["lowest"].get(corner, {}).get("volts") for corner in LOWEST_CORNERS]
+        lines.append([name, shown(figures["tplh"], 1e12, "{:.0f}"), shown(figures["tphl"], 1e12, "{:.0f}"),
+                      shown(figures["area"], 1, "{:.2f}"), *(shown(level, 1, "{:.2f}") for level in lowest_levels)])
+    return lines
+
+
+def energy_rows(sheet):
+    # Each cell's energy from each supply on each edge of X, then its leakage with A low and high, a row a cell
+    lines = []
+    for name, figures in sheet["cells"].items():
+        line = [name]
+        for edge in ("rise", "fall"):
+            line += [shown(figures["energy"][edge].get(supply), 1e15, "{:.1f}") for supply in ("VDDL", "VDDH")]
+        for level in (0, 1):
+            line += [shown(leakage_of(figures, level, supply), 1e12, "{:.1f}") for supply in ("VDDL", "VDDH")]
+        lines.append(line)
     return lines
 
 
 def rst(header, body):
-    # A simple reStructuredText table
-    widths = [max(len(line[k]) for line in [header, *body]) for k in range(len(header))]
+    # A simple reStructuredText table, a heading of several lines on rows that docutils joins under a blank first column
+    heads = [word.split("\n") for word in header]
+    depth = max(len(lines) for lines in heads)
+    heads = [lines + [""] * (depth - len(lines)) for lines in heads]
+    header_lines = [[lines[k] for lines in heads] for k in range(depth)]
+    widths = [max(len(line[k]) for line in [*header_lines, *body]) for k in range(len(header))]
     rule = " ".join("=" * width for width in widths)
-    text = [rule, " ".join(word.ljust(width) for word, width in zip(header, widths)).rstrip(), rule]
+    text = [rule]
+    text += [" ".join(word.ljust(width) for word, width in zip(line, widths)).rstrip() for line in header_lines]
+    text += [rule]
     text += [" ".join(word.ljust(width) for word, width in zip(line, widths)).rstrip() for line in body]
     return "\n".join(text + [rule]) + "\n"
 
 
-def corner_rows(folder=ROOT / "lib", name="iface_lsup_1"):
-    # Figures of one cell at the reference point, from each corner's committed Liberty
+def delay_table(sheet):
+    # Delay, area and the lowest VDDL of each cell
+    lowest_heads = [f"Lowest\nVDDL {short(corner)}\n(V)" for corner in LOWEST_CORNERS]
+    return rst(["Cell", "tplh\n(ps)", "tphl\n(ps)", "Area\n(um2)", *lowest_heads], delay_rows(sheet))
+
+
+def energy_table(sheet):
+    # Energy and leakage of each cell from each supply
+    heads = [f"{label}\n{supply}\n({unit})" for label, unit in (("X rise", "fJ"), ("X fall", "fJ"), ("A low", "pW"),
+                                                                ("A high", "pW")) for supply in ("VDDL", "VDDH")]
+    return rst(["Cell", *heads], energy_rows(sheet))
+
+
+def library_cells(names, domains_file=DOMAINS):
+    # The library's logic cells among the names, in their order
+    described = tomllib.loads(Path(domains_file).read_text()).get("cells", {})
+    return [name for name in names if described.get(name, {}).get("kind") == "function"]
+
+
+def corner_rows(names, folder=ROOT / "lib"):
+    # Figures of each cell at the reference point, from each corner's committed Liberty
+    libraries = [(corner["name"], libread.read(Path(folder) / f"iface_{corner['name']}.lib")) for corner in corners()]
     lines = []
-    for corner in corners():
-        library = libread.read(Path(folder) / f"iface_{corner['name']}.lib")
-        cell = library.one("cell", name)
-        rise, fall = verilog.reference(library, name, "X", "A")
-        pin = cell.one("pin", "A")
-        lines.append([corner["name"], f"{rise * 1000:.0f}", f"{fall * 1000:.0f}",
-                      f"{float(pin.attributes['capacitance']) * 1000:.2f}",
-                      f"{float(cell.attributes['cell_leakage_power']):.1f}"])
+    for name in names:
+        for corner, library in libraries:
+            cell = library.one("cell", name)
+            rise, fall = verilog.reference(library, name, "X", "A")
+            pin = cell.one("pin", "A")
+            lines.append([name, corner, f"{rise * 1000:.0f}", f"{fall * 1000:.0f}",
+                          f"{float(pin.attributes['capacitance']) * 1000:.2f}",
+                          f"{float(cell.attributes['cell_leakage_power']):.1f}"])
     return lines
 
 
-def table(sheet):
-    # The reference figures of the guide
-    return rst(["Figure", *sheet["cells"]], [[label, *values] for label, values in rows(sheet)])
+def corner_table(names, folder=ROOT / "lib"):
+    # The library's cells at each corner, from Liberty
+    if not names:
+        raise CharError("no logic cell of the library to give at each corner")
+    return rst(["Cell", "Corner", "tplh (ps)", "tphl (ps)", "A (fF)", "Leakage (pW)"], corner_rows(names, folder))
 
 
-def corner_table(folder=ROOT / "lib", name="iface_lsup_1"):
-    # The up-shifter at each corner, from Liberty
-    return rst(["Corner", "tplh (ps)", "tphl (ps)", "A (fF)", "Leakage (pW)"], corner_rows(folder, name))
+def tables(sheet, folder=ROOT / "lib"):
+    # The guide's tables, the sheet's cells at the reference point and then its library cells at each corner
+    return [delay_table(sheet), energy_table(sheet), corner_table(library_cells(sheet["cells"]), folder)]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Datasheet figures of the up-shifter beside the kit's cells")
+    parser = argparse.ArgumentParser(description="Datasheet figures of the library's shifters beside the kit's cells")
+    parser.add_argument("--cells", nargs="+", default=list(CELLS), help="cells to run, in the tables' order")
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--tables", action="store_true", help="print the guide's tables from the last run, running nothing")
@@ -197,12 +239,14 @@ def main(argv=None):
             sheet = json.loads(path.read_text())
         else:
             args.out.mkdir(parents=True, exist_ok=True)
-            sheet = datasheet(args.out, args.jobs)
-        print(table(sheet), end="")
-        print(corner_table(), end="")
+            sheet = datasheet(args.out, args.jobs, args.cells)
+        print("\n".join(tables(sheet)), end="")
     except (CharError, CellError, MeasureError, LibertyError, spice.SpiceError, libread.LibertyReadError, verilog.VerilogError,
-            json.JSONDecodeError, OSError) as error:
+            json.JSONDecodeError, tomllib.TOMLDecodeError, OSError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        print(f"datasheet: error: the sheet has no figure {error}", file=sys.stderr)
         return 1
     return 0
 

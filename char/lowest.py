@@ -20,11 +20,16 @@ RESOLUTION = 0.01
 
 
 def shifter_arc(cell):
-    # The arc from the input on VDDL to the output, side inputs at their first sensitising state
+    # The first arc whose input and output are on different supplies, side inputs at their first sensitising state
     for arc in cell.arcs():
-        if cell.inputs[arc.related] == "VDDL":
+        if cell.inputs[arc.related] != cell.outputs[arc.pin]:
             return arc
-    raise CellError(f"{cell.name} has no input on VDDL")
+    raise CellError(f"{cell.name} has no arc from an input on one supply to an output on another")
+
+
+def swing(supply, corner, level):
+    # Rail of a supply in a trial, VDDL at the trial's level
+    return level if supply == "VDDL" else volts(supply, corner)
 
 
 def edge_converts(waves, cell, corner, arc, level, k):
@@ -32,19 +37,19 @@ def edge_converts(waves, cell, corner, arc, level, k):
     time = waves["time"]
     source, target = waves[f"v({arc.related.lower()})"], waves[f"v({arc.pin.lower()})"]
     input_high = 1 if k == 1 else 0
-    swing_in = level if cell.inputs[arc.related] == "VDDL" else volts(cell.inputs[arc.related], corner)
+    swing_in = swing(cell.inputs[arc.related], corner, level)
     start = bench.START + k * (WINDOW + GAP)
     edge = crossing(time, source, swing_in / 2, RISE if input_high else FALL, start, start + GAP)
 
     # Find where the output must end up
     side = dict(arc.side)
     high = evaluate(cell.function[arc.pin], side | {arc.related: input_high})
-    swing = volts(cell.outputs[arc.pin], corner)
+    swing_out = swing(cell.outputs[arc.pin], corner, level)
     if high:
-        threshold, sense = (1 - BAND) * swing, RISE
+        threshold, sense = (1 - BAND) * swing_out, RISE
         inside = value_at(time, target, edge) >= threshold
     else:
-        threshold, sense = BAND * swing, FALL
+        threshold, sense = BAND * swing_out, FALL
         inside = value_at(time, target, edge) <= threshold
     if inside:
         return True

@@ -38,9 +38,10 @@ def crossing(time, values, level, sense, after=0.0, before=math.inf):
 
 
 def delay(time, source, target, source_level, target_level, source_sense, target_sense, after=0.0, before=math.inf):
-    # Time from the source's crossing to the target's next crossing
+    # Time from the source's crossing to the target's first crossing in the window
+    # Search the target from the window's start, so that an output leading the input's midpoint gives a negative delay.
     start = crossing(time, source, source_level, source_sense, after, before)
-    end = crossing(time, target, target_level, target_sense, start, before)
+    end = crossing(time, target, target_level, target_sense, after, before)
     return end - start, start
 
 
@@ -88,6 +89,19 @@ def charge(time, current, start, stop):
     for k in range(1, len(points)):
         total += (values[k] + values[k - 1]) / 2 * (points[k] - points[k - 1])
     return total
+
+
+def mean(time, values, start, stop):
+    # Average a wave over a window by trapezoids
+    if len(time) != len(values):
+        raise MeasureError(f"a wave of {len(time)} times has {len(values)} values")
+    if stop <= start:
+        raise MeasureError(f"a window from {start:.4g} to {stop:.4g} s is empty")
+    first, last = bisect_right(time, start), bisect_left(time, stop)
+    points = [start, *time[first:last], stop]
+    levels = [value_at(time, values, start), *values[first:last], value_at(time, values, stop)]
+    total = sum((levels[k] + levels[k - 1]) / 2 * (points[k] - points[k - 1]) for k in range(1, len(points)))
+    return total / (stop - start)
 
 
 def settled(time, values, level, tolerance, when):

@@ -70,8 +70,12 @@ L2      the deck fails on a missing seed                 pytest, test_domains: a
                                                          file and an ntap1 net with no supply
                                                          each end the run with code 2
 L3      each P+ region against its well's tie, and on    pytest, test_domains (an hv PMOS     handled
-        row cells against its band's supply              from VDDL in the VDDH band is
-                                                         flagged by the band rule alone)
+        row cells against its band's supply; hv PMOS     from VDDL in the VDDH band is
+        from VDDL in a band of the VDDL well             flagged by the band rule alone);
+                                                         domains and frame: iface_lsdn_1,
+                                                         whose hv PMOS from VDDL sits in
+                                                         that band, clean; pytest,
+                                                         test_frame (that band's edges)
 L4      the kit deck may not see the well gap; the       pytest, test_well_gap: the kit deck  handled
         domains deck's well spacing check holds it       flags tied bands 1.0 um apart and
                                                          says nothing once channels join

@@ -36,6 +36,8 @@ hv NMOS Activ    0.95 to 2.75
 hv PMOS Activ    4.42 to 5.96, in the VDDH band
 lv NMOS Activ    7.71 to 8.89, in the well gap
 lv PMOS Activ    9.51 to 10.86, in the VDDL band
+hv PMOS Activ    9.82 to 10.57, in the VDDL band, for an hv PMOS that runs from
+from VDDL        VDDL, under a ThickGateOx island from 9.48 to 10.91
 ================ ==============================================================
 
 The ThickGateOx band starts half of TGO.e above the VSS edge, so that mirrored
@@ -49,6 +51,9 @@ On the side edges, hv NMOS Activ keeps half of Act.b (0.105 um) and pSD keeps
 0.155 um (half of pSD.b), so that no neighbour comes nearer than those rules.
 
 An hv PMOS that runs from VDDL belongs in the VDDL band, never in the VDDH band.
+Its band starts NW.c1 above the lower edge of the VDDL well, and ends TGO.c below
+its island, whose top keeps the 0.43 um margin. The island keeps TGO.b from every lv
+Activ and TGO.d from every lv gate, which the kit's deck checks in signoff.
 
 Bit pitch
 ---------
@@ -61,17 +66,23 @@ Item             Value
 ================ ==============================================================
 Bit pitch P      10 sites, 4.80 um, the width of ``iface_lsup_1``, the widest
                  Release 1 function slice so far
-Shared by        ``iface_lsup_1``, and ``iface_lsup_2``, ``iface_lsdn_1`` and
-                 ``iface_isolo_1`` once they are drawn
+Shared by        ``iface_lsup_1``, ``iface_lsup_2`` and ``iface_lsdn_1``, and
+                 ``iface_isolo_1`` once it is drawn
 ================ ==============================================================
 
-The width and area come from signoff's figure ``iface_lsup_1.area_um2`` (run:
-``signoff run signoff/iface.toml``), 54.43 um2.
+The width and area come from signoff's figures ``iface_lsup_1.area_um2``,
+``iface_lsup_2.area_um2`` and ``iface_lsdn_1.area_um2`` (run:
+``signoff run signoff/iface.toml``), 54.43 um2 each.
 
 ``iface_lsup_1`` reaches this width by sharing diffusion. Its three hv NMOS, whose
 sources are on VSS, form one chain of five gates. MPO and MP1 share their VDDH
 source, and the input inverter sits in the well gap and the VDDL band above MN2,
-which it drives.
+which it drives. ``iface_lsup_2`` is the same slice drawn from its own schematic,
+with an output inverter twice as wide.
+
+``iface_lsdn_1`` puts its hv PMOS, which runs from VDDL, under an island in the VDDL
+band at the left, and its lv inverter at the right. Y, the hv inverter's output, runs
+up a Metal2 track and crosses the well gap on Metal1.
 
 Pins and ports
 --------------
@@ -82,6 +93,8 @@ Item            Value
 Signal pins     Metal2, 0.20 um wide, centred on x = k times 0.48 um with k from
                 1 to the number of sites less one, so that Metal3 reaches them
 Inputs          labelled in the bottom half (below y = 5.67)
+Rail vias       a Via1 on the VSS or VDDL rail sits on a pin track, so that rows
+                sharing the rail at any offset or flip put vias on vias
 Outputs         labelled in the top half
 Well ports      a slice without ties labels its VDDH well VNWH and its VDDL well
                 VNWL on the NWell pin layer, and its substrate VSUB on the

@@ -34,8 +34,11 @@ End slices          ``iface_end`` at both ends of every row, the right one
                     facing the other way
 Tap slices          ``iface_tap`` in every row, so that no two consecutive tie
                     slices lie more than 28 um apart, centre to centre
-Logic slices        global and detailed placement, with one site of padding
-                    beside each slice
+Logic slices        block pins placed first, then global and detailed placement
+                    with one site of padding beside each slice, and the pins
+                    placed again by the slices. Every net joins one slice to one
+                    pin, so the placer has no pull on a slice until its pin is
+                    placed.
 Fill                ``iface_fill_4``, ``iface_fill_2`` and ``iface_fill_1`` in
                     every gap. The flow fails on any stretch of a row left
                     empty, since a gap would cut the VDDH track and both wells.
@@ -86,23 +89,25 @@ Run ``make routed`` on the four-row block:
 =========================== ===================================================
 Figure                      Value
 =========================== ===================================================
-Block                       45.60 by 45.36 um, 4 rows of 95 sites
-Instances                   88: 8 ``iface_lsup_1``, 8 ``iface_end``, 4
-                            ``iface_tap``, 56 ``iface_fill_4``, 4
-                            ``iface_fill_2``, 8 ``iface_fill_1``
+Block                       126.72 by 45.36 um, 4 rows of 264 sites
+Instances                   265: 8 each of ``iface_lsup_1``, ``iface_lsup_2``
+                            and ``iface_lsdn_1``, 8 ``iface_end``, 16
+                            ``iface_tap``, 162 ``iface_fill_4``, 17
+                            ``iface_fill_2``, 38 ``iface_fill_1``
 Detailed routing            no DRC marker and no unrouted net
-Wall time                   2.2 s (median of 5 runs, ``make routed`` after
-                            ``make audit``, 8 cores)
+Wall time                   3.5 s (median of 5 runs by farm-bench, ``make
+                            routed`` after ``make audit``, 8 cores)
 =========================== ===================================================
 
 Run ``signoff run signoff/iface.toml --only routed``: the block's GDS passes the
-kit's DRC deck with its extra rules (LU.a included) and LVS with 64 devices, each
+kit's DRC deck with its extra rules (LU.a included) and LVS with 160 devices, each
 body on its supply.
 
 ``make routed`` ends with the domains deck on the block's GDS (doc/domains.rst). It
-finds nothing: the eight ``lsup_1_A`` inputs take VDDL from the slice pins that
-they feed, each well is tied to one supply that no P+ region inside it exceeds,
-and the 16 lv devices reach no VDDH.
+finds nothing: the ``lsup_1_A`` and ``lsup_2_A`` inputs take VDDL and the
+``lsdn_1_A`` inputs take VDDH from the slice pins that they feed, each well is tied
+to one supply that no P+ region inside it exceeds, and the 48 lv devices reach no
+VDDH.
 
 Outputs
 -------

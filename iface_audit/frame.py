@@ -32,8 +32,13 @@ HV_NMOS_BAND = (0.95, 2.75)
 HV_PMOS_BAND = (4.42, 5.96)
 LV_NMOS_BAND = (7.71, 8.89)
 LV_PMOS_BAND = (9.51, 10.86)
-DEVICE_BANDS = {"sg13_hv_nmos": HV_NMOS_BAND, "sg13_hv_pmos": HV_PMOS_BAND,
-                "sg13_lv_nmos": LV_NMOS_BAND, "sg13_lv_pmos": LV_PMOS_BAND}
+
+# hv PMOS that run from VDDL sit in the VDDL band, under a ThickGateOx island of their own
+# The band starts NW.c1 above the well's lower edge and ends TGO.c below the island, whose top keeps the TGO margin.
+VDDL_ISLAND = (9.48, HEIGHT - 0.43)
+HV_PMOS_VDDL_BAND = (9.82, 10.57)
+DEVICE_BANDS = {"sg13_hv_nmos": (HV_NMOS_BAND,), "sg13_hv_pmos": (HV_PMOS_BAND, HV_PMOS_VDDL_BAND),
+                "sg13_lv_nmos": (LV_NMOS_BAND,), "sg13_lv_pmos": (LV_PMOS_BAND,)}
 
 # pSD keeps half of pSD.b inside the side edges, so that no neighbour's pSD comes nearer than pSD.b
 PSD_MARGIN = 0.155

@@ -91,11 +91,12 @@ def check(layout, cell):
         piece = db.Region(polygon)
         model = "sg13_{}_{}".format("hv" if piece.interacting(thick).count() else "lv",
                                     "pmos" if piece.interacting(psd).count() else "nmos")
-        low, high = frame.DEVICE_BANDS[model]
+        bands = frame.DEVICE_BANDS[model]
         bbox = polygon.bbox()
-        if bbox.bottom < um(low) or bbox.top > um(high):
+        if not any(um(low) <= bbox.bottom and bbox.top <= um(high) for low, high in bands):
+            named = " or ".join(f"{low:g} to {high:g}" for low, high in bands)
             findings.append(f"{model} Activ from y {bbox.bottom / 1000:g} to {bbox.top / 1000:g} "
-                            f"leaves its band {low:g} to {high:g}")
+                            f"leaves its band {named}")
 
     # pSD inside the side edges
     psd_margin = um(frame.PSD_MARGIN)
@@ -104,10 +105,17 @@ def check(layout, cell):
         if bbox.left < psd_margin or boundary.right - bbox.right < psd_margin:
             findings.append(f"pSD {bbox} lies nearer than {frame.PSD_MARGIN:g} um to a side edge")
 
+    # Vias on the shared rails, on the pin tracks
+    pitch = um(frame.PIN_PITCH)
+    for polygon in region(layout, cell, "Via1").each():
+        centre = polygon.bbox().center()
+        on_rail = [name for name in ("VSS", "VDDL") if um(frame.SUPPLIES[name][0]) <= centre.y <= um(frame.SUPPLIES[name][1])]
+        if on_rail and abs(centre.x - round(centre.x / pitch) * pitch) > TOLERANCE:
+            findings.append(f"Via1 on the {on_rail[0]} rail at x {centre.x / 1000:g} is off the pin tracks")
+
     # Signal pins on Metal2 tracks
     pins = region(layout, cell, "Metal2.pin")
     pin_labels = {text[0]: text for text in texts(layout, cell, "Metal2.text")}
-    pitch = um(frame.PIN_PITCH)
     for signal in info.signals:
         if signal not in pin_labels:
             findings.append(f"pin {signal} has no Metal2 label")

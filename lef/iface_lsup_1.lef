@@ -71,7 +71,8 @@ MACRO iface_lsup_1
         RECT 3.225 8.445 3.435 8.735 ;
         RECT 3.25 8.735 3.41 8.89 ;
       LAYER Metal2 ;
-        RECT 3.23 -0.145 3.43 8.735 ;
+        RECT 3.26 -0.145 3.46 8.445 ;
+        RECT 3.23 8.445 3.46 8.735 ;
     END
   END VSS
   PIN VNWH

@@ -108,9 +108,9 @@ library (iface_cross_1p08V_3p60V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00981382;
-      fall_capacitance : 0.00980187;
-      rise_capacitance : 0.00982577;
+      capacitance : 0.00980898;
+      fall_capacitance : 0.00979704;
+      rise_capacitance : 0.00982092;
       max_transition : 1;
       related_ground_pin : VSS;
       related_power_pin : VDDL;
@@ -130,38 +130,38 @@ library (iface_cross_1p08V_3p60V_m40C) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.514419, 0.559296, 0.600965, 0.760327, 1.34713", \
-            "0.525402, 0.570306, 0.611969, 0.771326, 1.35814", \
-            "0.562729, 0.607604, 0.649275, 0.808662, 1.39568", \
-            "0.689811, 0.734683, 0.776371, 0.935908, 1.52336", \
-            "1.20461, 1.24948, 1.2912, 1.45092, 2.03857" \
+            "0.512882, 0.557744, 0.599415, 0.75879, 1.34565", \
+            "0.523912, 0.568806, 0.610477, 0.769837, 1.3567", \
+            "0.561691, 0.606553, 0.648218, 0.807615, 1.39466", \
+            "0.689096, 0.733962, 0.775648, 0.935192, 1.52267", \
+            "1.20411, 1.24898, 1.2907, 1.45043, 2.0381" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.0712834, 0.106312, 0.152818, 0.378057, 1.21731", \
-            "0.0714054, 0.106354, 0.152865, 0.378063, 1.21732", \
-            "0.0713296, 0.106336, 0.152859, 0.378061, 1.21732", \
-            "0.0713007, 0.106292, 0.152822, 0.378051, 1.21732", \
-            "0.0712771, 0.106246, 0.152747, 0.378054, 1.21731" \
+            "0.0712891, 0.106284, 0.152804, 0.378054, 1.21731", \
+            "0.0713462, 0.106366, 0.15286, 0.378064, 1.21731", \
+            "0.0713168, 0.10637, 0.152833, 0.378062, 1.21731", \
+            "0.0712728, 0.106299, 0.152812, 0.378054, 1.21732", \
+            "0.0712609, 0.106209, 0.152736, 0.378052, 1.21731" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.418128, 0.454447, 0.491445, 0.625746, 1.08966", \
-            "0.419321, 0.455624, 0.492633, 0.626923, 1.09084", \
-            "0.441622, 0.477783, 0.514739, 0.64898, 1.1129", \
-            "0.512606, 0.548716, 0.585628, 0.719806, 1.18375", \
-            "0.659553, 0.695705, 0.732623, 0.86682, 1.33084" \
+            "0.419076, 0.455389, 0.492386, 0.626686, 1.0906", \
+            "0.420258, 0.456567, 0.49357, 0.627861, 1.09178", \
+            "0.44257, 0.478744, 0.5157, 0.649939, 1.11386", \
+            "0.514054, 0.550188, 0.587104, 0.72128, 1.18522", \
+            "0.662665, 0.698846, 0.735756, 0.869951, 1.33397" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.0419326, 0.0727387, 0.110279, 0.273224, 0.872474", \
-            "0.0420717, 0.0728237, 0.110308, 0.273242, 0.872478", \
-            "0.0421399, 0.0728521, 0.11036, 0.27325, 0.872474", \
-            "0.0421574, 0.0728448, 0.110381, 0.273253, 0.872474", \
-            "0.0425689, 0.0732117, 0.110667, 0.273402, 0.87248" \
+            "0.041943, 0.0727034, 0.110264, 0.273229, 0.872475", \
+            "0.0420964, 0.0728037, 0.110312, 0.273236, 0.872478", \
+            "0.0420913, 0.0728389, 0.110325, 0.273244, 0.872476", \
+            "0.0421216, 0.0728582, 0.110347, 0.273249, 0.872475", \
+            "0.0425575, 0.0731771, 0.110638, 0.273408, 0.872479" \
           );
         }
       }
@@ -170,20 +170,20 @@ library (iface_cross_1p08V_3p60V_m40C) {
         related_pg_pin : VDDL;
         rise_power (energy_5x5) {
           values ( \
-            "-0.000423899, -0.000409511, -0.000554152, -0.000649079, -0.000993865", \
-            "-0.000549365, -0.000549326, -0.000549296, -0.000549252, -0.000549228", \
-            "-0.000653304, -0.000643678, -0.000640915, -0.000626114, -0.00056049", \
-            "-0.000755789, -0.000755787, -0.000755787, -0.000755787, -0.000755787", \
-            "-0.000619775, -0.00060632, -0.000603653, -0.000608401, -0.000613959" \
+            "-0.000424914, -0.000411302, -0.000549577, -0.000639544, -0.000968588", \
+            "-0.00054756, -0.000547521, -0.000547492, -0.000547447, -0.000547423", \
+            "-0.000649198, -0.000646544, -0.000645513, -0.000629414, -0.000564349", \
+            "-0.000755241, -0.00075524, -0.00075524, -0.000755239, -0.000755239", \
+            "-0.000619537, -0.000607228, -0.000606287, -0.000612251, -0.000616812" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.0115491, 0.0115598, 0.0114448, 0.0113726, 0.0111178", \
-            "0.0114278, 0.0114279, 0.0114279, 0.0114279, 0.011428", \
-            "0.0113647, 0.0113696, 0.0113704, 0.0113865, 0.0114559", \
-            "0.0113006, 0.0113006, 0.0113006, 0.0113006, 0.0113006", \
-            "0.0115167, 0.0115167, 0.0115166, 0.0115166, 0.0115166" \
+            "0.0117157, 0.0117306, 0.0115651, 0.0114606, 0.0110936", \
+            "0.0115773, 0.0115774, 0.0115774, 0.0115775, 0.0115775", \
+            "0.0115158, 0.0115206, 0.0115232, 0.0115387, 0.0116079", \
+            "0.0114478, 0.0114478, 0.0114478, 0.0114478, 0.0114478", \
+            "0.011661, 0.011661, 0.011661, 0.0116609, 0.0116609" \
           );
         }
       }
@@ -192,20 +192,344 @@ library (iface_cross_1p08V_3p60V_m40C) {
         related_pg_pin : VDDH;
         rise_power (energy_5x5) {
           values ( \
-            "0.299861, 0.294527, 0.288895, 0.278304, 0.26397", \
-            "0.299131, 0.293636, 0.289421, 0.279586, 0.267878", \
-            "0.297289, 0.291135, 0.287214, 0.277458, 0.265737", \
-            "0.302921, 0.297417, 0.293223, 0.283531, 0.272328", \
-            "0.359475, 0.352687, 0.348713, 0.339139, 0.328039" \
+            "0.298999, 0.293646, 0.288094, 0.277584, 0.263003", \
+            "0.298301, 0.292805, 0.288597, 0.278769, 0.267098", \
+            "0.296374, 0.290849, 0.286878, 0.277119, 0.26538", \
+            "0.302517, 0.297014, 0.292821, 0.283136, 0.271951", \
+            "0.359164, 0.352366, 0.348508, 0.339011, 0.328091" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.152932, 0.150938, 0.149578, 0.148108, 0.145421", \
-            "0.149064, 0.147009, 0.146173, 0.145331, 0.144572", \
-            "0.144617, 0.141877, 0.14231, 0.142677, 0.142926", \
-            "0.142877, 0.140736, 0.139845, 0.138928, 0.138202", \
-            "0.147022, 0.144774, 0.143802, 0.14278, 0.142126" \
+            "0.152795, 0.150775, 0.149903, 0.148937, 0.147607", \
+            "0.149088, 0.147035, 0.146199, 0.145359, 0.144601", \
+            "0.144132, 0.141471, 0.141518, 0.142476, 0.143653", \
+            "0.142876, 0.140735, 0.139845, 0.13893, 0.138205", \
+            "0.147027, 0.144782, 0.143809, 0.142791, 0.142139" \
+          );
+        }
+      }
+    }
+  }
+  cell (iface_lsup_2) {
+    area : 54.432;
+    cell_leakage_power : 8.52707;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      related_bias_pin : VNWH;
+      voltage_name : VDDH;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      related_bias_pin : VNWL;
+      voltage_name : VDDL;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      related_bias_pin : VSUB;
+      voltage_name : VSS;
+    }
+    pg_pin (VNWH) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWH;
+    }
+    pg_pin (VNWL) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWL;
+    }
+    pg_pin (VSUB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VSUB;
+    }
+    leakage_power () {
+      value : 12.1242;
+      when : "!A";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 0.631083;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 4.10382;
+      when : "A";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 0.194996;
+      when : "A";
+      related_pg_pin : VDDH;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00981881;
+      fall_capacitance : 0.00980612;
+      rise_capacitance : 0.00983149;
+      max_transition : 1;
+      related_ground_pin : VSS;
+      related_power_pin : VDDL;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.1;
+      max_transition : 0.630435;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.584576, 0.614816, 0.642123, 0.725282, 1.01351", \
+            "0.595447, 0.625673, 0.653022, 0.736191, 1.02441", \
+            "0.630284, 0.660499, 0.687788, 0.770937, 1.05925", \
+            "0.750701, 0.780902, 0.808204, 0.891381, 1.17994", \
+            "1.25759, 1.28778, 1.31509, 1.39833, 1.68713" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.0644488, 0.08494, 0.107589, 0.20794, 0.630428", \
+            "0.0644665, 0.0849831, 0.107667, 0.207988, 0.630435", \
+            "0.0645741, 0.0850005, 0.107657, 0.207965, 0.63043", \
+            "0.0644013, 0.0848834, 0.107594, 0.207944, 0.630433", \
+            "0.0643836, 0.0849113, 0.107537, 0.207893, 0.630434" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.434242, 0.458385, 0.482221, 0.558572, 0.795138", \
+            "0.437076, 0.461186, 0.485028, 0.561402, 0.79797", \
+            "0.460319, 0.484311, 0.508095, 0.584401, 0.820948", \
+            "0.531811, 0.555787, 0.579545, 0.655781, 0.892289", \
+            "0.681798, 0.705826, 0.729599, 0.80585, 1.04238" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0396996, 0.0581023, 0.0779031, 0.153982, 0.44617", \
+            "0.039861, 0.058193, 0.0779671, 0.154011, 0.446176", \
+            "0.0398631, 0.0582007, 0.0779924, 0.154013, 0.446176", \
+            "0.0398524, 0.058207, 0.078014, 0.154016, 0.446175", \
+            "0.0402096, 0.0586147, 0.0783656, 0.154339, 0.446255" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.000422243, -0.000408343, -0.000549243, -0.000640839, -0.000974008", \
+            "-0.000546168, -0.000546144, -0.000546121, -0.000546075, -0.000546043", \
+            "-0.000654443, -0.000647225, -0.000644319, -0.000620228, -0.000551418", \
+            "-0.000754553, -0.00075455, -0.000754549, -0.000754549, -0.000754549", \
+            "-0.000612801, -0.000615657, -0.000610776, -0.000606109, -0.000613926" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.0117184, 0.0117346, 0.0115605, 0.0114491, 0.011059", \
+            "0.0115776, 0.0115776, 0.0115777, 0.0115777, 0.0115778", \
+            "0.0115158, 0.0115177, 0.011523, 0.0115425, 0.011618", \
+            "0.0114473, 0.0114473, 0.0114473, 0.0114473, 0.0114473", \
+            "0.0116604, 0.0116604, 0.0116604, 0.0116604, 0.0116603" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_5x5) {
+          values ( \
+            "0.392341, 0.383539, 0.376127, 0.360444, 0.332761", \
+            "0.391564, 0.382663, 0.376484, 0.361475, 0.336489", \
+            "0.38789, 0.379081, 0.373491, 0.357898, 0.332481", \
+            "0.389372, 0.380476, 0.374282, 0.359324, 0.334861", \
+            "0.440225, 0.432313, 0.425527, 0.410706, 0.38598" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.189961, 0.18469, 0.181518, 0.177403, 0.174132", \
+            "0.186979, 0.181695, 0.178601, 0.174478, 0.171642", \
+            "0.182445, 0.17728, 0.173973, 0.170259, 0.167583", \
+            "0.181103, 0.175742, 0.172595, 0.168362, 0.165476", \
+            "0.185955, 0.180493, 0.177243, 0.17278, 0.169772" \
+          );
+        }
+      }
+    }
+  }
+  cell (iface_lsdn_1) {
+    area : 54.432;
+    cell_leakage_power : 9.71549;
+    input_voltage_range (3, 3.6);
+    output_voltage_range (1.08, 1.32);
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      related_bias_pin : VNWH;
+      voltage_name : VDDH;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      related_bias_pin : VNWL;
+      voltage_name : VDDL;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      related_bias_pin : VSUB;
+      voltage_name : VSS;
+    }
+    pg_pin (VNWH) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWH;
+    }
+    pg_pin (VNWL) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWL;
+    }
+    pg_pin (VSUB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VSUB;
+    }
+    leakage_power () {
+      value : 7.2638;
+      when : "!A";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : -0;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 12.1672;
+      when : "A";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : -0;
+      when : "A";
+      related_pg_pin : VDDH;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0047495;
+      fall_capacitance : 0.00475075;
+      rise_capacitance : 0.00474825;
+      max_transition : 1;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      input_signal_level : VDDH;
+      level_shifter_data_pin : true;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.1;
+      max_transition : 0.546602;
+      related_ground_pin : VSS;
+      related_power_pin : VDDL;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.047313, 0.0626129, 0.0793126, 0.143083, 0.365754", \
+            "0.051347, 0.0663299, 0.0831211, 0.147315, 0.370201", \
+            "0.0500426, 0.0676202, 0.0871484, 0.152632, 0.375759", \
+            "0.00698747, 0.0248736, 0.0435679, 0.112526, 0.342877", \
+            "-0.217627, -0.196183, -0.176117, -0.107687, 0.12076" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.0170598, 0.0347925, 0.0571531, 0.147769, 0.46632", \
+            "0.0173751, 0.0349387, 0.0572198, 0.147801, 0.466336", \
+            "0.021228, 0.0406134, 0.0622176, 0.148623, 0.466342", \
+            "0.0242478, 0.0414484, 0.0636418, 0.156269, 0.472393", \
+            "0.034805, 0.0502193, 0.0699394, 0.156378, 0.476241" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.456085, 0.492177, 0.523379, 0.615772, 0.89151", \
+            "0.420368, 0.456236, 0.487366, 0.579698, 0.855103", \
+            "0.428053, 0.463871, 0.494917, 0.587001, 0.862061", \
+            "0.558918, 0.594713, 0.625743, 0.717778, 0.992782", \
+            "1.07851, 1.11431, 1.14533, 1.23729, 1.5123" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0672637, 0.0873228, 0.109364, 0.199054, 0.546581", \
+            "0.0673238, 0.0873679, 0.109417, 0.199078, 0.546589", \
+            "0.0673224, 0.0873712, 0.109407, 0.199102, 0.546596", \
+            "0.0673092, 0.0873636, 0.109382, 0.199111, 0.546602", \
+            "0.0673242, 0.0873703, 0.109418, 0.199132, 0.546601" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.00327732, -0.00288223, -0.00325516, -0.00377985, -0.00534212", \
+            "-0.00335006, -0.00318494, -0.00310617, -0.00309085, -0.00316999", \
+            "-0.00353217, -0.0033533, -0.00329015, -0.00322086, -0.00325832", \
+            "-0.00371516, -0.00360502, -0.0035264, -0.00339561, -0.0033449", \
+            "-0.00398267, -0.0039066, -0.00384581, -0.00372011, -0.00360071" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.014932, 0.015069, 0.0147864, 0.0146741, 0.0138544", \
+            "0.0139989, 0.0140562, 0.0141201, 0.0143007, 0.0144933", \
+            "0.0133472, 0.0134058, 0.0134775, 0.0136911, 0.0140213", \
+            "0.0129164, 0.0129729, 0.0130353, 0.0132018, 0.0133594", \
+            "0.0127315, 0.0127877, 0.0128505, 0.0130124, 0.0131939" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.000677941, -0.000610567, -0.00103582, -0.00131225, -0.00232127", \
+            "-0.000774449, -0.000774444, -0.000774437, -0.000774438, -0.000774438", \
+            "-0.000774737, -0.0007748, -0.000775435, -0.000775389, -0.000773952", \
+            "-0.000775044, -0.000775045, -0.000775045, -0.000775046, -0.00077505", \
+            "-0.000775183, -0.000775195, -0.000775204, -0.000775197, -0.00077514" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.000895027, 0.000939965, 0.0005658, 0.000315094, -0.000559925", \
+            "0.000775434, 0.000775426, 0.000775419, 0.000775415, 0.000775414", \
+            "0.00073532, 0.000729698, 0.000724549, 0.000705283, 0.000630765", \
+            "0.000775269, 0.000775264, 0.000775263, 0.000775262, 0.000775262", \
+            "0.000768118, 0.000767258, 0.000766554, 0.000763844, 0.000754702" \
           );
         }
       }

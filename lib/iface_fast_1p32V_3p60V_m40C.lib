@@ -108,9 +108,9 @@ library (iface_fast_1p32V_3p60V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0106911;
-      fall_capacitance : 0.0106779;
-      rise_capacitance : 0.0107044;
+      capacitance : 0.0106864;
+      fall_capacitance : 0.0106732;
+      rise_capacitance : 0.0106997;
       max_transition : 1;
       related_ground_pin : VSS;
       related_power_pin : VDDL;
@@ -130,38 +130,38 @@ library (iface_fast_1p32V_3p60V_m40C) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.0875707, 0.12195, 0.162775, 0.322208, 0.87794", \
-            "0.0970289, 0.131404, 0.172232, 0.331687, 0.887407", \
-            "0.134359, 0.168389, 0.209013, 0.368435, 0.924237", \
-            "0.248691, 0.281545, 0.320743, 0.478237, 1.03325", \
-            "0.58464, 0.620343, 0.657866, 0.810569, 1.36103" \
+            "0.0875195, 0.121896, 0.16272, 0.322154, 0.877886", \
+            "0.0969798, 0.131353, 0.17218, 0.331635, 0.887356", \
+            "0.134308, 0.168336, 0.208959, 0.368381, 0.924184", \
+            "0.248613, 0.281464, 0.320659, 0.478152, 1.03317", \
+            "0.584494, 0.620191, 0.657714, 0.810417, 1.36088" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.0343367, 0.0746952, 0.127987, 0.345977, 1.11557", \
-            "0.0345677, 0.074702, 0.128001, 0.345986, 1.11558", \
-            "0.0344358, 0.0747479, 0.127981, 0.345972, 1.11557", \
-            "0.0375747, 0.07564, 0.128019, 0.345971, 1.11558", \
-            "0.0496076, 0.0834019, 0.131246, 0.346085, 1.11558" \
+            "0.0343223, 0.0746858, 0.127979, 0.345976, 1.11557", \
+            "0.0345544, 0.074696, 0.127994, 0.345985, 1.11558", \
+            "0.0344199, 0.0747412, 0.127976, 0.345971, 1.11557", \
+            "0.0375753, 0.0756411, 0.128015, 0.345971, 1.11558", \
+            "0.0495998, 0.0833982, 0.131245, 0.346084, 1.11558" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.201181, 0.232253, 0.263268, 0.372571, 0.747941", \
-            "0.20545, 0.236538, 0.267549, 0.376839, 0.752217", \
-            "0.227031, 0.258044, 0.289022, 0.398301, 0.773693", \
-            "0.266434, 0.297458, 0.328405, 0.437691, 0.813133", \
-            "0.333039, 0.364103, 0.395119, 0.50461, 0.880499" \
+            "0.201661, 0.232735, 0.263746, 0.373049, 0.748419", \
+            "0.205932, 0.237017, 0.268023, 0.377314, 0.752692", \
+            "0.227626, 0.258646, 0.289623, 0.398901, 0.774293", \
+            "0.267513, 0.298491, 0.32944, 0.438728, 0.814168", \
+            "0.334723, 0.365758, 0.39678, 0.506273, 0.882159" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.036035, 0.0618624, 0.0926645, 0.225483, 0.717437", \
-            "0.0362441, 0.0619822, 0.0927546, 0.225498, 0.71744", \
-            "0.0362425, 0.0619662, 0.0927569, 0.225513, 0.717443", \
-            "0.0364945, 0.0621915, 0.0929136, 0.225517, 0.717442", \
-            "0.0364484, 0.0623067, 0.0930794, 0.225711, 0.717719" \
+            "0.0360628, 0.061847, 0.0926579, 0.225479, 0.717438", \
+            "0.0362034, 0.0619752, 0.0927517, 0.225488, 0.717442", \
+            "0.0362655, 0.0619527, 0.0927391, 0.22551, 0.717442", \
+            "0.0364902, 0.0621559, 0.0928851, 0.225527, 0.717444", \
+            "0.0364415, 0.062303, 0.0930558, 0.225725, 0.717722" \
           );
         }
       }
@@ -170,20 +170,20 @@ library (iface_fast_1p32V_3p60V_m40C) {
         related_pg_pin : VDDL;
         rise_power (energy_5x5) {
           values ( \
-            "-0.000731725, -0.000671366, -0.000986935, -0.00122047, -0.00205927", \
-            "-0.000926273, -0.000926252, -0.00092622, -0.000926162, -0.000926131", \
-            "-0.000871683, -0.000860324, -0.00085603, -0.000850696, -0.000823855", \
-            "0.000274977, 0.000274975, 0.000274972, 0.000274969, 0.000274963", \
-            "0.00634438, 0.00634447, 0.00634457, 0.00634476, 0.00634481" \
+            "-0.000733846, -0.000675142, -0.000976836, -0.00120088, -0.00200582", \
+            "-0.000923919, -0.000923897, -0.000923865, -0.000923808, -0.000923777", \
+            "-0.000873096, -0.000862071, -0.000857692, -0.000853071, -0.00082683", \
+            "0.000266307, 0.000266305, 0.000266302, 0.0002663, 0.000266294", \
+            "0.00631654, 0.00631663, 0.00631673, 0.00631691, 0.00631696" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.0176004, 0.0174977, 0.0187168, 0.0194876, 0.0221946", \
-            "0.0179177, 0.0179186, 0.0179184, 0.0179184, 0.0179185", \
-            "0.0181719, 0.0181712, 0.0181647, 0.0181617, 0.0181704", \
-            "0.0196624, 0.0196624, 0.0196624, 0.0196624, 0.0196624", \
-            "0.0262921, 0.0262921, 0.026292, 0.0262919, 0.0262919" \
+            "0.0179546, 0.0178832, 0.0187401, 0.0192823, 0.0211866", \
+            "0.0181418, 0.0181418, 0.0181415, 0.0181427, 0.0181427", \
+            "0.0183847, 0.0183893, 0.0183861, 0.0183837, 0.018396", \
+            "0.0198711, 0.0198711, 0.0198711, 0.0198712, 0.0198712", \
+            "0.026484, 0.0264839, 0.0264839, 0.0264838, 0.0264838" \
           );
         }
       }
@@ -192,20 +192,344 @@ library (iface_fast_1p32V_3p60V_m40C) {
         related_pg_pin : VDDH;
         rise_power (energy_5x5) {
           values ( \
-            "0.137283, 0.137853, 0.123875, 0.116253, 0.0910499", \
-            "0.132702, 0.132012, 0.13204, 0.132284, 0.132432", \
-            "0.137899, 0.13756, 0.137733, 0.140302, 0.141482", \
-            "0.175579, 0.173315, 0.172109, 0.170771, 0.170345", \
-            "0.279444, 0.275251, 0.272379, 0.267093, 0.262873" \
+            "0.137079, 0.137624, 0.123761, 0.11616, 0.0911141", \
+            "0.13253, 0.131845, 0.131875, 0.132121, 0.13227", \
+            "0.13768, 0.137457, 0.137638, 0.140236, 0.141574", \
+            "0.175409, 0.173146, 0.171939, 0.170602, 0.170176", \
+            "0.27927, 0.275078, 0.272206, 0.266922, 0.262703" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.120156, 0.118832, 0.111733, 0.106291, 0.0899067", \
-            "0.114269, 0.112377, 0.111657, 0.110568, 0.109533", \
-            "0.112712, 0.109623, 0.110293, 0.110303, 0.109849", \
-            "0.111365, 0.109312, 0.108477, 0.107366, 0.106421", \
-            "0.114715, 0.112633, 0.111793, 0.110765, 0.109988" \
+            "0.119873, 0.118464, 0.112276, 0.107548, 0.0933178", \
+            "0.114295, 0.112405, 0.111686, 0.110597, 0.109562", \
+            "0.11258, 0.109573, 0.110061, 0.110996, 0.111939", \
+            "0.111405, 0.109354, 0.10852, 0.10741, 0.106466", \
+            "0.114749, 0.112668, 0.111828, 0.110803, 0.110025" \
+          );
+        }
+      }
+    }
+  }
+  cell (iface_lsup_2) {
+    area : 54.432;
+    cell_leakage_power : 44.1592;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      related_bias_pin : VNWH;
+      voltage_name : VDDH;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      related_bias_pin : VNWL;
+      voltage_name : VDDL;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      related_bias_pin : VSUB;
+      voltage_name : VSS;
+    }
+    pg_pin (VNWH) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWH;
+    }
+    pg_pin (VNWL) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWL;
+    }
+    pg_pin (VSUB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VSUB;
+    }
+    leakage_power () {
+      value : 57.2953;
+      when : "!A";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 3.05659;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 27.1474;
+      when : "A";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 0.81918;
+      when : "A";
+      related_pg_pin : VDDH;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0106946;
+      fall_capacitance : 0.0106806;
+      rise_capacitance : 0.0107086;
+      max_transition : 1;
+      related_ground_pin : VSS;
+      related_power_pin : VDDL;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.1;
+      max_transition : 0.575108;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.0967785, 0.116635, 0.137836, 0.218853, 0.499356", \
+            "0.106037, 0.125922, 0.147119, 0.228132, 0.508641", \
+            "0.142253, 0.162061, 0.183165, 0.263977, 0.544501", \
+            "0.25733, 0.276614, 0.296968, 0.375864, 0.654852", \
+            "0.602747, 0.625556, 0.647305, 0.722955, 0.996118" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.0292728, 0.0487452, 0.0738531, 0.182396, 0.575028", \
+            "0.0295444, 0.0488427, 0.0738868, 0.182412, 0.57503", \
+            "0.029304, 0.0487711, 0.0738768, 0.182362, 0.575036", \
+            "0.0308279, 0.0493784, 0.0740606, 0.182284, 0.575032", \
+            "0.0433096, 0.0613187, 0.0825972, 0.183461, 0.575108" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.216779, 0.238001, 0.258735, 0.3236, 0.518177", \
+            "0.220196, 0.241407, 0.262135, 0.326977, 0.52155", \
+            "0.241479, 0.262607, 0.283292, 0.348092, 0.542661", \
+            "0.281597, 0.30273, 0.32337, 0.388116, 0.582688", \
+            "0.348882, 0.370065, 0.390777, 0.455691, 0.650562" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0357741, 0.0515281, 0.0681608, 0.131038, 0.37158", \
+            "0.0359917, 0.0516118, 0.0682622, 0.131075, 0.371592", \
+            "0.0358204, 0.0516571, 0.0682382, 0.131107, 0.371585", \
+            "0.0360534, 0.0517721, 0.0683951, 0.131145, 0.3716", \
+            "0.0361358, 0.0519731, 0.068607, 0.131427, 0.371971" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.000586785, -0.000549257, -0.00111558, -0.00147152, -0.00276655", \
+            "-0.000922181, -0.00092217, -0.000922151, -0.000922096, -0.000922056", \
+            "-0.000881321, -0.000864713, -0.000875152, -0.000873689, -0.000862478", \
+            "0.000266486, 0.000266481, 0.00026648, 0.000266472, 0.000266463", \
+            "0.00631693, 0.00631701, 0.0063171, 0.00631729, 0.00631737" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.0179535, 0.0178815, 0.0187454, 0.0192897, 0.0212051", \
+            "0.0181429, 0.0181429, 0.0181429, 0.0181426, 0.0181427", \
+            "0.0183917, 0.0183838, 0.0183825, 0.0183832, 0.0183867", \
+            "0.0198703, 0.0198703, 0.0198703, 0.0198703, 0.0198703", \
+            "0.0264832, 0.0264832, 0.0264831, 0.0264831, 0.026483" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_5x5) {
+          values ( \
+            "0.161872, 0.157121, 0.16466, 0.169006, 0.190354", \
+            "0.164431, 0.161319, 0.159904, 0.158843, 0.158857", \
+            "0.168838, 0.166443, 0.163676, 0.162044, 0.164351", \
+            "0.207574, 0.203606, 0.201024, 0.196815, 0.194402", \
+            "0.328772, 0.321922, 0.31723, 0.307164, 0.295321" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.160942, 0.1558, 0.147324, 0.139797, 0.124107", \
+            "0.154798, 0.149171, 0.145876, 0.141533, 0.137902", \
+            "0.152033, 0.145822, 0.142825, 0.138289, 0.134412", \
+            "0.151945, 0.146207, 0.142788, 0.138212, 0.134608", \
+            "0.155581, 0.149819, 0.146364, 0.141752, 0.138273" \
+          );
+        }
+      }
+    }
+  }
+  cell (iface_lsdn_1) {
+    area : 54.432;
+    cell_leakage_power : 88.3891;
+    input_voltage_range (3, 3.6);
+    output_voltage_range (1.08, 1.32);
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      related_bias_pin : VNWH;
+      voltage_name : VDDH;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      related_bias_pin : VNWL;
+      voltage_name : VDDL;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      related_bias_pin : VSUB;
+      voltage_name : VSS;
+    }
+    pg_pin (VNWH) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWH;
+    }
+    pg_pin (VNWL) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWL;
+    }
+    pg_pin (VSUB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VSUB;
+    }
+    leakage_power () {
+      value : 119.154;
+      when : "!A";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : -0;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 57.6245;
+      when : "A";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : -0;
+      when : "A";
+      related_pg_pin : VDDH;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00491761;
+      fall_capacitance : 0.00492215;
+      rise_capacitance : 0.00491307;
+      max_transition : 1;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      input_signal_level : VDDH;
+      level_shifter_data_pin : true;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.1;
+      max_transition : 0.299144;
+      related_ground_pin : VSS;
+      related_power_pin : VDDL;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.0359301, 0.046034, 0.056722, 0.0962912, 0.232809", \
+            "0.0398221, 0.0496659, 0.0603375, 0.100101, 0.236758", \
+            "0.0325752, 0.0440359, 0.0559938, 0.0989652, 0.235945", \
+            "-0.0218549, -0.00906694, 0.00329174, 0.0457209, 0.187107", \
+            "-0.28629, -0.269524, -0.25456, -0.209977, -0.0708312" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.012039, 0.0228807, 0.0366044, 0.0930783, 0.293057", \
+            "0.0124425, 0.0229783, 0.0367377, 0.0930996, 0.293091", \
+            "0.0158142, 0.026782, 0.0408798, 0.0963299, 0.29311", \
+            "0.020202, 0.0306104, 0.0432178, 0.0982363, 0.299144", \
+            "0.0326658, 0.0433479, 0.0546162, 0.103181, 0.298887" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.189294, 0.206406, 0.222067, 0.268092, 0.399646", \
+            "0.183638, 0.20068, 0.216314, 0.262255, 0.393705", \
+            "0.217164, 0.2342, 0.249818, 0.295669, 0.427041", \
+            "0.353198, 0.370218, 0.385824, 0.43163, 0.563004", \
+            "0.851506, 0.868403, 0.883942, 0.929634, 1.06099" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0322809, 0.0434461, 0.0551844, 0.0996133, 0.268846", \
+            "0.0324018, 0.0435489, 0.0552056, 0.099686, 0.268859", \
+            "0.0323974, 0.0435529, 0.0552239, 0.0997055, 0.268863", \
+            "0.0323979, 0.0435822, 0.0552322, 0.0997007, 0.268872", \
+            "0.0336722, 0.0445675, 0.0560428, 0.100091, 0.268935" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.0031322, -0.00314617, -0.00190617, -0.00101511, 0.00139202", \
+            "-0.00316256, -0.00294318, -0.00278597, -0.00264121, -0.0026782", \
+            "-0.00348673, -0.00335198, -0.00319385, -0.00300733, -0.00298683", \
+            "-0.00375598, -0.00374569, -0.00368402, -0.00350347, -0.00334304", \
+            "-0.00359111, -0.00386241, -0.00393842, -0.00393449, -0.00379584" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.0204912, 0.0203001, 0.0195308, 0.0191425, 0.016994", \
+            "0.0191367, 0.0188814, 0.018869, 0.0190396, 0.0191906", \
+            "0.0184036, 0.0181609, 0.0181296, 0.0183906, 0.0188359", \
+            "0.0178105, 0.0175549, 0.0175384, 0.0176648, 0.0178094", \
+            "0.0178234, 0.0175175, 0.0174378, 0.0174143, 0.017649" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.000435464, -0.000388516, -0.000997875, -0.00139464, -0.00283592", \
+            "-0.000630253, -0.000630268, -0.000630302, -0.000630344, -0.000630373", \
+            "-0.00063048, -0.000630481, -0.000630652, -0.000631624, -0.000631524", \
+            "-0.000632861, -0.000632856, -0.000632856, -0.000632856, -0.000632857", \
+            "-0.00063298, -0.000632988, -0.000632997, -0.000632989, -0.000632935" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.000844981, 0.000912567, 0.000275512, -0.000142265, -0.00161138", \
+            "0.000634523, 0.000634457, 0.000634438, 0.000634428, 0.000634428", \
+            "0.000569287, 0.000562631, 0.000551288, 0.000519786, 0.000395581", \
+            "0.000633076, 0.000633072, 0.000633069, 0.000633069, 0.000633069", \
+            "0.00062382, 0.000623478, 0.000621681, 0.000612431, 0.000593737" \
           );
         }
       }

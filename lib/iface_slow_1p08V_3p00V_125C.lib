@@ -108,9 +108,9 @@ library (iface_slow_1p08V_3p00V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00957234;
-      fall_capacitance : 0.00956195;
-      rise_capacitance : 0.00958273;
+      capacitance : 0.0095676;
+      fall_capacitance : 0.00955721;
+      rise_capacitance : 0.00957799;
       max_transition : 1;
       related_ground_pin : VSS;
       related_power_pin : VDDL;
@@ -130,38 +130,38 @@ library (iface_slow_1p08V_3p00V_125C) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.468369, 0.574997, 0.671844, 1.02129, 2.26129", \
-            "0.478859, 0.585503, 0.682365, 1.03183, 2.27183", \
-            "0.515296, 0.62172, 0.718498, 1.06811, 2.30822", \
-            "0.632542, 0.738226, 0.834665, 1.18458, 2.42516", \
-            "1.11139, 1.21543, 1.31089, 1.66016, 2.9008" \
+            "0.467888, 0.574477, 0.671306, 1.02077, 2.26079", \
+            "0.478393, 0.584996, 0.681842, 1.03132, 2.27134", \
+            "0.5149, 0.621297, 0.718058, 1.06769, 2.30781", \
+            "0.632185, 0.737842, 0.834266, 1.18419, 2.42479", \
+            "1.1111, 1.2151, 1.31055, 1.65983, 2.90048" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.157353, 0.238581, 0.335408, 0.810834, 2.60384", \
-            "0.157406, 0.238628, 0.33543, 0.810839, 2.60385", \
-            "0.156659, 0.237964, 0.334985, 0.810797, 2.60385", \
-            "0.154254, 0.235837, 0.333587, 0.810682, 2.60385", \
-            "0.149517, 0.231925, 0.331262, 0.810546, 2.60385" \
+            "0.157229, 0.238464, 0.335329, 0.810827, 2.60384", \
+            "0.157284, 0.238517, 0.335343, 0.81083, 2.60385", \
+            "0.15656, 0.23787, 0.334924, 0.810792, 2.60384", \
+            "0.154152, 0.235756, 0.333531, 0.810678, 2.60384", \
+            "0.149423, 0.23184, 0.331207, 0.81054, 2.60385" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.586426, 0.651994, 0.715576, 0.9286, 1.63383", \
-            "0.589264, 0.654898, 0.718501, 0.931556, 1.6368", \
-            "0.609826, 0.675362, 0.738934, 0.951993, 1.65727", \
-            "0.681724, 0.747134, 0.810633, 1.02368, 1.72899", \
-            "0.849324, 0.914793, 0.978272, 1.19137, 1.89681" \
+            "0.587741, 0.653311, 0.716887, 0.929905, 1.63514", \
+            "0.590586, 0.656216, 0.719814, 0.932864, 1.63811", \
+            "0.611152, 0.676675, 0.740244, 0.953298, 1.65858", \
+            "0.683463, 0.748866, 0.812364, 1.0254, 1.73072", \
+            "0.852828, 0.918275, 0.981749, 1.19483, 1.90028" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.0766248, 0.130561, 0.192201, 0.446727, 1.39349", \
-            "0.0766745, 0.13058, 0.192243, 0.446738, 1.39349", \
-            "0.0767302, 0.130654, 0.19227, 0.446749, 1.39349", \
-            "0.0767409, 0.130682, 0.1923, 0.446756, 1.39349", \
-            "0.0773197, 0.131114, 0.19262, 0.446837, 1.3935" \
+            "0.076604, 0.130545, 0.192184, 0.446718, 1.39349", \
+            "0.0767072, 0.130601, 0.192236, 0.446731, 1.3935", \
+            "0.0766743, 0.130639, 0.19226, 0.446745, 1.39349", \
+            "0.0767048, 0.130655, 0.192293, 0.446751, 1.39349", \
+            "0.0772934, 0.131056, 0.192591, 0.446824, 1.39349" \
           );
         }
       }
@@ -170,20 +170,20 @@ library (iface_slow_1p08V_3p00V_125C) {
         related_pg_pin : VDDL;
         rise_power (energy_5x5) {
           values ( \
-            "-0.000290344, -0.000279632, -0.000379133, -0.000444645, -0.000683246", \
-            "-0.00038432, -0.000384202, -0.000384145, -0.000384078, -0.000384046", \
-            "-0.000473334, -0.000469294, -0.000465063, -0.000450344, -0.000405955", \
-            "-0.000490973, -0.000490973, -0.000490973, -0.000490975, -0.000490974", \
-            "5.55474e-05, 5.56029e-05, 5.56705e-05, 5.58097e-05, 5.58931e-05" \
+            "-0.000291922, -0.000281875, -0.000374123, -0.000434978, -0.000656531", \
+            "-0.000382706, -0.000382589, -0.000382532, -0.000382466, -0.000382435", \
+            "-0.000472446, -0.0004685, -0.000464382, -0.000450096, -0.00040717", \
+            "-0.000491101, -0.0004911, -0.000491101, -0.000491103, -0.000491102", \
+            "5.13473e-05, 5.14024e-05, 5.14695e-05, 5.16076e-05, 5.16897e-05" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.0111843, 0.0111861, 0.01117, 0.0111595, 0.0111225", \
-            "0.0110957, 0.0110959, 0.011096, 0.011096, 0.011096", \
-            "0.0110431, 0.0110475, 0.0110533, 0.0110774, 0.0111672", \
-            "0.0110365, 0.0110365, 0.0110365, 0.0110365, 0.0110365", \
-            "0.0116321, 0.0116319, 0.0116319, 0.0116319, 0.0116319" \
+            "0.0113346, 0.0113366, 0.0113192, 0.011308, 0.0112685", \
+            "0.0112464, 0.0112466, 0.0112467, 0.0112467, 0.0112467", \
+            "0.0111925, 0.0111969, 0.0112026, 0.0112264, 0.0113152", \
+            "0.0111841, 0.0111841, 0.0111841, 0.0111841, 0.0111841", \
+            "0.0117745, 0.0117743, 0.0117743, 0.0117743, 0.0117744" \
           );
         }
       }
@@ -192,20 +192,344 @@ library (iface_slow_1p08V_3p00V_125C) {
         related_pg_pin : VDDH;
         rise_power (energy_5x5) {
           values ( \
-            "0.141239, 0.13773, 0.134964, 0.131789, 0.128109", \
-            "0.14079, 0.137215, 0.135323, 0.132659, 0.130825", \
-            "0.13992, 0.136366, 0.134485, 0.131829, 0.129875", \
-            "0.14051, 0.137051, 0.135231, 0.132729, 0.131057", \
-            "0.159918, 0.156607, 0.154799, 0.152176, 0.150521" \
+            "0.141064, 0.137559, 0.134816, 0.131658, 0.128027", \
+            "0.140628, 0.137057, 0.135168, 0.13251, 0.130682", \
+            "0.139785, 0.136236, 0.134357, 0.131708, 0.129761", \
+            "0.140385, 0.13693, 0.135112, 0.132615, 0.130947", \
+            "0.159809, 0.156501, 0.154695, 0.152076, 0.150425" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "0.083471, 0.0827133, 0.0826513, 0.0824122, 0.0822289", \
-            "0.0822177, 0.0814916, 0.0812983, 0.0809711, 0.0804844", \
-            "0.0797726, 0.079021, 0.0788161, 0.0784893, 0.0780316", \
-            "0.0777631, 0.0769789, 0.07675, 0.0764161, 0.0759586", \
-            "0.0778448, 0.0770435, 0.076779, 0.0763993, 0.0759994" \
+            "0.0834791, 0.0827217, 0.0826621, 0.0824253, 0.0822463", \
+            "0.0822262, 0.0815006, 0.0813077, 0.0809815, 0.0804949", \
+            "0.0797797, 0.0790284, 0.0788237, 0.0784968, 0.0780351", \
+            "0.0777652, 0.0769815, 0.076753, 0.07642, 0.0759626", \
+            "0.0778634, 0.0770677, 0.0767917, 0.0764113, 0.0760148" \
+          );
+        }
+      }
+    }
+  }
+  cell (iface_lsup_2) {
+    area : 54.432;
+    cell_leakage_power : 407.28;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      related_bias_pin : VNWH;
+      voltage_name : VDDH;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      related_bias_pin : VNWL;
+      voltage_name : VDDL;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      related_bias_pin : VSUB;
+      voltage_name : VSS;
+    }
+    pg_pin (VNWH) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWH;
+    }
+    pg_pin (VNWL) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWL;
+    }
+    pg_pin (VSUB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VSUB;
+    }
+    leakage_power () {
+      value : 99.6921;
+      when : "!A";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 171.077;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 420.95;
+      when : "A";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 122.841;
+      when : "A";
+      related_pg_pin : VDDH;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00957629;
+      fall_capacitance : 0.00956553;
+      rise_capacitance : 0.00958706;
+      max_transition : 1;
+      related_ground_pin : VSS;
+      related_power_pin : VDDL;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.1;
+      max_transition : 1.33602;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.529691, 0.599569, 0.664066, 0.851704, 1.47118", \
+            "0.540257, 0.610131, 0.674639, 0.862287, 1.48177", \
+            "0.57628, 0.646006, 0.710416, 0.897997, 1.51765", \
+            "0.689453, 0.758662, 0.822751, 1.01006, 1.63021", \
+            "1.15667, 1.22495, 1.28842, 1.47495, 2.09504" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.144851, 0.194482, 0.24418, 0.448027, 1.33602", \
+            "0.144912, 0.194532, 0.244235, 0.448046, 1.33602", \
+            "0.144303, 0.193908, 0.243638, 0.447766, 1.33602", \
+            "0.142069, 0.191743, 0.241616, 0.446831, 1.33601", \
+            "0.138231, 0.187951, 0.238137, 0.44543, 1.33599" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.615748, 0.660587, 0.703676, 0.834194, 1.20166", \
+            "0.619239, 0.664116, 0.707241, 0.83779, 1.20528", \
+            "0.64075, 0.685502, 0.728577, 0.859107, 1.22662", \
+            "0.713044, 0.757721, 0.800725, 0.931156, 1.29868", \
+            "0.883107, 0.927757, 0.970733, 1.10107, 1.46863" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0736005, 0.106873, 0.14144, 0.265999, 0.718857", \
+            "0.0736405, 0.106912, 0.141481, 0.266024, 0.718864", \
+            "0.0737213, 0.106942, 0.141515, 0.26605, 0.718868", \
+            "0.073715, 0.106954, 0.141522, 0.266072, 0.718871", \
+            "0.0739344, 0.107156, 0.141718, 0.2662, 0.71889" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.000289157, -0.000278805, -0.000374886, -0.000437958, -0.00066771", \
+            "-0.000381077, -0.000380992, -0.000380936, -0.000380855, -0.000380812", \
+            "-0.00047028, -0.000466063, -0.000461731, -0.000446734, -0.000401457", \
+            "-0.000490523, -0.000490523, -0.000490523, -0.000490524, -0.000490525", \
+            "5.18646e-05, 5.19126e-05, 5.19756e-05, 5.21096e-05, 5.21788e-05" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.011337, 0.01134, 0.0113155, 0.0112993, 0.0112424", \
+            "0.011247, 0.0112472, 0.0112473, 0.0112474, 0.0112475", \
+            "0.0111928, 0.0111972, 0.0112029, 0.0112268, 0.011316", \
+            "0.0111837, 0.0111837, 0.0111837, 0.0111837, 0.0111837", \
+            "0.0117728, 0.0117737, 0.0117738, 0.0117738, 0.0117739" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_5x5) {
+          values ( \
+            "0.182191, 0.175611, 0.170535, 0.162557, 0.15393", \
+            "0.18179, 0.175138, 0.170881, 0.163398, 0.156576", \
+            "0.180727, 0.174101, 0.16986, 0.162406, 0.155566", \
+            "0.17995, 0.173437, 0.169294, 0.162052, 0.155584", \
+            "0.19642, 0.190108, 0.18611, 0.178999, 0.172465" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.10543, 0.102763, 0.101344, 0.0997265, 0.0983885", \
+            "0.104273, 0.101616, 0.100192, 0.0985567, 0.0971795", \
+            "0.102013, 0.0993284, 0.0978926, 0.0962385, 0.0948811", \
+            "0.0999793, 0.0972736, 0.0958155, 0.094116, 0.0927589", \
+            "0.100357, 0.0975266, 0.0959792, 0.0941466, 0.0928213" \
+          );
+        }
+      }
+    }
+  }
+  cell (iface_lsdn_1) {
+    area : 54.432;
+    cell_leakage_power : 265.542;
+    input_voltage_range (3, 3.6);
+    output_voltage_range (1.08, 1.32);
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      related_bias_pin : VNWH;
+      voltage_name : VDDH;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      related_bias_pin : VNWL;
+      voltage_name : VDDL;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      related_bias_pin : VSUB;
+      voltage_name : VSS;
+    }
+    pg_pin (VNWH) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWH;
+    }
+    pg_pin (VNWL) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWL;
+    }
+    pg_pin (VSUB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VSUB;
+    }
+    leakage_power () {
+      value : 427.301;
+      when : "!A";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : -0;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 103.782;
+      when : "A";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : -0;
+      when : "A";
+      related_pg_pin : VDDH;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00459009;
+      fall_capacitance : 0.00459267;
+      rise_capacitance : 0.0045875;
+      max_transition : 1;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      input_signal_level : VDDH;
+      level_shifter_data_pin : true;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.1;
+      max_transition : 0.726285;
+      related_ground_pin : VSS;
+      related_power_pin : VDDL;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.0764979, 0.100642, 0.126524, 0.22361, 0.560333", \
+            "0.0823932, 0.106299, 0.132204, 0.229559, 0.566335", \
+            "0.100287, 0.124359, 0.150469, 0.248575, 0.585822", \
+            "0.0928084, 0.121214, 0.150651, 0.257416, 0.59593", \
+            "-0.0462838, -0.0124397, 0.0194461, 0.125755, 0.474146" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.028352, 0.054928, 0.0884667, 0.225158, 0.707483", \
+            "0.0283692, 0.0550173, 0.0885035, 0.225164, 0.707486", \
+            "0.0307696, 0.0559938, 0.0889289, 0.225188, 0.70749", \
+            "0.0387255, 0.0659272, 0.100037, 0.234987, 0.70763", \
+            "0.0548133, 0.0799897, 0.110698, 0.241663, 0.726285" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.565815, 0.612892, 0.653947, 0.771766, 1.10506", \
+            "0.540527, 0.587497, 0.628573, 0.746439, 1.07957", \
+            "0.530986, 0.577745, 0.618651, 0.736201, 1.06899", \
+            "0.638711, 0.685458, 0.726349, 0.843781, 1.17643", \
+            "1.12417, 1.17092, 1.21179, 1.3291, 1.66172" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.090899, 0.11776, 0.145365, 0.251792, 0.66267", \
+            "0.0909178, 0.117796, 0.145395, 0.251816, 0.662683", \
+            "0.0909471, 0.117805, 0.145393, 0.25184, 0.6627", \
+            "0.0909517, 0.117796, 0.145411, 0.251872, 0.662708", \
+            "0.0909168, 0.117796, 0.145411, 0.251924, 0.66272" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.00163974, -0.00146521, -0.00141101, -0.00144317, -0.00161002", \
+            "-0.00170148, -0.00151146, -0.00142371, -0.00140494, -0.00148403", \
+            "-0.00183677, -0.00173944, -0.00165579, -0.00155076, -0.00156457", \
+            "-0.00207421, -0.00197532, -0.0018966, -0.00175302, -0.00169494", \
+            "-0.0023172, -0.00227535, -0.0022274, -0.00210707, -0.00198275" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.0132582, 0.0132716, 0.0130989, 0.0130924, 0.0127532", \
+            "0.0127213, 0.0126868, 0.0127139, 0.0128563, 0.0130169", \
+            "0.0120388, 0.0120037, 0.0120345, 0.0121925, 0.012424", \
+            "0.0115341, 0.0114972, 0.011522, 0.0116466, 0.0117692", \
+            "0.0112721, 0.0112348, 0.0112589, 0.0113722, 0.0115086" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.000351719, -0.000320761, -0.000646297, -0.000856442, -0.00162347", \
+            "-0.000448639, -0.00044867, -0.000448684, -0.000448709, -0.000448723", \
+            "-0.000448192, -0.000447687, -0.000447442, -0.000446173, -0.000441482", \
+            "-0.000449364, -0.000449364, -0.000449365, -0.000449367, -0.000449369", \
+            "-0.000449434, -0.000449442, -0.00044945, -0.00044945, -0.000449408" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.000503088, 0.000529161, 0.000360718, 0.000305805, 0.000122415", \
+            "0.000450064, 0.000450044, 0.000450038, 0.000450035, 0.000450036", \
+            "0.000433335, 0.000431584, 0.000429884, 0.000423352, 0.000396387", \
+            "0.000449487, 0.000449484, 0.000449483, 0.000449483, 0.000449483", \
+            "0.000445544, 0.000445073, 0.000444668, 0.000443165, 0.000438106" \
           );
         }
       }

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from char.measure import (FALL, RISE, MeasureError, bisect, charge, crossing, delay, greatest, index_at, least,
-                          settled, transition, value_at)
+                          mean, settled, transition, value_at)
 
 NS, PS = 1e-9, 1e-12
 
@@ -75,12 +75,22 @@ def test_delay_runs_from_source_to_the_next_target_crossing():
     assert start == pytest.approx(1.5 * NS)
 
 
-def test_delay_ignores_a_target_crossing_before_the_source():
+def test_delay_is_negative_when_the_target_leads_the_source():
+    # Make the target fall 0.5 ns before the source's midpoint, as a down-shifter does on a slow input
+    time = [0.0, 1 * NS, 2 * NS, 3 * NS]
+    source = [0.0, 0.0, 0.0, 1.2]
+    target = [3.3, 3.3, 0.0, 0.0]
+    taken, start = delay(time, source, target, 0.6, 1.65, RISE, FALL)
+    assert start == pytest.approx(2.5 * NS)
+    assert taken == pytest.approx(-1 * NS)
+
+
+def test_delay_ignores_a_target_crossing_before_the_window():
     time = [0.0, 1 * NS, 2 * NS, 3 * NS]
     source = [0.0, 0.0, 0.0, 1.2]
     target = [3.3, 0.0, 0.0, 0.0]
     with pytest.raises(MeasureError):
-        delay(time, source, target, 0.6, 1.65, RISE, FALL)
+        delay(time, source, target, 0.6, 1.65, RISE, FALL, after=1.5 * NS)
 
 
 @pytest.mark.parametrize("sense", [RISE, FALL])
@@ -137,6 +147,27 @@ def test_charge_takes_off_the_standing_current():
 def test_charge_over_an_empty_window_fails(start, stop):
     with pytest.raises(MeasureError):
         charge([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 1.0, 0.0], start, stop)
+
+
+def test_mean_of_a_trapezoid():
+    # Rise to 2 V over 1 s, hold for 1 s, fall over 1 s: 4 V s over 3 s
+    assert mean([0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 2.0, 0.0], 0.0, 3.0) == pytest.approx(4.0 / 3.0)
+
+
+def test_mean_of_a_window_between_points():
+    # Average the ramp from 1.25 ns to 1.75 ns, whose ends fall between points
+    assert mean(RAMP_TIME, RAMP_VALUES, 1.25 * NS, 1.75 * NS) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("start, stop", [(1.0, 1.0), (2.0, 1.0)], ids=["empty", "reversed"])
+def test_mean_over_an_empty_window_fails(start, stop):
+    with pytest.raises(MeasureError):
+        mean([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 1.0, 0.0], start, stop)
+
+
+def test_mean_of_a_wave_short_of_values_fails():
+    with pytest.raises(MeasureError):
+        mean([0.0, 1.0, 2.0], [0.0, 1.0], 0.0, 2.0)
 
 
 @pytest.mark.parametrize("value, inside", [(0.75 + 1e-6, True), (0.75 - 1e-6, False), (1.25 - 1e-6, True),

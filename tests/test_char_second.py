@@ -28,7 +28,8 @@ def plain_run(name, folder):
     return values
 
 
-@pytest.mark.parametrize("name", ["sg13g2_LevelUp", "sg13g2_buf_1", "iface_lsup_1"])
+@pytest.mark.parametrize("name", ["sg13g2_LevelUp", "sg13g2_LevelDown_core", "sg13g2_buf_1", "iface_lsup_1",
+                                  "iface_lsdn_1"])
 def test_reference_bench_agrees_with_a_plain_transient(name, tmp_path):
     # Simulate the reference point through the datasheet's bench
     cell = load(name)
@@ -63,9 +64,10 @@ def test_reference_bench_agrees_with_a_plain_transient(name, tmp_path):
             assert found["power"][supply] == pytest.approx(watts, rel=0.01)
 
 
-def test_bisected_vddl_agrees_with_a_linear_sweep(tmp_path):
+@pytest.mark.parametrize("name", ["iface_lsup_1", "sg13g2_LevelDown_core", "iface_lsdn_1"])
+def test_bisected_vddl_agrees_with_a_linear_sweep(name, tmp_path):
     # Bisect, then judge every 10 mV step from 50 mV below to 50 mV above in one run
-    cell = load("iface_lsup_1")
+    cell = load(name)
     corner = corner_named(TYPICAL)
     header = spice.header(corner)
     level, trials, below = lowest.lowest(cell, corner, header, cell.netlist, tmp_path / "bisect")
@@ -73,11 +75,11 @@ def test_bisected_vddl_agrees_with_a_linear_sweep(tmp_path):
     steps = [round(level + 0.01 * k, 2) for k in range(-5, 6)]
     swept = lowest.sweep(cell, corner, header, cell.netlist, steps, tmp_path / "sweep")
     for volts, converts in swept:
-        print(f"sweep: VDDL {volts:.2f} V {'converts' if converts else 'does not convert'}")
+        print(f"sweep: {name} at VDDL {volts:.2f} V {'converts' if converts else 'does not convert'}")
 
     # Expect the first converting step to be the bisected one, and every step above it to convert
     assert [converts for _, converts in swept] == [volts >= level for volts, _ in swept]
-    print(f"bisection: {level:.2f} V in {len(trials)} trials; the sweep took {len(steps)} steps")
+    print(f"bisection: {name} at {level:.2f} V in {len(trials)} trials; the sweep took {len(steps)} steps")
 
 
 def test_plain_deck_of_a_missing_cell_fails(tmp_path):

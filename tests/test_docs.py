@@ -5,7 +5,7 @@ import json
 import docutils.core
 import pytest
 
-from char import datasheet
+from char import datasheet, powerstates
 from iface_audit import build, frame
 
 DOCS = sorted((build.ROOT / "doc").glob("*.rst"))
@@ -20,7 +20,8 @@ def test_guide_parses(path):
 def test_frame_guide_gives_the_frame():
     text = (build.ROOT / "doc" / "frame.rst").read_text()
     bands = [frame.VDDH_WELL, frame.VDDL_WELL, frame.THICK_OXIDE_BAND, frame.HV_NMOS_BAND,
-             frame.HV_PMOS_BAND, frame.LV_NMOS_BAND, frame.LV_PMOS_BAND]
+             frame.HV_PMOS_BAND, frame.LV_NMOS_BAND, frame.LV_PMOS_BAND, frame.HV_PMOS_VDDL_BAND,
+             frame.VDDL_ISLAND]
     for low, high in bands:
         assert f"{low:.2f} to {high:.2f}" in text
     assert f"centred on y = {frame.VDDH_TRACK_Y:.2f}" in text
@@ -48,5 +49,15 @@ def test_datasheet_gives_the_last_characterisation():
     assert path.is_file(), f"no {path}; run make char"
     text = (build.ROOT / "doc" / "datasheet.rst").read_text()
     sheet = json.loads(path.read_text())
-    assert datasheet.table(sheet) in text
-    assert datasheet.corner_table() in text
+    for table in datasheet.tables(sheet):
+        print(f"datasheet: table headed {' '.join(table.splitlines()[1].split())}")
+        assert table in text
+
+
+def test_datasheet_gives_the_last_power_states():
+    # Compare the guide's power-state table with the last run
+    path = build.ROOT / "build" / "char" / "powerstates.json"
+    assert path.is_file(), f"no {path}; run python -m char.powerstates"
+    text = (build.ROOT / "doc" / "datasheet.rst").read_text()
+    assert powerstates.table(json.loads(path.read_text())) in text
+    assert "Run: ``python -m char.powerstates`` at commit" in text

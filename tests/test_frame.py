@@ -225,3 +225,45 @@ def test_well_edge_just_moved_fails():
         draw(cell, "NWell", 0, frame.VDDH_WELL[0] - 0.005, width, frame.VDDH_WELL[1])
         draw(cell, "NWell", 0, frame.VDDL_WELL[0], width, frame.VDDL_WELL[1])
     assert any("outside the bands" in finding for finding in _tap_with(wide_well))
+
+
+def _hv_pmos_in_vddl_band(bottom, top):
+    # Build a bare slice with one hv PMOS from y bottom to top under an island that keeps its margins
+    layout, cell = _slice("iface_fill_4", 8 * frame.SITE)
+    sg13_hv_pmos(cell, 1.0, bottom, top - bottom, kit.rule("Gat_a4"))
+    draw(cell, "ThickGateOx", frame.TGO_MARGIN, frame.VDDL_ISLAND[0], 2.5, frame.VDDL_ISLAND[1])
+    return check(layout, cell)
+
+
+def test_hv_pmos_on_the_vddl_band_edges_passes():
+    assert _hv_pmos_in_vddl_band(*frame.HV_PMOS_VDDL_BAND) == []
+
+
+@pytest.mark.parametrize("bottom, top", [(frame.HV_PMOS_VDDL_BAND[0] - 0.005, frame.HV_PMOS_VDDL_BAND[1]),
+                                         (frame.HV_PMOS_VDDL_BAND[0], frame.HV_PMOS_VDDL_BAND[1] + 0.005)])
+def test_hv_pmos_just_past_the_vddl_band_fails(bottom, top):
+    findings = _hv_pmos_in_vddl_band(bottom, top)
+    print(findings)
+    assert len(findings) == 1 and "sg13_hv_pmos Activ" in findings[0]
+
+
+def test_vddl_band_follows_the_rules():
+    # The band keeps NW.c1 inside the well and TGO.c inside an island that keeps the TGO margin
+    low, high = frame.HV_PMOS_VDDL_BAND
+    assert low == pytest.approx(frame.VDDL_WELL[0] + kit.rule("NW_c1"))
+    assert low - kit.rule("TGO_c") == pytest.approx(frame.VDDL_ISLAND[0])
+    assert high + kit.rule("TGO_c") == pytest.approx(frame.VDDL_ISLAND[1])
+    assert frame.VDDL_ISLAND[1] == pytest.approx(frame.HEIGHT - frame.TGO_MARGIN)
+
+
+@pytest.mark.parametrize("rail", ["VSS", "VDDL"])
+@pytest.mark.parametrize("shift, passes", [(0.0, True), (0.005, False), (-0.005, False)])
+def test_rail_via_on_a_track(rail, shift, passes):
+    layout, cell = _slice("iface_fill_4", 4 * frame.SITE)
+    y = sum(frame.SUPPLIES[rail]) / 2
+    x = frame.track_x(2) + shift
+    draw(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    findings = check(layout, cell)
+    print(f"via on {rail} moved by {shift}: {findings}")
+    assert (findings == []) == passes
+    assert passes or "off the pin tracks" in findings[0]

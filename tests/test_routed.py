@@ -159,8 +159,14 @@ def flow_procs(routed, body):
 
 
 def test_unfilled_rows_are_found(routed):
-    found = flow_procs(routed, f"read_db {routed}/1_floorplan.odb\nforeach gap [row_gaps [ord::get_db_block]] {{ puts \"result: $gap\" }}")
-    assert len(found) == 8
+    # Expect a gap on each side of every tap slice: one more gap than taps in each row
+    found = flow_procs(routed, f"""read_db {routed}/1_floorplan.odb
+set block [ord::get_db_block]
+puts "result: [llength [$block getRows]] [llength [lsearch -all [master_names $block] iface_tap]]"
+foreach gap [row_gaps $block] {{ puts "result: $gap" }}""")
+    rows, taps = map(int, found[0].split())
+    print(f"{rows} rows, {taps} tap slices, {len(found) - 1} gaps")
+    assert taps >= rows and len(found) - 1 == taps + rows
 
 
 def test_filled_rows_pass_and_one_missing_site_is_found(routed):
@@ -200,16 +206,17 @@ puts "result: [unrouted_nets $block]"
 """)
     assert found == ["0", "{lsup_1_X[3]}"]
     found = flow_procs(routed, f"read_db {routed}/2_place.odb\nputs \"result: [llength [unrouted_nets [ord::get_db_block]]]\"")
-    assert found == ["16"]
+    assert found == ["48"]
 
 
 # Crossing netlist
 
 def test_crossing_gives_eight_bits_of_each_logic_slice():
     text = crossing.netlist(crossing.row_cells(build.ROOT / "signoff" / "iface.toml"))
-    assert "module iface_routed (lsup_1_A, lsup_1_X);" in text
-    assert "input [7:0] lsup_1_A;" in text and "output [7:0] lsup_1_X;" in text
-    assert text.count("iface_lsup_1 lsup_1_") == 8
+    assert "module iface_routed (lsup_1_A, lsup_1_X, lsup_2_A, lsup_2_X, lsdn_1_A, lsdn_1_X);" in text
+    for short in ("lsup_1", "lsup_2", "lsdn_1"):
+        assert f"input [7:0] {short}_A;" in text and f"output [7:0] {short}_X;" in text
+        assert text.count(f"iface_{short} {short}_") == 8
     assert "iface_tap" not in text and "iface_fill" not in text
 
 
@@ -223,6 +230,14 @@ def test_crossing_gives_the_block_its_domains(tmp_path):
     assert [pin.domain for pin in block.inputs] == [None] * 8
     outputs = [pin for pin in block.pins.values() if pin.direction == "output"]
     assert len(outputs) == 8 and {pin.domain.label for pin in outputs} == {"VDDH"}
+
+
+def test_crossing_gives_a_down_shifter_output_its_domain(tmp_path):
+    path = tmp_path / "domains.toml"
+    path.write_text(crossing.DOMAINS_FILE.read_text() + crossing.domains_entry(["iface_lsdn_1"]))
+    block = domainfile.read(path).cell(crossing.TOP)
+    outputs = [pin for pin in block.pins.values() if pin.direction == "output"]
+    assert len(outputs) == 8 and {pin.domain.label for pin in outputs} == {"VDDL"}
 
 
 def test_crossing_leaves_out_cells_that_are_not_row_cells(tmp_path):
@@ -267,16 +282,20 @@ def _lefs():
     return [kit.tech_lef(), *sorted((build.ROOT / "lef").glob("iface_*.lef"))]
 
 
+def _row_cells():
+    return crossing.row_cells(build.ROOT / "signoff" / "iface.toml")
+
+
 def test_stream_holds_every_slice(routed, tmp_path):
-    names = ["iface_lsup_1", "iface_tap", "iface_end", "iface_fill_1", "iface_fill_2", "iface_fill_4"]
+    names = _row_cells()
     top, cells = stream.stream(routed / "final.def", _lefs(), _slices(tmp_path, names), tmp_path / "block.gds")
     assert top == crossing.TOP
     assert set(names) <= set(cells)
 
 
 def test_stream_without_a_slice_layout_fails(routed, tmp_path):
-    names = ["iface_lsup_1", "iface_end", "iface_fill_1", "iface_fill_2", "iface_fill_4"]
-    with pytest.raises(stream.StreamError, match="no layout for iface_tap"):
+    names = [name for name in _row_cells() if name != "iface_tap"]
+    with pytest.raises(stream.StreamError, match="no layout for iface_tap$"):
         stream.stream(routed / "final.def", _lefs(), _slices(tmp_path, names), tmp_path / "block.gds")
 
 

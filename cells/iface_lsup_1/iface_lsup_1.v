@@ -14,7 +14,7 @@ module iface_lsup_1 (X, A);
 	// Timing
 
 	specify
-		(A => X) = (0.294, 0.406);
+		(A => X) = (0.294, 0.407);
 	endspecify
 
 endmodule

@@ -22,6 +22,7 @@ GENERATOR = "tests/cases/chip.py"
 ROUTED_GDS = writer.ROOT / "build" / "routed" / "final.gds"
 ROUTED = "iface_routed"
 SHIFTER = "iface_lsup_1"
+LEVEL_SHIFTERS = ("iface_lsup_1", "iface_lsup_2", "iface_lsdn_1")
 FULL_SIDE = 1400.0
 
 SUPPLIES = {"vss": ("VSS", 0.0), "vdd": ("VDDL", 1.32), "iovdd": ("VDDH", 3.60),
@@ -52,9 +53,10 @@ SLICE_COLUMNS = 2
 SLICE_ROWS = 16
 SLICE_COLUMN_GAP = 20.0
 
-# Copies of the routed block
+# Copies of the routed block, as many columns as fit the span of the full chip and its share of the quarter
 ROUTED_PITCH = 60.0
-ROUTED_COLUMNS = 8
+ROUTED_SPAN = 480.0
+ROUTED_GAP = 14.0
 ROUTED_ROWS = 4
 ROUTED_INPUTS = 8
 
@@ -306,11 +308,13 @@ def chip_cell(layout, name, scale):
     # Array the routed block above the slices
     routed = layout.cell(ROUTED)
     routed_origin = db.DPoint(CORE_ORIGIN[0], slices_box.top + INTERIOR / 2)
-    routed_columns, routed_rows = round(ROUTED_COLUMNS * linear), round(ROUTED_ROWS * linear)
+    column_pitch = routed.dbbox().width() + ROUTED_GAP
+    routed_columns = max(1, math.floor(ROUTED_SPAN * linear / column_pitch))
+    routed_rows = round(ROUTED_ROWS * linear)
     top.insert(db.DCellInstArray(routed.cell_index(), db.DTrans(routed_origin.x, routed_origin.y),
-                                 db.DVector(ROUTED_PITCH, 0), db.DVector(0, ROUTED_PITCH),
+                                 db.DVector(column_pitch, 0), db.DVector(0, ROUTED_PITCH),
                                  routed_columns, routed_rows))
-    keep_out.append(db.DBox(routed_origin.x, routed_origin.y - 1.0, routed_origin.x + routed_columns * ROUTED_PITCH,
+    keep_out.append(db.DBox(routed_origin.x, routed_origin.y - 1.0, routed_origin.x + routed_columns * column_pitch,
                             routed_origin.y + routed_rows * ROUTED_PITCH))
 
     # Ring the chip with pads, the first with its guard ring open
@@ -346,7 +350,7 @@ def chip_cell(layout, name, scale):
     routed_cells = [instance.cell.name for instance in routed.each_inst()]
     copies = routed_columns * routed_rows
     row_cells = sum(1 for _ in row_cell.each_inst())
-    shifter_count = columns * rows * shifters + copies * routed_cells.count(SHIFTER)
+    shifter_count = columns * rows * shifters + copies * sum(routed_cells.count(name) for name in LEVEL_SHIFTERS)
     total = gates + columns * rows * row_cells + copies * len(routed_cells)
     print(f"{name}: {chip_side:g} um side, {gates} kit standard cells with {wires} wires, {shifter_count} level "
           f"shifters, {total} cells in all, {len(places)} pads, {tiles} fill tiles")

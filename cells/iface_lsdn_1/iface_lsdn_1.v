@@ -1,0 +1,21 @@
+// two-inverter down-shifter
+// Written by char/verilog.py from lib/iface_typ_1p20V_3p30V_25C.lib, typical corner, at a 50 ps input edge into 10 fF
+`timescale 1ns/1ps
+`celldefine
+module iface_lsdn_1 (X, A);
+
+	output X;
+	input A;
+
+	// Function
+
+	buf (X, A);
+
+	// Timing
+
+	specify
+		(A => X) = (0.087, 0.371);
+	endspecify
+
+endmodule
+`endcelldefine

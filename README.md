@@ -6,6 +6,7 @@ iface-audit holds extra KLayout QA decks for dual-supply cells on IHP SG13G2 (1.
 |---|---|
 | iface_audit/ | the Python package: kit access, PCells, slice frame, cell builder, frame check, LEF writer, crossing netlist and stream of the routed block |
 | iface_audit/decks/ | the decks: the domains deck, its extraction and its domains file reader |
+| iface_audit/slices/ | slice drawings that more than one cell shares, such as the DCVSL up-shifter of iface_lsup_1 and iface_lsup_2 |
 | cells/NAME/ | each cell's schematic, layout generator and Verilog |
 | cells/domains.toml | the supplies, kind and pin domains of every cell, for the domains deck |
 | char/ | the characterisation: the simulate step, the Liberty writer, the Verilog model writer, the lowest-VDDL search and the datasheet bench (doc/datasheet.rst) |
