@@ -117,7 +117,7 @@ sg13g2_LevelUp        -3.9   449.0  24.4   309.2  190.0 2.3   184.9  1.8
 sg13g2_LevelDown_core 13.5          44.3          296.8       190.1
 ===================== ====== ====== ====== ====== ===== ===== ====== ======
 
-Run: ``make char`` at commit COMMIT. A negative energy means that the supply takes
+Run: ``make char`` at commit b39a6f3. A negative energy means that the supply takes
 charge back over that edge. iface_lsdn_1 and sg13g2_LevelDown_core draw nothing from
 VDDH.
 
@@ -148,7 +148,7 @@ iface_lsdn_1 fast_1p32V_3p60V_m40C  60        216       4.92   88.4
 iface_lsdn_1 cross_1p08V_3p60V_m40C 83        487       4.75   9.7
 ============ ====================== ========= ========= ====== ============
 
-Run: ``make char`` at commit COMMIT. The cross corner (mos_sf, VDDL 1.08 V, VDDH
+Run: ``make char`` at commit b39a6f3. The cross corner (mos_sf, VDDL 1.08 V, VDDH
 3.60 V, -40 C) pits the weakest pull-down from VDDL against the strongest hv PMOS, and
 gives the slowest rise after the slow corner. signoff's stretch rows bisect the lowest
 VDDL again on their own netlists, ``lsup_1_lowest_vddl`` at all four corners and
@@ -250,7 +250,7 @@ iface_lsdn_1 cross_1p08V_3p60V_m40C VDDH high       1.08         0.0113 nA      
 iface_lsdn_1 cross_1p08V_3p60V_m40C VDDH off driver 0.00         0.00673 nA          known
 ============ ====================== ==== ========== ============ =================== =================
 
-Run: ``python -m char.powerstates`` at commit COMMIT.
+Run: ``python -m char.powerstates`` at commit b39a6f3.
 
 With VDDL off and A low or driven by a dead inverter, X of both up-shifters floats. A
 and the lv inverter's output are both at 0 V, so both hv pull-downs are off and the
@@ -296,14 +296,14 @@ parsed, and kept when a run fails. The step writes build/char/CORNER.json and pr
 run count and wall time.
 
 The characterisation must stay within 20 minutes on 2 cores. On 2 cores
-(``taskset -c 0,1 make char`` at commit COMMIT) it took 229 s in all:
+(``taskset -c 0,1 make char`` at commit b39a6f3) it took 112 s in all:
 
 ================= ===== ================ ==========
 Step              Runs  Transient points Wall time
 ================= ===== ================ ==========
-simulate          24    300              82.1 s
-datasheet bench   22                     28.6 s
-power states      6                      113.6 s
+simulate          24    300              69.9 s
+datasheet bench   22                     30.4 s
+power states      12                     7.9 s
 ================= ===== ================ ==========
 
 Ten of the datasheet's runs are bisections, which start ngspice once a trial.

@@ -297,7 +297,8 @@ core                 56 rows of the kit's standard cells, read from the kit's GD
                      wires), and VDD and VSS straps on Metal2 reach every rail.
 slice rows           a 2 by 16 array of rows, each of 40 iface_lsup_1 with their
                      ends and taps
-routed blocks        an 8 by 4 array of iface_routed
+routed blocks        a 3 by 4 array of iface_routed, as many columns as fit
+                     480 um
 pads                 48 pads on the edges, each the kit's diodevdd_2kv in an N+
                      guard ring tied to the pad's iovdd
 fill                 filler shapes of Activ, GatPoly and Metal1 to Metal5 in
@@ -308,36 +309,35 @@ planted findings     a lone sg13g2_inv_1 on iovdd, which gives two lv exposure
                      gives one well tie finding
 ==================== ==========================================================
 
-iface_chip is 1.4 mm on a side and holds 20,994 cells: the kit's standard cells,
-1,536 level shifters, and the ends, taps and fillers of the slices.
-iface_chip_quarter is the same chip on a quarter of the area, with 5,236 cells.
-Both give exactly the three planted findings.
+iface_chip is 1.4 mm on a side and holds 21,186 cells: the kit's standard cells,
+1,568 level shifters, and the ends, taps and fillers of the slices.
+iface_chip_quarter is the same chip on a quarter of the area, with 4,948 cells and
+a 1 by 2 array of iface_routed. Both give exactly the three planted findings.
 
-The tables give whole-process figures: the median of five runs of each command,
-the deck and the kit's DRC taken in turn on one machine of 8 cores, one thread
-each. The deck is that of commit 3f94231, and the commands are the ones that
-``make bench-deck`` runs.
+The tables give whole-process figures from farm-bench: the median of five runs of
+each command after one warm-up, the deck and the kit's DRC taken in turn on one
+core of a machine of 8, one thread each. The deck and the chip are those of commit
+b39a6f3, and the commands are the ones that ``make bench-deck`` runs.
 
 ==================== ========== ============ ============ ==============
 Layout               Deck, s    Kit DRC, s   Deck peak,   Kit DRC peak,
                                              MB           MB
 ==================== ========== ============ ============ ==============
-iface_chip           9.52       111.1        526          872
-iface_chip_quarter   2.40       24.8         199          506
+iface_chip           7.89       82.7         524          893
+iface_chip_quarter   2.35       21.0         200          518
 ==================== ========== ============ ============ ==============
 
 =========================================== =========== ========
 Figure                                      Limit       Result
 =========================================== =========== ========
-deck over kit DRC on iface_chip             at most 0.1 0.0935
-deck over kit DRC on iface_chip_quarter     none        0.0970
-deck on iface_chip over iface_chip_quarter  at most 4.5 3.96
+deck over kit DRC on iface_chip             at most 0.1 0.0939
+deck over kit DRC on iface_chip_quarter     none        0.1112
+deck on iface_chip over iface_chip_quarter  at most 4.5 3.36
 =========================================== =========== ========
 
 Each ratio to the kit DRC is the median of the five ratios of one deck run to the
-kit run beside it. The machine's speed drifted during the runs: the kit's DRC on
-iface_chip took from 94 s to 131 s, and the five ratios there ran from 0.071 to
-0.102. Before the deck
+kit run beside it. On iface_chip the kit's DRC took from 78.7 s to 86.6 s, and the
+five ratios ran from 0.091 to 0.106. Before the deck
 kept the hierarchy, it extracted a flat copy. On iface_chip that deck, of commit
 6c1e02b, took 142 s and 1,024 MB beside a kit DRC of 99.5 s, a ratio of 1.42, each
 the median of three runs taken the same way.
