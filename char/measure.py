@@ -76,32 +76,29 @@ def value_at(time, values, when):
     return values[k] + share * (values[k + 1] - values[k])
 
 
-def charge(time, current, start, stop):
-    # Integrate a current from start to stop, less its standing value at stop, by trapezoids
-    if stop <= start:
-        raise MeasureError(f"a window from {start:.4g} to {stop:.4g} s is empty")
-    standing = value_at(time, current, stop)
-    total = 0.0
-    first, last = bisect_right(time, start), bisect_left(time, stop)
-    points = [start, *time[first:last], stop]
-    values = [value_at(time, current, start) - standing, *(i - standing for i in current[first:last]),
-              value_at(time, current, stop) - standing]
-    for k in range(1, len(points)):
-        total += (values[k] + values[k - 1]) / 2 * (points[k] - points[k - 1])
-    return total
-
-
-def mean(time, values, start, stop):
-    # Average a wave over a window by trapezoids
+def integral(time, values, start, stop, offset=0.0):
+    # Integrate a wave less an offset from start to stop by trapezoids
     if len(time) != len(values):
         raise MeasureError(f"a wave of {len(time)} times has {len(values)} values")
     if stop <= start:
         raise MeasureError(f"a window from {start:.4g} to {stop:.4g} s is empty")
     first, last = bisect_right(time, start), bisect_left(time, stop)
     points = [start, *time[first:last], stop]
-    levels = [value_at(time, values, start), *values[first:last], value_at(time, values, stop)]
-    total = sum((levels[k] + levels[k - 1]) / 2 * (points[k] - points[k - 1]) for k in range(1, len(points)))
-    return total / (stop - start)
+    levels = [value_at(time, values, start) - offset, *(value - offset for value in values[first:last]),
+              value_at(time, values, stop) - offset]
+    return sum((levels[k] + levels[k - 1]) / 2 * (points[k] - points[k - 1]) for k in range(1, len(points)))
+
+
+def charge(time, current, start, stop):
+    # Integrate a current from start to stop, less its standing value at stop
+    if stop <= start:
+        raise MeasureError(f"a window from {start:.4g} to {stop:.4g} s is empty")
+    return integral(time, current, start, stop, offset=value_at(time, current, stop))
+
+
+def mean(time, values, start, stop):
+    # Average a wave over a window
+    return integral(time, values, start, stop) / (stop - start)
 
 
 def settled(time, values, level, tolerance, when):

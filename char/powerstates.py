@@ -132,11 +132,11 @@ def instance_lines(cell, corner, dead, case, history):
         node = f"{pin.lower()}_{name}"
         if case == "driven":
             level = volts(domain, corner)
-            gate, rail = f"g{node}", f"r{node}"
-            lines.append(supply_source(rail, rail, level, history != "ramp", True))
+            gate, driver_rail = f"g{node}", f"r{node}"
+            lines.append(supply_source(driver_rail, driver_rail, level, history != "ramp", True))
             gate_before = level * (1 - set_state[pin]) if set_state else 0.0
             lines.append(input_source(gate, gate, gate_before, 0.0, history))
-            lines += driver(node, node, gate, rail, domain)
+            lines += driver(node, node, gate, driver_rail, domain)
         else:
             high = volts(domain, corner)
             before = high * set_state[pin] if set_state else 0.0
