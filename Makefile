@@ -9,8 +9,8 @@ SHELL := /bin/bash
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := iface_lsup_1 iface_lsup_2 iface_lsdn_1 iface_tap iface_end iface_fill_1 iface_fill_2 iface_fill_4
-LOGIC := iface_lsup_1 iface_lsup_2 iface_lsdn_1
+CELLS := iface_lsup_1 iface_lsup_2 iface_lsdn_1 iface_isolo_1 iface_tap iface_end iface_fill_1 iface_fill_2 iface_fill_4
+LOGIC := iface_lsup_1 iface_lsup_2 iface_lsdn_1 iface_isolo_1
 CONFIG := signoff/iface.toml
 DOMAINS := cells/domains.toml
 ROUTED := build/routed
@@ -30,7 +30,7 @@ define domains_deck
 	if [ -n "$$failed" ]; then echo "domains deck failed on:$$failed"; exit 1; fi
 endef
 
-.PHONY: all audit test cell gds lef frame domains routed bench-deck extract char lib verilog datasheet powerstates pytest signoff venv clean
+.PHONY: all audit test cell gds lef frame domains routed bench-deck extract char lib verilog datasheet powerstates isolation pytest signoff venv clean
 
 all: audit
 
@@ -77,7 +77,7 @@ bench-deck: routed
 
 # Extract the cells and the kit's cells of the datasheet, the kit's I/O cells from copies of their layout
 extract: gds
-	signoff extract $(CONFIG) $(LOGIC) sg13g2_buf_1
+	signoff extract $(CONFIG) $(LOGIC) sg13g2_buf_1 sg13g2_and2_1
 	$(PYTHON) -m char.kit_gds build/kit
 	signoff extract signoff/kit.toml sg13g2_LevelUp sg13g2_LevelDown_core
 
@@ -85,7 +85,7 @@ extract: gds
 char: extract
 	$(PYTHON) -m char.simulate $(or $(CELL),$(LOGIC))
 	$(MAKE) --no-print-directory lib verilog
-	$(if $(CELL),,$(MAKE) --no-print-directory datasheet powerstates)
+	$(if $(CELL),,$(MAKE) --no-print-directory datasheet powerstates isolation)
 
 lib: venv
 	$(PYTHON) -m char.liberty
@@ -98,6 +98,9 @@ datasheet: venv
 
 powerstates: venv
 	$(PYTHON) -m char.powerstates
+
+isolation: venv
+	$(PYTHON) -m char.isolation
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -144,6 +144,7 @@ class Cell:
     shifter: str = ""
     netlist: Path = None
     config: str = "signoff/iface.toml"
+    isolation: dict = field(default_factory=dict)
 
     @property
     def logic(self):
@@ -249,5 +250,16 @@ def load(name, cells_file=CELLS, domains_file=DOMAINS, extracted=EXTRACTED, netl
     for domain in [*inputs.values(), *outputs.values(), *supplies.values(), *wells.values()]:
         if domain not in SUPPLIES:
             raise CellError(f"{name}: {domain} is no supply of the library")
+
+    # An isolation cell names its data and enable inputs
+    isolation = entry.get("isolation", {})
+    if isolation:
+        if sorted(isolation) != ["data", "enable"]:
+            raise CellError(f"{name}: isolation gives {', '.join(sorted(isolation))}, not data and enable")
+        for role, pin in isolation.items():
+            if pin not in inputs:
+                raise CellError(f"{name}: the isolation {role} pin {pin} is no input")
+        if isolation["data"] == isolation["enable"]:
+            raise CellError(f"{name}: the isolation data and enable pins are both {isolation['data']}")
     return Cell(name, ports, inputs, outputs, supplies, wells, function, entry.get("shifter", ""), netlist,
-                entry.get("config", "signoff/iface.toml"))
+                entry.get("config", "signoff/iface.toml"), isolation)

@@ -20,7 +20,8 @@ from .liberty import LibertyError, lef_area
 from .measure import MeasureError
 from .simulate import OUT, CharError, edge_figures, leakage_task
 
-CELLS = ("iface_lsup_1", "iface_lsup_2", "iface_lsdn_1", "sg13g2_buf_1", "sg13g2_LevelUp", "sg13g2_LevelDown_core")
+CELLS = ("iface_lsup_1", "iface_lsup_2", "iface_lsdn_1", "iface_isolo_1", "sg13g2_buf_1", "sg13g2_and2_1",
+         "sg13g2_LevelUp", "sg13g2_LevelDown_core")
 TYPICAL = "typ_1p20V_3p30V_25C"
 LOWEST_CORNERS = ("typ_1p20V_3p30V_25C", "cross_1p08V_3p60V_m40C")
 REFERENCE = ("reference.txt", (bench.REFERENCE_SLEW_NS, bench.REFERENCE_LOAD_PF))
@@ -41,10 +42,15 @@ def area(name):
     return layout.top_cell().dbbox().area(), "box over every layer"
 
 
+def reference_arc(cell):
+    # The shifting arc of a shifter, else the first input's arc with the others passing it
+    return lowest.shifter_arc(cell) if cell.shifter else cell.arcs()[0]
+
+
 def reference_task(task):
     # Delays and energy from each supply at the reference point
     cell, corner, folder = task
-    arc = lowest.shifter_arc(cell) if cell.shifter else cell.arcs()[0]
+    arc = reference_arc(cell)
     deck, used = bench.table_deck(cell, corner, arc, spice.header(corner), cell.netlist, [REFERENCE])
     spice.run(folder, deck)
     waves = spice.read_table(Path(folder) / REFERENCE[0])
@@ -100,7 +106,9 @@ def datasheet(out, jobs, names=CELLS):
         reference = [r for r in mine if r["kind"] == "reference"][0]["figures"]
         leakage = [r for r in mine if r["kind"] == "leakage"][0]["states"]
         square, source = area(cell.name)
+        arc = reference_arc(cell)
         sheet["cells"][cell.name] = {
+            "input": arc.related, "side": dict(arc.side),
             "tplh": reference["rise"]["delay"], "tphl": reference["fall"]["delay"],
             "energy": {edge: reference[edge]["energy"] for edge in ("rise", "fall")},
             "leakage": leakage, "area": square, "area_from": source,
@@ -133,9 +141,10 @@ def short(corner):
 
 
 def leakage_of(figures, level, supply):
-    # A supply's leakage with every input at one level
+    # A supply's leakage with the reference input at one level and the others passing it
+    wanted = {**figures["side"], figures["input"]: level}
     for state in figures["leakage"]:
-        if set(state["state"].values()) == {level} and supply in state["power"]:
+        if state["state"] == wanted and supply in state["power"]:
             return state["power"][supply]
     return None
 

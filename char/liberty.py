@@ -53,7 +53,8 @@ def area(name, folder=LEF):
 
 
 def number(value):
-    return f"{value:.6g}"
+    # Write a negative zero, such as the power of a source that carries no current, as 0
+    return f"{value + 0.0:.6g}"
 
 
 def row(values, scale):
@@ -166,6 +167,10 @@ def logic_cell(cell, figures, corner, slews, loads, every, cell_area):
         lines += [f"    input_voltage_range ({number(input_range[0])}, {number(input_range[1])});",
                   f"    output_voltage_range ({number(output_range[0])}, {number(output_range[1])});",
                   "    is_level_shifter : true;", f"    level_shifter_type : {cell.shifter};"]
+
+    # Keep isolation cells for power-aware insertion only
+    if cell.isolation:
+        lines += ["    dont_use : true;", "    is_isolation_cell : true;"]
     lines += pg_pins(cell)
 
     # Leakage in each input state, from each supply
@@ -193,6 +198,10 @@ def logic_cell(cell, figures, corner, slews, loads, every, cell_area):
                   f"      related_power_pin : {port_of(cell, domain)};"]
         if cell.shifter:
             lines += [f"      input_signal_level : {domain};", "      level_shifter_data_pin : true;"]
+        if pin == cell.isolation.get("data"):
+            lines.append("      isolation_cell_data_pin : true;")
+        if pin == cell.isolation.get("enable"):
+            lines.append("      isolation_cell_enable_pin : true;")
         lines.append("    }")
 
     # Outputs, with the worst side state at every point

@@ -416,7 +416,7 @@ library (iface_cross_1p08V_3p60V_m40C) {
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : -0;
+      value : 0;
       when : "!A";
       related_pg_pin : VDDH;
     }
@@ -426,7 +426,7 @@ library (iface_cross_1p08V_3p60V_m40C) {
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : -0;
+      value : 0;
       when : "A";
       related_pg_pin : VDDH;
     }
@@ -530,6 +530,280 @@ library (iface_cross_1p08V_3p60V_m40C) {
             "0.00073532, 0.000729698, 0.000724549, 0.000705283, 0.000630765", \
             "0.000775269, 0.000775264, 0.000775263, 0.000775262, 0.000775262", \
             "0.000768118, 0.000767258, 0.000766554, 0.000763844, 0.000754702" \
+          );
+        }
+      }
+    }
+  }
+  cell (iface_isolo_1) {
+    area : 54.432;
+    cell_leakage_power : 0.859214;
+    dont_use : true;
+    is_isolation_cell : true;
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      related_bias_pin : VNWH;
+      voltage_name : VDDH;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      related_bias_pin : VNWL;
+      voltage_name : VDDL;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      related_bias_pin : VSUB;
+      voltage_name : VSS;
+    }
+    pg_pin (VNWH) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWH;
+    }
+    pg_pin (VNWL) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWL;
+    }
+    pg_pin (VSUB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VSUB;
+    }
+    leakage_power () {
+      value : 0;
+      when : "!A&!ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 0.620433;
+      when : "!A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0;
+      when : "!A&ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 0.993099;
+      when : "!A&ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0;
+      when : "A&!ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 0.825242;
+      when : "A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0;
+      when : "A&ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 0.998081;
+      when : "A&ISO";
+      related_pg_pin : VDDH;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0047614;
+      fall_capacitance : 0.00476585;
+      rise_capacitance : 0.00475694;
+      max_transition : 1;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      isolation_cell_data_pin : true;
+    }
+    pin (ISO) {
+      direction : input;
+      capacitance : 0.00483802;
+      fall_capacitance : 0.00483725;
+      rise_capacitance : 0.00483879;
+      max_transition : 1;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      isolation_cell_enable_pin : true;
+    }
+    pin (X) {
+      direction : output;
+      function : "A&!ISO";
+      max_capacitance : 0.1;
+      max_transition : 0.584649;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.0723974, 0.0916134, 0.113238, 0.194855, 0.474427", \
+            "0.0755159, 0.0946773, 0.116239, 0.197803, 0.477425", \
+            "0.0886035, 0.107642, 0.128891, 0.210008, 0.489723", \
+            "0.101289, 0.12069, 0.142022, 0.223318, 0.503164", \
+            "0.085119, 0.107514, 0.13042, 0.21288, 0.49489" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.0252468, 0.0463638, 0.0731565, 0.184161, 0.578457", \
+            "0.0254873, 0.0465003, 0.0731809, 0.184161, 0.578463", \
+            "0.0267069, 0.047346, 0.0736764, 0.184239, 0.578461", \
+            "0.0297921, 0.0502245, 0.076443, 0.186544, 0.578759", \
+            "0.0403477, 0.0608332, 0.0857564, 0.193576, 0.584649" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.0805371, 0.0979147, 0.115705, 0.178458, 0.390599", \
+            "0.0844889, 0.101796, 0.119545, 0.182274, 0.394425", \
+            "0.108374, 0.125433, 0.143046, 0.205701, 0.41789", \
+            "0.167632, 0.185954, 0.204465, 0.267852, 0.479635", \
+            "0.323387, 0.345457, 0.366981, 0.434954, 0.647443" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0222584, 0.0368231, 0.054351, 0.128339, 0.399599", \
+            "0.0224181, 0.0369393, 0.0544085, 0.128373, 0.399607", \
+            "0.0228206, 0.0373456, 0.05472, 0.12845, 0.399608", \
+            "0.0285625, 0.0428834, 0.0595156, 0.130507, 0.399667", \
+            "0.0425269, 0.0585082, 0.075209, 0.141144, 0.402621" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.000257094, -0.000164842, -0.000137321, -0.000129776, -0.000143514", \
+            "-0.000155436, -0.000155401, -0.000155384, -0.000155395, -0.000155401", \
+            "-0.000162071, -0.000156486, -0.000155673, -0.000155662, -0.00015549", \
+            "-0.000155405, -0.000155404, -0.000155404, -0.000155403, -0.000155403", \
+            "-0.000155404, -0.000155404, -0.000155404, -0.000155403, -0.000155404" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.000209318, 0.000174604, 0.000143933, 0.000145256, 0.000141478", \
+            "0.000155456, 0.00015541, 0.000155407, 0.000155406, 0.000155406", \
+            "0.000121828, 0.000147128, 0.000149541, 0.000152595, 0.000152348", \
+            "0.000155402, 0.000155403, 0.000155408, 0.000155403, 0.000155403", \
+            "0.000155402, 0.000155403, 0.000155403, 0.000155403, 0.000155405" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_5x5) {
+          values ( \
+            "0.0513292, 0.0567905, 0.0348572, 0.0197743, -0.0351226", \
+            "0.0460955, 0.0465742, 0.04753, 0.0497961, 0.0515234", \
+            "0.0533923, 0.051686, 0.0517209, 0.0533733, 0.0556272", \
+            "0.0803542, 0.0785484, 0.0775543, 0.0767718, 0.0776626", \
+            "0.191888, 0.1874, 0.184521, 0.179192, 0.175078" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.106604, 0.107918, 0.0945561, 0.0932127, 0.099015", \
+            "0.0992494, 0.0991115, 0.0994514, 0.10011, 0.100427", \
+            "0.112695, 0.107769, 0.109681, 0.110677, 0.127271", \
+            "0.131913, 0.129371, 0.128167, 0.127014, 0.126779", \
+            "0.243454, 0.237756, 0.234064, 0.228333, 0.22426" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "ISO";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.129355, 0.148479, 0.169994, 0.251561, 0.531301", \
+            "0.133858, 0.152954, 0.174478, 0.256018, 0.535753", \
+            "0.159515, 0.178627, 0.200112, 0.281633, 0.561382", \
+            "0.221382, 0.240475, 0.261892, 0.343331, 0.62311", \
+            "0.396493, 0.415688, 0.437044, 0.518212, 0.797963" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.0255459, 0.046659, 0.0733591, 0.184199, 0.578457", \
+            "0.0256217, 0.04674, 0.0734101, 0.184219, 0.578459", \
+            "0.0258889, 0.0468011, 0.0733877, 0.184202, 0.578463", \
+            "0.0261941, 0.0470488, 0.0735967, 0.184267, 0.578463", \
+            "0.0273158, 0.0480762, 0.0743618, 0.184547, 0.578482" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.123665, 0.14199, 0.160223, 0.22324, 0.435337", \
+            "0.127532, 0.145841, 0.164085, 0.227102, 0.439193", \
+            "0.136795, 0.155113, 0.173327, 0.236335, 0.448432", \
+            "0.137747, 0.156052, 0.174285, 0.237293, 0.449401", \
+            "0.0872354, 0.105722, 0.124044, 0.187085, 0.39919" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0256589, 0.0399261, 0.0567283, 0.129095, 0.399683", \
+            "0.025869, 0.0401348, 0.0568143, 0.129132, 0.399691", \
+            "0.0259719, 0.0401686, 0.0567992, 0.129134, 0.399688", \
+            "0.026125, 0.0404027, 0.0570294, 0.129212, 0.399705", \
+            "0.0269314, 0.0412098, 0.0577947, 0.129495, 0.399773" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "ISO";
+        related_pg_pin : VDDL;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.000110116, -0.000155316, -0.000149027, -0.000150794, -0.000127499", \
+            "-0.000145481, -0.000145522, -0.000145502, -0.000145489, -0.000145491", \
+            "-0.000493258, -0.00021152, -0.000134895, -0.000153292, -0.00017163", \
+            "-0.000145484, -0.000145493, -0.000145493, -0.00014549, -0.00014549", \
+            "-0.000145489, -0.000145492, -0.000145489, -0.000145489, -0.000145501" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.000114209, 0.000122443, 0.000166614, 0.000184522, 0.000247191", \
+            "0.000145459, 0.000145481, 0.000145485, 0.00014549, 0.000145492", \
+            "0.000189435, 0.00014657, 0.000154687, 0.000149107, 0.000143882", \
+            "0.000145484, 0.000145489, 0.000145489, 0.000145489, 0.000145489", \
+            "0.000145484, 0.000145489, 0.000145489, 0.000145489, 0.000145489" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "ISO";
+        related_pg_pin : VDDH;
+        rise_power (energy_5x5) {
+          values ( \
+            "0.146031, 0.147146, 0.14002, 0.136888, 0.114959", \
+            "0.141248, 0.141424, 0.142174, 0.144321, 0.146205", \
+            "0.176847, 0.187989, 0.191404, 0.2098, 0.272405", \
+            "0.177117, 0.177011, 0.17751, 0.179365, 0.181318", \
+            "0.290955, 0.290223, 0.290179, 0.291231, 0.2931" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.11239, 0.112653, 0.114614, 0.108828, 0.0944111", \
+            "0.113674, 0.112494, 0.112237, 0.112283, 0.112449", \
+            "0.114552, 0.11688, 0.108712, 0.109295, 0.134756", \
+            "0.146235, 0.144858, 0.144469, 0.144421, 0.144628", \
+            "0.259868, 0.258074, 0.257385, 0.25697, 0.257108" \
           );
         }
       }

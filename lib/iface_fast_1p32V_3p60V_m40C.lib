@@ -416,7 +416,7 @@ library (iface_fast_1p32V_3p60V_m40C) {
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : -0;
+      value : 0;
       when : "!A";
       related_pg_pin : VDDH;
     }
@@ -426,7 +426,7 @@ library (iface_fast_1p32V_3p60V_m40C) {
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : -0;
+      value : 0;
       when : "A";
       related_pg_pin : VDDH;
     }
@@ -530,6 +530,280 @@ library (iface_fast_1p32V_3p60V_m40C) {
             "0.000569287, 0.000562631, 0.000551288, 0.000519786, 0.000395581", \
             "0.000633076, 0.000633072, 0.000633069, 0.000633069, 0.000633069", \
             "0.00062382, 0.000623478, 0.000621681, 0.000612431, 0.000593737" \
+          );
+        }
+      }
+    }
+  }
+  cell (iface_isolo_1) {
+    area : 54.432;
+    cell_leakage_power : 4.2234;
+    dont_use : true;
+    is_isolation_cell : true;
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      related_bias_pin : VNWH;
+      voltage_name : VDDH;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      related_bias_pin : VNWL;
+      voltage_name : VDDL;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      related_bias_pin : VSUB;
+      voltage_name : VSS;
+    }
+    pg_pin (VNWH) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWH;
+    }
+    pg_pin (VNWL) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWL;
+    }
+    pg_pin (VSUB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VSUB;
+    }
+    leakage_power () {
+      value : 0;
+      when : "!A&!ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 3.01616;
+      when : "!A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0;
+      when : "!A&ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 4.92645;
+      when : "!A&ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0;
+      when : "A&!ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 4.00828;
+      when : "A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0;
+      when : "A&ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 4.94271;
+      when : "A&ISO";
+      related_pg_pin : VDDH;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00495424;
+      fall_capacitance : 0.00495836;
+      rise_capacitance : 0.00495011;
+      max_transition : 1;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      isolation_cell_data_pin : true;
+    }
+    pin (ISO) {
+      direction : input;
+      capacitance : 0.00503231;
+      fall_capacitance : 0.00503199;
+      rise_capacitance : 0.00503263;
+      max_transition : 1;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      isolation_cell_enable_pin : true;
+    }
+    pin (X) {
+      direction : output;
+      function : "A&!ISO";
+      max_capacitance : 0.1;
+      max_transition : 0.53963;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.0647284, 0.0823327, 0.102264, 0.177508, 0.435125", \
+            "0.0678138, 0.0853713, 0.105222, 0.180414, 0.438094", \
+            "0.0783712, 0.0960272, 0.115633, 0.190321, 0.448039", \
+            "0.0831347, 0.100885, 0.120542, 0.195376, 0.453363", \
+            "0.0403169, 0.060765, 0.0818194, 0.158305, 0.419878" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.0229459, 0.0423893, 0.067018, 0.169016, 0.531141", \
+            "0.0232079, 0.0425057, 0.0670531, 0.16904, 0.531145", \
+            "0.0245846, 0.0438479, 0.0679719, 0.169127, 0.531148", \
+            "0.027738, 0.0466935, 0.0707537, 0.171882, 0.531861", \
+            "0.0385488, 0.0570279, 0.0802946, 0.180352, 0.53963" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.0728019, 0.0877736, 0.102897, 0.154925, 0.329041", \
+            "0.0769883, 0.0918672, 0.106947, 0.158949, 0.333068", \
+            "0.10203, 0.116672, 0.13163, 0.183532, 0.357641", \
+            "0.164969, 0.181032, 0.196998, 0.249781, 0.423511", \
+            "0.336455, 0.356338, 0.375465, 0.43432, 0.610365" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0200545, 0.0322631, 0.0467822, 0.107538, 0.332497", \
+            "0.0203169, 0.0324333, 0.0469298, 0.107571, 0.332508", \
+            "0.0206655, 0.033066, 0.0473348, 0.107678, 0.332504", \
+            "0.0269911, 0.0391146, 0.0526903, 0.110209, 0.332646", \
+            "0.0419546, 0.0559619, 0.0702437, 0.124038, 0.337235" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.000123026, -0.000124496, -0.000202928, -0.000219475, -0.00023209", \
+            "-0.000189854, -0.000189898, -0.000189937, -0.000189938, -0.000189934", \
+            "-0.000212305, -0.000189389, -0.000189226, -0.000189932, -0.000189868", \
+            "-0.000189938, -0.000189938, -0.000189938, -0.000189938, -0.000189938", \
+            "-0.000189938, -0.000189938, -0.000189938, -0.000189937, -0.000189938" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.000145041, 0.000170526, 0.000197469, 0.000193183, 0.000181287", \
+            "0.00019004, 0.000189978, 0.000189968, 0.000189953, 0.000189945", \
+            "0.000197656, 0.000170192, 0.000181636, 0.00019283, 0.00020103", \
+            "0.000189931, 0.000189937, 0.00018994, 0.000189937, 0.000189937", \
+            "0.000189937, 0.000189937, 0.000189937, 0.000189937, 0.00018994" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_5x5) {
+          values ( \
+            "0.0417408, 0.035546, 0.0669342, 0.0899845, 0.16032", \
+            "0.0471605, 0.047556, 0.0485084, 0.050879, 0.0527662", \
+            "0.0593407, 0.0554588, 0.0550152, 0.0563369, 0.0583342", \
+            "0.0925412, 0.0902217, 0.088878, 0.0874463, 0.0879214", \
+            "0.233403, 0.227717, 0.224168, 0.21741, 0.211539" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.110195, 0.112546, 0.0991877, 0.0818069, 0.0254618", \
+            "0.103722, 0.103069, 0.103136, 0.103411, 0.103474", \
+            "0.0977276, 0.117673, 0.114604, 0.100743, 0.0278941", \
+            "0.14766, 0.144185, 0.142331, 0.140066, 0.138994", \
+            "0.289809, 0.282891, 0.277943, 0.269791, 0.263224" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "ISO";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.117449, 0.134946, 0.154753, 0.229921, 0.487698", \
+            "0.122409, 0.139927, 0.159719, 0.23487, 0.492632", \
+            "0.149414, 0.166895, 0.186664, 0.261785, 0.519569", \
+            "0.216421, 0.233869, 0.253542, 0.328557, 0.586358", \
+            "0.411421, 0.42896, 0.448583, 0.523271, 0.78099" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.023241, 0.0427269, 0.067262, 0.169069, 0.531142", \
+            "0.0236388, 0.0428003, 0.0672767, 0.169087, 0.531142", \
+            "0.0236416, 0.0428069, 0.0673335, 0.16909, 0.531145", \
+            "0.0240266, 0.0430697, 0.0675556, 0.169163, 0.531145", \
+            "0.0250643, 0.0443182, 0.0685038, 0.169493, 0.531189" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.110207, 0.126391, 0.142259, 0.194808, 0.368854", \
+            "0.113766, 0.12996, 0.145852, 0.198405, 0.372443", \
+            "0.119813, 0.136004, 0.151855, 0.204387, 0.378425", \
+            "0.111828, 0.128048, 0.143941, 0.196508, 0.37055", \
+            "0.0320888, 0.0485052, 0.0645678, 0.117253, 0.291275" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0235694, 0.0359994, 0.0498424, 0.108615, 0.332602", \
+            "0.0239714, 0.0362122, 0.0500246, 0.10866, 0.332615", \
+            "0.0237822, 0.0362608, 0.049916, 0.108653, 0.332608", \
+            "0.0240438, 0.0365997, 0.0502481, 0.108762, 0.332628", \
+            "0.0252229, 0.0377483, 0.0513428, 0.109229, 0.332721" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "ISO";
+        related_pg_pin : VDDL;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.000141401, -0.000117886, -0.000203636, -0.000210253, -0.000255729", \
+            "-0.000177882, -0.000177859, -0.000177822, -0.000177813, -0.000177817", \
+            "-0.000243157, -3.68189e-05, -9.56943e-05, -0.000180653, -0.000167771", \
+            "-0.000177836, -0.000177822, -0.00017782, -0.000177821, -0.00017782", \
+            "-0.000177813, -0.00017782, -0.000177821, -0.000177819, -0.000177818" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.000181578, 0.000183989, 0.00016719, 0.000157415, 0.000109339", \
+            "0.000177795, 0.000177809, 0.00017781, 0.000177815, 0.000177817", \
+            "7.89449e-05, 0.000178929, 0.000186194, 0.000174611, 0.000171744", \
+            "0.000177824, 0.00017782, 0.00017782, 0.000177821, 0.00017782", \
+            "0.000177819, 0.00017782, 0.00017782, 0.00017782, 0.00017782" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "ISO";
+        related_pg_pin : VDDH;
+        rise_power (energy_5x5) {
+          values ( \
+            "0.145912, 0.144044, 0.153568, 0.160554, 0.17947", \
+            "0.145787, 0.14583, 0.146539, 0.148738, 0.150738", \
+            "0.144377, 0.141903, 0.139384, 0.136234, 0.112183", \
+            "0.192905, 0.192574, 0.192957, 0.194749, 0.196811", \
+            "0.337904, 0.336785, 0.336481, 0.33717, 0.338982" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.121599, 0.120796, 0.118157, 0.109991, 0.101784", \
+            "0.121031, 0.119198, 0.11855, 0.117979, 0.117666", \
+            "0.136413, 0.12644, 0.11987, 0.134255, 0.170481", \
+            "0.164517, 0.162433, 0.161606, 0.160874, 0.160568", \
+            "0.308225, 0.305632, 0.304422, 0.303165, 0.302668" \
           );
         }
       }

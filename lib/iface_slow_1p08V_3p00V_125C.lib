@@ -416,7 +416,7 @@ library (iface_slow_1p08V_3p00V_125C) {
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : -0;
+      value : 0;
       when : "!A";
       related_pg_pin : VDDH;
     }
@@ -426,7 +426,7 @@ library (iface_slow_1p08V_3p00V_125C) {
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : -0;
+      value : 0;
       when : "A";
       related_pg_pin : VDDH;
     }
@@ -530,6 +530,280 @@ library (iface_slow_1p08V_3p00V_125C) {
             "0.000433335, 0.000431584, 0.000429884, 0.000423352, 0.000396387", \
             "0.000449487, 0.000449484, 0.000449483, 0.000449483, 0.000449483", \
             "0.000445544, 0.000445073, 0.000444668, 0.000443165, 0.000438106" \
+          );
+        }
+      }
+    }
+  }
+  cell (iface_isolo_1) {
+    area : 54.432;
+    cell_leakage_power : 152.927;
+    dont_use : true;
+    is_isolation_cell : true;
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      related_bias_pin : VNWH;
+      voltage_name : VDDH;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      related_bias_pin : VNWL;
+      voltage_name : VDDL;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      related_bias_pin : VSUB;
+      voltage_name : VSS;
+    }
+    pg_pin (VNWH) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWH;
+    }
+    pg_pin (VNWL) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWL;
+    }
+    pg_pin (VSUB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VSUB;
+    }
+    leakage_power () {
+      value : 0;
+      when : "!A&!ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 135.057;
+      when : "!A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0;
+      when : "!A&ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 147.49;
+      when : "!A&ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0;
+      when : "A&!ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 167.266;
+      when : "A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0;
+      when : "A&ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 161.898;
+      when : "A&ISO";
+      related_pg_pin : VDDH;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00455402;
+      fall_capacitance : 0.00455494;
+      rise_capacitance : 0.0045531;
+      max_transition : 1;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      isolation_cell_data_pin : true;
+    }
+    pin (ISO) {
+      direction : input;
+      capacitance : 0.0046326;
+      fall_capacitance : 0.00463075;
+      rise_capacitance : 0.00463446;
+      max_transition : 1;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      isolation_cell_enable_pin : true;
+    }
+    pin (X) {
+      direction : output;
+      function : "A&!ISO";
+      max_capacitance : 0.1;
+      max_transition : 1.23373;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.132311, 0.172744, 0.218101, 0.388976, 0.975493", \
+            "0.136121, 0.176503, 0.22183, 0.39272, 0.979267", \
+            "0.153523, 0.193474, 0.238534, 0.409431, 0.996307", \
+            "0.187634, 0.228101, 0.273767, 0.444462, 1.03166", \
+            "0.218629, 0.261717, 0.307813, 0.479415, 1.06881" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.0521153, 0.0972945, 0.154773, 0.391692, 1.23057", \
+            "0.0521951, 0.0973562, 0.154802, 0.391697, 1.2306", \
+            "0.0522709, 0.0974818, 0.154864, 0.391711, 1.2306", \
+            "0.056374, 0.101936, 0.158428, 0.392361, 1.2306", \
+            "0.0685907, 0.112391, 0.167055, 0.398732, 1.23373" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.159507, 0.18944, 0.218999, 0.317413, 0.636876", \
+            "0.161875, 0.191723, 0.221268, 0.319686, 0.639153", \
+            "0.180773, 0.210405, 0.239873, 0.338287, 0.657791", \
+            "0.247724, 0.278018, 0.307709, 0.406318, 0.725831", \
+            "0.41759, 0.452716, 0.486308, 0.590155, 0.91214" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0416923, 0.0662859, 0.094619, 0.209725, 0.634608", \
+            "0.0418392, 0.0663553, 0.0947017, 0.209733, 0.63461", \
+            "0.0418562, 0.0664626, 0.0947806, 0.209747, 0.634612", \
+            "0.0462498, 0.0700118, 0.0972662, 0.210564, 0.634661", \
+            "0.062072, 0.0872977, 0.113937, 0.220739, 0.637841" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.000135769, -0.000131727, -0.000128016, -0.000127139, -0.000123423", \
+            "-0.000129517, -0.000129501, -0.000129504, -0.000129504, -0.000129503", \
+            "-0.000116539, -0.000134276, -0.000132843, -0.000128644, -0.000128995", \
+            "-0.000129505, -0.000129504, -0.000129503, -0.000129503, -0.000129503", \
+            "-0.000129503, -0.000129503, -0.000129503, -0.000129504, -0.000129501" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.000133951, 0.000132255, 0.000127076, 0.000125957, 0.000120916", \
+            "0.000129489, 0.000129495, 0.000129498, 0.000129501, 0.000129502", \
+            "0.000128252, 0.00012892, 0.000129073, 0.000129135, 0.000128916", \
+            "0.000129501, 0.000129501, 0.000129502, 0.000129502, 0.000129503", \
+            "0.000129503, 0.000129503, 0.000129503, 0.000129503, 0.000129501" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_5x5) {
+          values ( \
+            "0.0349942, 0.0363647, 0.0299766, 0.0263906, 0.00861266", \
+            "0.031573, 0.0324752, 0.033388, 0.0348761, 0.0357213", \
+            "0.0316878, 0.0320694, 0.0328776, 0.0343538, 0.0356104", \
+            "0.0370024, 0.0368503, 0.0370595, 0.0380421, 0.0392617", \
+            "0.0654855, 0.0641028, 0.063328, 0.0625683, 0.0629021" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.0713964, 0.0717859, 0.0673651, 0.0646725, 0.0534193", \
+            "0.0678499, 0.0679857, 0.0683009, 0.0687796, 0.0689887", \
+            "0.0668193, 0.0668104, 0.0671296, 0.0678759, 0.0690885", \
+            "0.0714138, 0.0707694, 0.0706787, 0.0709218, 0.0712158", \
+            "0.0998827, 0.0978107, 0.0967383, 0.0955423, 0.0951035" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "ISO";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.25405, 0.294355, 0.339625, 0.510744, 1.09777", \
+            "0.255524, 0.29582, 0.341085, 0.512189, 1.09922", \
+            "0.276623, 0.316919, 0.362181, 0.533283, 1.12031", \
+            "0.345079, 0.385315, 0.430508, 0.601567, 1.18869", \
+            "0.525578, 0.565927, 0.611083, 0.782068, 1.36938" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.0531746, 0.098215, 0.155372, 0.391809, 1.2306", \
+            "0.0533137, 0.0982601, 0.155391, 0.391814, 1.2306", \
+            "0.0532537, 0.0982438, 0.155396, 0.391814, 1.2306", \
+            "0.053562, 0.0984798, 0.155521, 0.391842, 1.2306", \
+            "0.0547711, 0.0995752, 0.156314, 0.39205, 1.23063" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.233063, 0.264747, 0.295364, 0.395077, 0.715023", \
+            "0.238272, 0.269962, 0.300587, 0.400303, 0.720245", \
+            "0.255518, 0.287182, 0.317798, 0.417514, 0.737459", \
+            "0.276752, 0.308453, 0.339074, 0.438801, 0.758751", \
+            "0.270868, 0.302664, 0.333382, 0.433283, 0.753321" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0476514, 0.0716989, 0.0990408, 0.211838, 0.635119", \
+            "0.0477513, 0.0717657, 0.0991138, 0.211852, 0.635124", \
+            "0.0478037, 0.0717669, 0.0991007, 0.211851, 0.63512", \
+            "0.0480285, 0.0720275, 0.0992805, 0.211919, 0.635123", \
+            "0.0486727, 0.0727581, 0.0999657, 0.212284, 0.635206" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "ISO";
+        related_pg_pin : VDDL;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.000121472, -0.000121646, -0.000121495, -0.000120636, -0.000119047", \
+            "-0.000121243, -0.00012124, -0.000121241, -0.000121241, -0.000121241", \
+            "-0.000101486, -0.00012539, -0.000118653, -0.000123846, -0.000126412", \
+            "-0.000121242, -0.000121242, -0.000121241, -0.000121241, -0.000121241", \
+            "-0.00012124, -0.000121241, -0.000121242, -0.000121249, -0.000121241" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.000118618, 0.000119372, 0.000123065, 0.000124388, 0.000129662", \
+            "0.000121236, 0.000121238, 0.000121239, 0.000121239, 0.00012124", \
+            "0.000123053, 0.000122646, 0.000122632, 0.000122977, 0.000124558", \
+            "0.000121237, 0.000121239, 0.00012124, 0.00012124, 0.000121241", \
+            "0.00012124, 0.000121241, 0.000121241, 0.000121241, 0.000121242" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "ISO";
+        related_pg_pin : VDDH;
+        rise_power (energy_5x5) {
+          values ( \
+            "0.100287, 0.101473, 0.0948332, 0.0918813, 0.0774961", \
+            "0.0955838, 0.0961627, 0.0969083, 0.0984247, 0.0994849", \
+            "0.0938978, 0.0940638, 0.0944531, 0.0951156, 0.0933537", \
+            "0.100879, 0.101367, 0.102045, 0.103521, 0.104634", \
+            "0.129409, 0.12964, 0.130138, 0.131475, 0.132652" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.0812398, 0.0817149, 0.0719347, 0.0658532, 0.0430345", \
+            "0.077266, 0.0767646, 0.0767622, 0.0770183, 0.0772675", \
+            "0.0778677, 0.0774523, 0.0775823, 0.0784009, 0.0806437", \
+            "0.0816084, 0.081036, 0.0809954, 0.0812325, 0.0814916", \
+            "0.109602, 0.108892, 0.108763, 0.108933, 0.109212" \
           );
         }
       }

@@ -416,7 +416,7 @@ library (iface_typ_1p20V_3p30V_25C) {
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : -0;
+      value : 0;
       when : "!A";
       related_pg_pin : VDDH;
     }
@@ -426,7 +426,7 @@ library (iface_typ_1p20V_3p30V_25C) {
       related_pg_pin : VDDL;
     }
     leakage_power () {
-      value : -0;
+      value : 0;
       when : "A";
       related_pg_pin : VDDH;
     }
@@ -530,6 +530,280 @@ library (iface_typ_1p20V_3p30V_25C) {
             "0.00050053, 0.000495205, 0.000490187, 0.000471834, 0.000401856", \
             "0.000537376, 0.000537372, 0.000537371, 0.00053737, 0.00053737", \
             "0.000530648, 0.000529675, 0.000528873, 0.000526023, 0.000516775" \
+          );
+        }
+      }
+    }
+  }
+  cell (iface_isolo_1) {
+    area : 54.432;
+    cell_leakage_power : 1.30817;
+    dont_use : true;
+    is_isolation_cell : true;
+    pg_pin (VDDH) {
+      pg_type : primary_power;
+      related_bias_pin : VNWH;
+      voltage_name : VDDH;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      related_bias_pin : VNWL;
+      voltage_name : VDDL;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      related_bias_pin : VSUB;
+      voltage_name : VSS;
+    }
+    pg_pin (VNWH) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWH;
+    }
+    pg_pin (VNWL) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VNWL;
+    }
+    pg_pin (VSUB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VSUB;
+    }
+    leakage_power () {
+      value : 0;
+      when : "!A&!ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 1.34521;
+      when : "!A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0;
+      when : "!A&ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 1.03294;
+      when : "!A&ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0;
+      when : "A&!ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 1.59389;
+      when : "A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0;
+      when : "A&ISO";
+      related_pg_pin : VDDL;
+    }
+    leakage_power () {
+      value : 1.26062;
+      when : "A&ISO";
+      related_pg_pin : VDDH;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00473944;
+      fall_capacitance : 0.00474233;
+      rise_capacitance : 0.00473654;
+      max_transition : 1;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      isolation_cell_data_pin : true;
+    }
+    pin (ISO) {
+      direction : input;
+      capacitance : 0.00481669;
+      fall_capacitance : 0.00481785;
+      rise_capacitance : 0.00481553;
+      max_transition : 1;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      isolation_cell_enable_pin : true;
+    }
+    pin (X) {
+      direction : output;
+      function : "A&!ISO";
+      max_capacitance : 0.1;
+      max_transition : 0.785433;
+      related_ground_pin : VSS;
+      related_power_pin : VDDH;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.0877508, 0.113553, 0.142626, 0.252199, 0.627627", \
+            "0.091244, 0.116984, 0.146003, 0.255557, 0.631034", \
+            "0.106098, 0.131358, 0.159981, 0.269263, 0.645015", \
+            "0.12156, 0.147345, 0.17618, 0.286317, 0.661987", \
+            "0.107483, 0.136061, 0.166121, 0.276792, 0.654736" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.033139, 0.0617533, 0.0981181, 0.248306, 0.780393", \
+            "0.0333217, 0.0618266, 0.0981514, 0.248316, 0.780397", \
+            "0.0339344, 0.0622384, 0.0984113, 0.248343, 0.780398", \
+            "0.0376, 0.0658037, 0.101777, 0.250596, 0.780415", \
+            "0.048549, 0.076425, 0.110945, 0.257416, 0.785433" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.102624, 0.122871, 0.142995, 0.210918, 0.434729", \
+            "0.105799, 0.125941, 0.146034, 0.213941, 0.437753", \
+            "0.12858, 0.148532, 0.168547, 0.236456, 0.460328", \
+            "0.19323, 0.214486, 0.235491, 0.304352, 0.528007", \
+            "0.363618, 0.388977, 0.413284, 0.487529, 0.712561" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.027342, 0.0437641, 0.0629429, 0.1419, 0.43431", \
+            "0.0275537, 0.0438558, 0.062984, 0.141929, 0.434315", \
+            "0.0276734, 0.0440642, 0.0631723, 0.141971, 0.434318", \
+            "0.0334231, 0.0496599, 0.0681646, 0.144035, 0.4344", \
+            "0.0481984, 0.0660326, 0.0843523, 0.155049, 0.437543" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDL;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.000135488, -0.000167779, -0.000167453, -0.000164975, -0.000166452", \
+            "-0.000158321, -0.000158279, -0.000158268, -0.000158279, -0.000158281", \
+            "-0.000154399, -0.000145731, -0.000143604, -0.000163598, -0.000160139", \
+            "-0.000158282, -0.000158282, -0.000158282, -0.000158282, -0.000158281", \
+            "-0.000158282, -0.000158282, -0.000158281, -0.000158281, -0.00015828" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.000166781, 0.00016078, 0.00015643, 0.000153813, 0.00014245", \
+            "0.00015833, 0.000158294, 0.000158286, 0.000158284, 0.000158283", \
+            "0.000159179, 0.000155404, 0.000158737, 0.000159816, 0.000158638", \
+            "0.000158279, 0.000158288, 0.000158281, 0.000158281, 0.000158281", \
+            "0.000158281, 0.000158281, 0.000158281, 0.000158281, 0.000158281" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_5x5) {
+          values ( \
+            "0.0420333, 0.0419472, 0.0394043, 0.0420489, 0.0436596", \
+            "0.0381715, 0.0390268, 0.0400913, 0.0421184, 0.0434349", \
+            "0.0408609, 0.0414841, 0.0420466, 0.0445222, 0.045846", \
+            "0.055885, 0.0549613, 0.0546561, 0.0550622, 0.0564625", \
+            "0.12109, 0.118268, 0.116469, 0.113655, 0.11238" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.0914226, 0.0915111, 0.0801336, 0.0728976, 0.0462403", \
+            "0.0837546, 0.0836473, 0.083914, 0.0843616, 0.0845283", \
+            "0.0838396, 0.0853057, 0.0839388, 0.0812756, 0.0800593", \
+            "0.0998271, 0.0981211, 0.0974359, 0.0969552, 0.0969496", \
+            "0.165389, 0.161386, 0.158945, 0.155494, 0.153339" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "ISO";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          values ( \
+            "0.164017, 0.189687, 0.218637, 0.328245, 0.703969", \
+            "0.167338, 0.193013, 0.221949, 0.331546, 0.707267", \
+            "0.192582, 0.218239, 0.24716, 0.356742, 0.732475", \
+            "0.259355, 0.285007, 0.313872, 0.42338, 0.799189", \
+            "0.44682, 0.472534, 0.501328, 0.610667, 0.986553" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          values ( \
+            "0.0337563, 0.0622684, 0.0984682, 0.248376, 0.780393", \
+            "0.0339055, 0.0622973, 0.0984784, 0.248377, 0.780398", \
+            "0.0337937, 0.0623489, 0.0985227, 0.248393, 0.780393", \
+            "0.0341461, 0.0626967, 0.0987717, 0.248444, 0.780394", \
+            "0.0354823, 0.063741, 0.0995687, 0.248704, 0.780416" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.152567, 0.174312, 0.195325, 0.264089, 0.488031", \
+            "0.156928, 0.178675, 0.199692, 0.26846, 0.492395", \
+            "0.168111, 0.189846, 0.210858, 0.279615, 0.503558", \
+            "0.171179, 0.192946, 0.213969, 0.282774, 0.506734", \
+            "0.12111, 0.143057, 0.164248, 0.233223, 0.457248" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          values ( \
+            "0.0318357, 0.0482035, 0.0665304, 0.143353, 0.434535", \
+            "0.0320635, 0.048312, 0.0665994, 0.143396, 0.434536", \
+            "0.0320145, 0.0483978, 0.0666329, 0.143382, 0.434545", \
+            "0.0323143, 0.0486401, 0.0668818, 0.143513, 0.434553", \
+            "0.0332945, 0.0496904, 0.0677582, 0.143924, 0.434658" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "ISO";
+        related_pg_pin : VDDL;
+        rise_power (energy_5x5) {
+          values ( \
+            "-0.000151272, -0.000142656, -0.000145207, -0.000141235, -0.000134834", \
+            "-0.000148123, -0.000148184, -0.000148188, -0.000148181, -0.000148182", \
+            "-9.79453e-05, -0.000204487, -0.000155982, -0.000141216, -0.000145999", \
+            "-0.000148173, -0.000148183, -0.000148181, -0.000148182, -0.000148183", \
+            "-0.000148185, -0.000148182, -0.000148184, -0.000148184, -0.000148178" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.000150584, 0.000150612, 0.000145202, 0.000142337, 0.000131277", \
+            "0.000148165, 0.000148175, 0.000148177, 0.000148179, 0.00014818", \
+            "0.000137284, 0.000145725, 0.000146976, 0.000147979, 0.000147578", \
+            "0.000148182, 0.000148184, 0.000148186, 0.000148183, 0.000148183", \
+            "0.000148183, 0.000148183, 0.000148183, 0.000148183, 0.000148184" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "ISO";
+        related_pg_pin : VDDH;
+        rise_power (energy_5x5) {
+          values ( \
+            "0.123316, 0.124623, 0.116338, 0.111392, 0.0868603", \
+            "0.117693, 0.118187, 0.119036, 0.121012, 0.122543", \
+            "0.121715, 0.123078, 0.124263, 0.127286, 0.134762", \
+            "0.136227, 0.136511, 0.137191, 0.139019, 0.140638", \
+            "0.202333, 0.202152, 0.202468, 0.203869, 0.205539" \
+          );
+        }
+        fall_power (energy_5x5) {
+          values ( \
+            "0.10442, 0.104749, 0.0857542, 0.0739552, 0.030794", \
+            "0.0966042, 0.0956251, 0.0954135, 0.0954118, 0.0954832", \
+            "0.0979657, 0.0972386, 0.0967401, 0.0957814, 0.0981978", \
+            "0.112691, 0.111574, 0.11128, 0.111229, 0.111322", \
+            "0.178346, 0.17695, 0.176464, 0.17621, 0.176281" \
           );
         }
       }

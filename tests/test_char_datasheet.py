@@ -15,7 +15,7 @@ TYPICAL, CROSS = datasheet.LOWEST_CORNERS
 
 def figures(tplh, tphl, area, energy, leakage, lowest=None):
     # One cell's entry of the sheet, as the datasheet run writes it
-    return {"tplh": tplh, "tphl": tphl, "area": area, "area_from": "LEF SIZE",
+    return {"input": "A", "side": {}, "tplh": tplh, "tphl": tphl, "area": area, "area_from": "LEF SIZE",
             "energy": energy, "leakage": leakage,
             "lowest": {corner: {"volts": volts, "below": False, "trials": 8}
                        for corner, volts in (lowest or {}).items()}}
@@ -54,6 +54,18 @@ def test_leakage_is_taken_from_the_state_of_its_level(order):
     powers = {0: {"VDDL": 30.8e-12}, 1: {"VDDL": 49.4e-12}}
     cell = dict(BUFFER, leakage=[state(level, powers[level]) for level in order])
     assert datasheet.energy_rows({"cells": {"cell": cell}})[0][5:] == ["30.8", "", "49.4", ""]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)], ids=["enable-low-first", "enable-high-first"])
+def test_leakage_of_a_gated_cell_is_taken_with_its_side_input_passing(order):
+    # Give every state of A and ISO its own figure, and expect the states with ISO low
+    states = [{"A": a, "ISO": iso} for a in (0, 1) for iso in (0, 1)]
+    powers = [10e-12, 20e-12, 30e-12, 40e-12]
+    leakage = [{"state": states[k], "power": {"VDDH": powers[k]}, "inputs": {}, "outputs": {}} for k in order]
+    cell = dict(SHIFTER, side={"ISO": 0}, leakage=leakage)
+    assert datasheet.energy_rows({"cells": {"cell": cell}})[0][5:] == ["", "10.0", "", "30.0"]
+    cell = dict(cell, side={"ISO": 1})
+    assert datasheet.energy_rows({"cells": {"cell": cell}})[0][5:] == ["", "20.0", "", "40.0"]
 
 
 @pytest.mark.parametrize("value, text", [(-0.04e-12, "0.0"), (-0.06e-12, "-0.1"), (0.04e-12, "0.0")],

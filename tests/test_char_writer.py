@@ -251,3 +251,65 @@ def test_committed_liberty_names_every_library_cell(corner):
     assert library.name == f"iface_{corner['name']}"
     assert sorted(group.name for group in library.all("cell")) == sorted(liberty.library_cells())
     assert float(library.attributes["nom_voltage"]) == corner["vdd"]
+
+
+# Isolation attributes
+
+ISOLATION_ATTRIBUTES = {"is_isolation_cell", "isolation_cell_data_pin", "isolation_cell_enable_pin"}
+
+
+def isolation_figures():
+    # Figures of the clamp-low isolation cell beside the shifter's
+    data = figures()
+    enable = arc("A")
+    enable.update({"related": "ISO", "sense": "negative_unate"})
+    states = [{"A": a, "ISO": iso} for a in (0, 1) for iso in (0, 1)]
+    leakage = [{"state": state, "power": {"VDDL": 0.0, "VDDH": 2 * PW}, "inputs": {"A": 0.0, "ISO": 0.0},
+                "outputs": {"X": 3.3 * (state["A"] and not state["ISO"])}} for state in states]
+    data["cells"]["iface_isolo_1"] = {"arcs": [arc("!ISO"), enable], "leakage": leakage}
+    return data
+
+
+def isolation_attributes(cell):
+    # Every isolation attribute of a cell and its pins, as (pin or cell, attribute, value)
+    found = [("cell", key, value) for key, value in cell.attributes.items() if key in ISOLATION_ATTRIBUTES]
+    for pin in cell.all("pin"):
+        found += [(pin.name, key, value) for key, value in pin.attributes.items() if key in ISOLATION_ATTRIBUTES]
+    return sorted(found)
+
+
+WANTED = [("A", "isolation_cell_data_pin", "true"), ("ISO", "isolation_cell_enable_pin", "true"),
+          ("cell", "is_isolation_cell", "true")]
+
+
+def test_the_isolation_cell_alone_carries_the_isolation_attributes(tmp_path):
+    library = written(tmp_path, isolation_figures(), ["iface_lsup_1", "iface_isolo_1", "iface_tap"])
+    for cell in library.all("cell"):
+        found = isolation_attributes(cell)
+        print(f"{cell.name}: {found}")
+        assert found == (WANTED if cell.name == "iface_isolo_1" else [])
+    isolating = library.one("cell", "iface_isolo_1")
+    assert isolating.attributes["dont_use"] == "true"
+    assert "dont_use" not in library.one("cell", "iface_lsup_1").attributes
+    assert "is_level_shifter" not in isolating.attributes
+
+
+@pytest.mark.parametrize("corner", cells.corners(), ids=[corner["name"] for corner in cells.corners()])
+def test_committed_liberty_marks_only_the_isolation_cell(corner):
+    library = libread.read(ROOT / "lib" / f"iface_{corner['name']}.lib")
+    for cell in library.all("cell"):
+        assert isolation_attributes(cell) == (WANTED if cell.name == "iface_isolo_1" else []), cell.name
+    assert library.one("cell", "iface_isolo_1").attributes["dont_use"] == "true"
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('{data = "A"}', "not data and enable"),
+    ('{data = "A", enable = "EN"}', "enable pin EN is no input"),
+    ('{data = "X", enable = "ISO"}', "data pin X is no input"),
+    ('{data = "A", enable = "A"}', "both A"),
+], ids=["no-enable", "unknown-enable", "output-as-data", "one-pin"])
+def test_a_wrong_isolation_entry_fails(tmp_path, entry, message):
+    path = tmp_path / "cells.toml"
+    path.write_text(f'[cells.iface_isolo_1]\nfunction = {{X = "A&!ISO"}}\nisolation = {entry}\n')
+    with pytest.raises(cells.CellError, match=message):
+        cells.load("iface_isolo_1", cells_file=path, netlist=ROOT / "cells" / "iface_isolo_1" / "iface_isolo_1.spice")

@@ -5,7 +5,7 @@ import json
 import docutils.core
 import pytest
 
-from char import datasheet, powerstates
+from char import datasheet, isolation, powerstates
 from iface_audit import build, frame
 
 DOCS = sorted((build.ROOT / "doc").glob("*.rst"))
@@ -61,3 +61,12 @@ def test_datasheet_gives_the_last_power_states():
     text = (build.ROOT / "doc" / "datasheet.rst").read_text()
     assert powerstates.table(json.loads(path.read_text())) in text
     assert "Run: ``python -m char.powerstates`` at commit" in text
+
+
+def test_datasheet_gives_the_last_isolation_states():
+    # Compare the guide's isolation tables with the last run
+    path = build.ROOT / "build" / "char" / "isolation.json"
+    assert path.is_file(), f"no {path}; run python -m char.isolation"
+    text = (build.ROOT / "doc" / "datasheet.rst").read_text()
+    assert isolation.tables(json.loads(path.read_text())) in text
+    assert "Run: ``python -m char.isolation`` at commit" in text

@@ -206,18 +206,118 @@ puts "result: [unrouted_nets $block]"
 """)
     assert found == ["0", "{lsup_1_X[3]}"]
     found = flow_procs(routed, f"read_db {routed}/2_place.odb\nputs \"result: [llength [unrouted_nets [ord::get_db_block]]]\"")
-    assert found == ["48"]
+    assert found == ["57"]
 
 
 # Crossing netlist
 
 def test_crossing_gives_eight_bits_of_each_logic_slice():
-    text = crossing.netlist(crossing.row_cells(build.ROOT / "signoff" / "iface.toml"))
-    assert "module iface_routed (lsup_1_A, lsup_1_X, lsup_2_A, lsup_2_X, lsdn_1_A, lsdn_1_X);" in text
+    text = crossing.netlist(crossing.row_cells(build.ROOT / "signoff" / "iface.toml"), crossing.description())
+    assert "module iface_routed (lsup_1_A, lsup_1_X, lsup_2_A, lsup_2_X, lsdn_1_A, lsdn_1_X, ISO);" in text
     for short in ("lsup_1", "lsup_2", "lsdn_1"):
         assert f"input [7:0] {short}_A;" in text and f"output [7:0] {short}_X;" in text
         assert text.count(f"iface_{short} {short}_") == 8
     assert "iface_tap" not in text and "iface_fill" not in text
+
+
+# Isolation behind the up-shifter
+
+DESCRIPTION = """bits = 8
+[isolation]
+cell = "iface_isolo_1"
+behind = "iface_lsup_1"
+bits = {bits}
+data = "A"
+{enable}
+"""
+
+
+def described(tmp_path, bits, enable='enable = "ISO"'):
+    path = tmp_path / "crossing.toml"
+    path.write_text(DESCRIPTION.format(bits=bits, enable=enable))
+    return crossing.description(path)
+
+
+def isolated_netlist(tmp_path, bits):
+    return crossing.netlist(crossing.row_cells(build.ROOT / "signoff" / "iface.toml"), described(tmp_path, bits))
+
+
+def test_one_isolation_bit_holds_that_bit_only(tmp_path):
+    text = isolated_netlist(tmp_path, "[3]")
+    print(text)
+    assert "  input ISO;" in text and text.count("iface_isolo_1 ") == 1
+    assert "iface_lsup_1 lsup_1_3 (.A(lsup_1_A[3]), .X(lsup_1_X_raw_3));" in text
+    assert "iface_isolo_1 isolo_1_3 (.A(lsup_1_X_raw_3), .ISO(ISO), .X(lsup_1_X[3]));" in text
+    assert "iface_lsup_1 lsup_1_2 (.A(lsup_1_A[2]), .X(lsup_1_X[2]));" in text
+    assert "isolo_1_ISO" not in text and "isolo_1_A" not in text
+
+
+def test_several_isolation_bits_share_one_enable_port(tmp_path):
+    text = isolated_netlist(tmp_path, "[5, 0, 2]")
+    module = re.search(r"module iface_routed \((.*)\);", text)[1].split(", ")
+    assert module.count("ISO") == 1 and "ISO[" not in text
+    assert text.count(".ISO(ISO)") == 3
+    for bit in range(8):
+        held = f"iface_isolo_1 isolo_1_{bit} (.A(lsup_1_X_raw_{bit}), .ISO(ISO), .X(lsup_1_X[{bit}]));"
+        assert (held in text) == (bit in (0, 2, 5))
+
+
+def test_the_committed_description_holds_every_up_shifter_bit():
+    # Expect the routed block to hold an isolation slice behind each iface_lsup_1 output
+    isolation = crossing.description().isolation
+    assert isolation.cell == "iface_isolo_1" and isolation.behind == "iface_lsup_1"
+    assert isolation.bits == tuple(range(8)) and isolation.enable == "ISO"
+
+
+def test_isolation_without_its_enable_fails(tmp_path):
+    with pytest.raises(crossing.CrossingError, match="names no enable"):
+        described(tmp_path, "[0, 1]", enable="")
+
+
+@pytest.mark.parametrize("bits, enable, message", [
+    ("[0, 8]", 'enable = "ISO"', "bits must be distinct bits from 0 to 7"),
+    ("[1, 1]", 'enable = "ISO"', "bits must be distinct"),
+    ("[]", 'enable = "ISO"', "bits must be distinct"),
+    ("[0]", 'enable = "SLEEP"', "are not the inputs A, ISO"),
+    ("[0]", 'enable = "ISO"\nspare = 1', "unknown key spare"),
+], ids=["past-the-top", "twice", "none", "unknown-enable", "unknown-key"])
+def test_a_wrong_isolation_fails(tmp_path, bits, enable, message):
+    with pytest.raises(crossing.CrossingError, match=message):
+        described(tmp_path, bits, enable)
+
+
+def test_isolation_behind_a_down_shifter_fails(tmp_path):
+    path = tmp_path / "crossing.toml"
+    path.write_text(DESCRIPTION.format(bits="[0]", enable='enable = "ISO"').replace("iface_lsup_1", "iface_lsdn_1"))
+    with pytest.raises(crossing.CrossingError, match="drives X on VDDL, but iface_isolo_1 takes A on VDDH"):
+        crossing.description(path)
+
+
+def test_isolation_of_a_cell_outside_the_block_fails(tmp_path):
+    with pytest.raises(crossing.CrossingError, match="names iface_isolo_1, which is no row cell"):
+        crossing.netlist(["iface_lsup_1", "iface_lsdn_1"], described(tmp_path, "[0]"))
+
+
+@pytest.mark.parametrize("text, message", [("bits = 8\n[isolation\n", "is not TOML"), ("bits = 0\n", "at least 1"),
+                                           (None, "no crossing description")],
+                         ids=["garbled", "no-bits", "missing"])
+def test_a_bad_description_fails(tmp_path, text, message):
+    path = tmp_path / "crossing.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(crossing.CrossingError, match=message):
+        crossing.description(path)
+
+
+def test_the_enable_port_takes_its_domain_from_the_isolation_pins(tmp_path):
+    # Expect ISO without a domain of its own and the held outputs on the isolation cell's VDDH
+    path = tmp_path / "domains.toml"
+    names = crossing.row_cells(build.ROOT / "signoff" / "iface.toml")
+    path.write_text(crossing.DOMAINS_FILE.read_text() + crossing.domains_entry(names, described(tmp_path, "[1, 6]")))
+    block = domainfile.read(path).cell(crossing.TOP)
+    assert block.pins["ISO"].direction == "input" and block.pins["ISO"].domain is None
+    assert block.pins["lsup_1_X[1]"].domain.label == "VDDH"
+    assert not any(name.startswith("isolo_1") for name in block.pins)
 
 
 def test_crossing_gives_the_block_its_domains(tmp_path):
