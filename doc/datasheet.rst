@@ -1,15 +1,17 @@
 Datasheet
 =========
 
-The library has three shifters, each a slice of the bit pitch P (doc/frame.rst).
+The library has three shifters and an isolation cell, each a slice of the bit pitch P
+(doc/frame.rst).
 
-============ ======== ==== ==== ===============================================
-Cell         Function A    X    Circuit
-============ ======== ==== ==== ===============================================
-iface_lsup_1 X = A    VDDL VDDH DCVSL up-shifter
-iface_lsup_2 X = A    VDDL VDDH the same, with an output inverter twice as wide
-iface_lsdn_1 X = A    VDDH VDDL two-inverter down-shifter
-============ ======== ==== ==== ===============================================
+============= ============ ==== ==== ===============================================
+Cell          Function     A    X    Circuit
+============= ============ ==== ==== ===============================================
+iface_lsup_1  X = A        VDDL VDDH DCVSL up-shifter
+iface_lsup_2  X = A        VDDL VDDH the same, with an output inverter twice as wide
+iface_lsdn_1  X = A        VDDH VDDL two-inverter down-shifter
+iface_isolo_1 X = A & !ISO VDDH VDDH clamp-low isolation on VDDH
+============= ============ ==== ==== ===============================================
 
 The up-shifters are the conventional cross-coupled shifter of "High Performance
 Energy Efficient CMOS Voltage Level Shifters", section 1.5. An lv inverter on VDDL
@@ -22,10 +24,22 @@ An hv inverter on VDDL takes A, which swings to VDDH, and an lv inverter on VDDL
 drives X. The first inverter's hv PMOS runs from VDDL, so it sits in the VDDL well
 (design review L3).
 
+The isolation cell holds the VDDH side of a crossing at 0 while ISO is high, so that
+a core whose VDDL is off drives nothing undefined into the I/O. Place it behind an
+up-shifter's X, with ISO from a domain that stays up. Every device is hv and runs from
+VDDH. An inverter makes ISOB from ISO, a NAND of A and ISOB drives an output
+inverter, and ISOB gates the NAND's pull-down stack. With ISO high, A therefore
+drives no path from VDDH to VSS at any level, and a floating A draws only leakage.
+The cell uses no VDDL, though it carries the VDDL rail and well as every slice does.
+Its Liberty marks it as an isolation cell (is_isolation_cell, isolation_cell_data_pin
+on A, isolation_cell_enable_pin on ISO) and dont_use, so that only power-aware
+insertion places it.
+
 ===== ========= =========== ==================================================
 Port  Direction Supply      Use
 ===== ========= =========== ==================================================
 A     input     see above   data in, 0 to its supply
+ISO   input     VDDH        iface_isolo_1 only: high holds X at 0
 X     output    see above   data out, 0 to its supply
 VDDL  supply                core supply, 1.08 to 1.32 V
 VDDH  supply                I/O supply, 3.00 to 3.60 V
@@ -38,16 +52,18 @@ VSUB  well      VSS         substrate, tied by the row's tap slices
 Beside the kit's cells
 ----------------------
 
-The tables set each shifter of the library beside kit cells that do the same work.
-sg13g2_LevelUp is the up-shifter inside the kit's I/O cells, and sg13g2_buf_1 is the
-kit's core buffer.
+The tables set each cell of the library beside kit cells that do the same work.
+sg13g2_LevelUp is the up-shifter inside the kit's I/O cells, sg13g2_buf_1 is the
+kit's core buffer and sg13g2_and2_1 its core AND gate. The kit has no isolation cell
+and no logic on VDDH, so iface_isolo_1 stands beside the AND gate of the core.
 
-============================ =======================================
+============================ ===========================================
 Library cell                 Kit cells beside it
-============================ =======================================
+============================ ===========================================
 iface_lsup_1, iface_lsup_2   ``sg13g2_LevelUp``, ``sg13g2_buf_1``
 iface_lsdn_1                 ``sg13g2_LevelDown_core``, ``sg13g2_buf_1``
-============================ =======================================
+iface_isolo_1                ``sg13g2_and2_1``
+============================ ===========================================
 
 The kit's down-shifter ``sg13g2_LevelDown`` sits in its input pads. Its pad first
 meets a secondary ESD protection, a series resistor and two diodes to the I/O
@@ -58,13 +74,14 @@ protection met the inverters, and an lv inverter drives ``core``. ``make extract
 cuts the part from the kit's I/O layout and netlist on each run, and labels padres on
 its Metal2 where the protection met it. Nothing of the kit is committed.
 
-For the kit's cells, A and X stand for their input and output. sg13g2_buf_1 and
-sg13g2_LevelDown_core run from VDDL alone, and padres swings to VDDH.
+For the kit's cells, A and X stand for their input and output. sg13g2_buf_1,
+sg13g2_and2_1 and sg13g2_LevelDown_core run from VDDL alone, and padres swings to VDDH.
 
 ===================== ====== ==== =========== ===========
 Kit cell              A      X    VDDL port   VDDH port
 ===================== ====== ==== =========== ===========
 sg13g2_buf_1          A      X    VDD
+sg13g2_and2_1         A      X    VDD
 sg13g2_LevelUp        i      o    vdd         iovdd
 sg13g2_LevelDown_core padres core vdd
 ===================== ====== ==== =========== ===========
@@ -72,9 +89,11 @@ sg13g2_LevelDown_core padres core vdd
 Each cell is extracted by ``signoff extract`` and run through the same bench at the
 reference point: the typical corner (tt, VDDL 1.20 V, VDDH 3.30 V, 25 C), a 50 ps
 rail-to-rail input edge and 10 fF on the output. Delays run from 50% of the input's
-swing to 50% of the output's. Energy is what each supply delivers over one output
-edge, less its standing current, with the load's charge included. Leakage is each
-supply's power at the operating point.
+swing to 50% of the output's. A cell of two inputs is timed from A with the other
+input passing it, ISO low on iface_isolo_1 and B high on sg13g2_and2_1. Energy is
+what each supply delivers over one output edge, less its standing current, with the
+load's charge included. Leakage is each supply's power at the operating point with A
+low and with A high, the other input again passing A.
 
 The area of the library's cells and sg13g2_buf_1 is their LEF size. The kit's I/O
 cells have no outline in the kit's layout, so their area is the box over every layer.
@@ -99,7 +118,9 @@ Cell                  tplh tphl Area   Lowest   Lowest
 iface_lsup_1          294  407  54.43  0.88     0.95
 iface_lsup_2          272  398  54.43  0.89     0.95
 iface_lsdn_1          87   371  54.43  0.61     0.65
+iface_isolo_1         146  146  54.43
 sg13g2_buf_1          78   78   7.26
+sg13g2_and2_1         93   79   9.07
 sg13g2_LevelUp        526  612  95.19  0.92     0.99
 sg13g2_LevelDown_core 46   307  152.39 0.61     0.65
 ===================== ==== ==== ====== ======== ==========
@@ -112,43 +133,52 @@ Cell                  X rise X rise X fall X fall A low A low A high A high
 iface_lsup_1          -0.6   236.8  14.3   94.3   30.8  1.7   49.4   1.5
 iface_lsup_2          -0.6   265.7  14.3   119.2  30.8  1.9   49.4   1.7
 iface_lsdn_1          12.4   -0.5   15.5   0.5    68.0  0.0   30.8   0.0
+iface_isolo_1         -0.2   149.0  0.2    83.9   0.0   1.3   0.0    1.6
 sg13g2_buf_1          18.4          7.7           104.9       80.4
+sg13g2_and2_1         18.3          7.9           107.7       123.4
 sg13g2_LevelUp        -3.9   449.0  24.4   309.2  190.0 2.3   184.9  1.8
 sg13g2_LevelDown_core 13.5          44.3          296.8       190.1
 ===================== ====== ====== ====== ====== ===== ===== ====== ======
 
-Run: ``make char`` at commit b39a6f3. A negative energy means that the supply takes
+Run: ``make char`` at commit 7539e37. A negative energy means that the supply takes
 charge back over that edge. iface_lsdn_1 and sg13g2_LevelDown_core draw nothing from
-VDDH.
+VDDH, and iface_isolo_1 nothing from VDDL but its well's junction.
 
 At each corner
 --------------
 
-The table gives each library shifter at the reference point at each corner, read
+The table gives each library cell at the reference point at each corner, read
 from that corner's Liberty in lib/. The locked spec rows hold the up-shifters to
-1100 ps (iface_lsup_2 at 20 fF) and the down-shifter to 800 ps, and signoff measures
-them again on its own benches.
+1100 ps (iface_lsup_2 at 20 fF), the down-shifter to 800 ps and the isolation cell to
+600 ps from A and from ISO, and signoff measures them again on its own benches. The
+isolation cell's worst row, 341 ps from ISO falling to X rising at the slow corner,
+comes from the bench isolo_1 in ``signoff run signoff/iface.toml --only spec`` at
+commit 7539e37.
 
 .. The table below is printed by python -m char.datasheet --tables.
 
-============ ====================== ========= ========= ====== ============
-Cell         Corner                 tplh (ps) tphl (ps) A (fF) Leakage (pW)
-============ ====================== ========= ========= ====== ============
-iface_lsup_1 typ_1p20V_3p30V_25C    294       407       10.05  41.7
-iface_lsup_1 slow_1p08V_3p00V_125C  682       720       9.57   387.4
-iface_lsup_1 fast_1p32V_3p60V_m40C  172       268       10.69  43.6
-iface_lsup_1 cross_1p08V_3p60V_m40C 610       494       9.81   8.4
-iface_lsup_2 typ_1p20V_3p30V_25C    272       398       10.06  41.9
-iface_lsup_2 slow_1p08V_3p00V_125C  675       707       9.58   407.3
-iface_lsup_2 fast_1p32V_3p60V_m40C  147       262       10.69  44.2
-iface_lsup_2 cross_1p08V_3p60V_m40C 653       485       9.82   8.5
-iface_lsdn_1 typ_1p20V_3p30V_25C    87        371       4.73   49.4
-iface_lsdn_1 slow_1p08V_3p00V_125C  132       629       4.59   265.5
-iface_lsdn_1 fast_1p32V_3p60V_m40C  60        216       4.92   88.4
-iface_lsdn_1 cross_1p08V_3p60V_m40C 83        487       4.75   9.7
-============ ====================== ========= ========= ====== ============
+============= ====================== ========= ========= ====== ============
+Cell          Corner                 tplh (ps) tphl (ps) A (fF) Leakage (pW)
+============= ====================== ========= ========= ====== ============
+iface_lsup_1  typ_1p20V_3p30V_25C    294       407       10.05  41.7
+iface_lsup_1  slow_1p08V_3p00V_125C  682       720       9.57   387.4
+iface_lsup_1  fast_1p32V_3p60V_m40C  172       268       10.69  43.6
+iface_lsup_1  cross_1p08V_3p60V_m40C 610       494       9.81   8.4
+iface_lsup_2  typ_1p20V_3p30V_25C    272       398       10.06  41.9
+iface_lsup_2  slow_1p08V_3p00V_125C  675       707       9.58   407.3
+iface_lsup_2  fast_1p32V_3p60V_m40C  147       262       10.69  44.2
+iface_lsup_2  cross_1p08V_3p60V_m40C 653       485       9.82   8.5
+iface_lsdn_1  typ_1p20V_3p30V_25C    87        371       4.73   49.4
+iface_lsdn_1  slow_1p08V_3p00V_125C  132       629       4.59   265.5
+iface_lsdn_1  fast_1p32V_3p60V_m40C  60        216       4.92   88.4
+iface_lsdn_1  cross_1p08V_3p60V_m40C 83        487       4.75   9.7
+iface_isolo_1 typ_1p20V_3p30V_25C    146       146       4.74   1.3
+iface_isolo_1 slow_1p08V_3p00V_125C  222       221       4.55   152.9
+iface_isolo_1 fast_1p32V_3p60V_m40C  105       107       4.95   4.2
+iface_isolo_1 cross_1p08V_3p60V_m40C 116       120       4.76   0.9
+============= ====================== ========= ========= ====== ============
 
-Run: ``make char`` at commit b39a6f3. The cross corner (mos_sf, VDDL 1.08 V, VDDH
+Run: ``make char`` at commit 7539e37. The cross corner (mos_sf, VDDL 1.08 V, VDDH
 3.60 V, -40 C) pits the weakest pull-down from VDDL against the strongest hv PMOS, and
 gives the slowest rise after the slow corner. signoff's stretch rows bisect the lowest
 VDDL again on their own netlists, ``lsup_1_lowest_vddl`` at all four corners and
@@ -269,6 +299,72 @@ X of iface_lsdn_1 is known in every case. With VDDL off it is at 0 V and VDDH dr
 nothing, because no device of the cell runs from VDDH. With VDDH off, A at 0 V turns
 the hv PMOS on and X is low, and A held at VDDH by a live source makes X high.
 
+Isolation
+---------
+
+This section gives X of iface_isolo_1 and its current from VDDH while ISO is high, in
+the two states that isolation is for. Each is simulated on the extracted netlists at
+every corner.
+
+================= =============================================================
+State             How the bench holds it
+================= =============================================================
+A floating        A connected to nothing may sit at any level, so a DC sweep
+                  takes A from 0 V to VDDH in 50 mV steps with ISO at VDDH. The
+                  table gives the highest X and the greatest VDDH current over
+                  the sweep.
+VDDL off          an iface_lsup_1 drives A, as in the routed block. Its input
+                  comes from an inverter of the kit's sg13g2_inv_1 devices, whose
+                  rail goes down with VDDL. Both supplies ramp up in 10 us with
+                  that input setting the shifter's X high or low, ISO rises 10 us
+                  later, and VDDL and the inverter's rail go down over 10 us after
+                  another 10 us. The run then holds for 100 s, and X, A and each
+                  current are averaged over the last 10 s.
+================= =============================================================
+
+The two cells of the VDDL-off bench have VDDH sources of their own, so their
+currents are given apart. X is held when it sits within 10% of VDDH from 0 V and, in
+the transient, moves by less than 1% of VDDH over the last 10 s. A current above
+1 uA is marked as a crowbar.
+
+.. The tables below are printed by python -m char.isolation --tables.
+
+====================== ============ ============= ===================== =========
+Corner                 A swept (V)  Highest X (V) Greatest VDDH current X
+====================== ============ ============= ===================== =========
+typ_1p20V_3p30V_25C    0.00 to 3.30 0.000         0.000382 nA           held at 0
+slow_1p08V_3p00V_125C  0.00 to 3.00 0.000         0.0540 nA             held at 0
+fast_1p32V_3p60V_m40C  0.00 to 3.60 0.000         0.00137 nA            held at 0
+cross_1p08V_3p60V_m40C 0.00 to 3.60 0.000         0.000277 nA           held at 0
+====================== ============ ============= ===================== =========
+
+====================== =============== ===== ===== =========================== ========================== =========
+Corner                 Before VDDL off A (V) X (V) VDDH current, iface_isolo_1 VDDH current, iface_lsup_1 X
+====================== =============== ===== ===== =========================== ========================== =========
+typ_1p20V_3p30V_25C    X set high      3.30  0.000 0.000382 nA                 266 nA                     held at 0
+typ_1p20V_3p30V_25C    X set low       0.00  0.000 0.000313 nA                 0.000516 nA                held at 0
+slow_1p08V_3p00V_125C  X set high      3.00  0.000 0.0540 nA                   129 nA                     held at 0
+slow_1p08V_3p00V_125C  X set low       0.00  0.000 0.0492 nA                   0.0467 nA                  held at 0
+fast_1p32V_3p60V_m40C  X set high      2.81  0.000 0.00137 nA                  69.0 uA, crowbar           held at 0
+fast_1p32V_3p60V_m40C  X set low       0.00  0.000 0.00137 nA                  0.000363 nA                held at 0
+cross_1p08V_3p60V_m40C X set high      3.21  0.000 0.000277 nA                 44.7 uA, crowbar           held at 0
+cross_1p08V_3p60V_m40C X set low       0.00  0.000 0.000276 nA                 0.0000787 nA               held at 0
+====================== =============== ===== ===== =========================== ========================== =========
+
+Run: ``python -m char.isolation`` at commit 7539e37.
+
+X of iface_isolo_1 stays at 0 V in every state at every corner, and the cell draws
+leakage alone, 54 pA at most, at the slow corner's 125 C. With ISO high, ISOB holds
+the NAND's pull-down stack off and its PMOS holds the NAND's output at VDDH, so A
+drives no path between the supplies at any level.
+
+The shifter in front of it is another matter. With VDDL off after the shifter's X was
+set high, only leakage holds its latch, and at the fast and cross corners its output
+inverter conducts. iface_lsup_1 then draws 69.0 uA from VDDH at the fast corner and
+44.7 uA at the cross corner, as Power-up and power-down above explains. The isolation
+cell holds X at 0 V through it. Set the shifters' inputs low before VDDL goes off,
+or budget that current for each isolated bit.
+
 Characterisation
 ----------------
 
@@ -279,13 +375,14 @@ Command                        What it does
 ============================== ============================================================
 ``make char``                  extracts the cells, simulates every logic cell at every
                                corner, writes Liberty and the Verilog models, and runs the
-                               datasheet bench and the power states
-``make char CELL=NAME``        the same for one cell, without the datasheet and the
-                               power states
+                               datasheet bench, the power states and the isolation states
+``make char CELL=NAME``        the same for one cell, without the datasheet, the power
+                               states and the isolation states
 ``make lib``                   the write step alone: Liberty from the last simulation, in
                                seconds
-``make datasheet``             the reference bench and the lowest VDDL of the six cells
+``make datasheet``             the reference bench and the lowest VDDL of the eight cells
 ``make powerstates``           the power-up and power-down states of the three shifters
+``make isolation``             the isolation states of iface_isolo_1
 ============================== ============================================================
 
 The simulate step (``python -m char.simulate``) runs the benches on the netlist that
@@ -296,14 +393,16 @@ parsed, and kept when a run fails. The step writes build/char/CORNER.json and pr
 run count and wall time.
 
 The characterisation must stay within 20 minutes on 2 cores. On 2 cores
-(``taskset -c 0,1 make char`` at commit b39a6f3) it took 112 s in all:
+(``taskset -c 0,1 make char`` at commit 7539e37) it took 180 s in all, extraction
+included:
 
 ================= ===== ================ ==========
 Step              Runs  Transient points Wall time
 ================= ===== ================ ==========
-simulate          24    300              69.9 s
-datasheet bench   22                     30.4 s
-power states      12                     7.9 s
+simulate          36    500              131.9 s
+datasheet bench   26                     32.7 s
+power states      12                     8.2 s
+isolation states  8                      2.1 s
 ================= ===== ================ ==========
 
 Ten of the datasheet's runs are bisections, which start ngspice once a trial.
@@ -325,7 +424,8 @@ Each file has a voltage_map and pg_pin entries for VDDL, VDDH and VSS and for th
 (VNWL and VNWH as nwell, VSUB as pwell, each supply naming its well as
 related_bias_pin), related_power_pin and related_ground_pin on every signal pin, and
 is_level_shifter, level_shifter_type, input_voltage_range, input_signal_level and
-level_shifter_data_pin on shifters. Internal power comes from each supply as its own
+level_shifter_data_pin on shifters, and is_isolation_cell, isolation_cell_data_pin,
+isolation_cell_enable_pin and dont_use on isolation cells. Internal power comes from each supply as its own
 group. The output's own supply gives its energy less the load's C times that supply's
 voltage squared on X's rise. Tap, end and fill slices have area, pg_pin entries and dont_use only.
 

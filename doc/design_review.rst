@@ -186,7 +186,10 @@ R1      the entry gives the rails; rail use never        pytest, test_domains (t
                                                          lists no VDDL is caught; the hv row
                                                          cell entered with VDDL rails is
                                                          flagged); faults,
-                                                         vddh_on_shared_rail
+                                                         vddh_on_shared_rail, caught on
+                                                         every slice, iface_isolo_1, which
+                                                         drives no device from VDDL, among
+                                                         them
 R2      a child's label read only in its named cell      pytest, test_foreign (the same text  handled
                                                          in two pad cells on two nets: the
                                                          named one is read and the other
@@ -207,6 +210,62 @@ R5      an ignore list of label names or patterns        pytest, test_foreign (a
                                                          with an lv inverter on VDDH: flagged
                                                          with the list, exit 2 naming the
                                                          first unknown label without it)
+======= ================================================ ==================================== ==========
+
+Findings of the second run on layouts drawn elsewhere
+------------------------------------------------------
+
+The held-out probe of the chip-scale deck (E1 to E4) and its reviewer (E5 to E9)
+found these. None is built yet, and each names its row in signoff/pending.
+
+======= ================================================ ==================================== ==========
+Finding Handled by                                       Shown by                             State
+======= ================================================ ==================================== ==========
+E1      a substrate with a tie on a supply is held at    not built: the block whose ground    open,
+        that supply and passes no other level on; ties   meets VSS only through the           plan:finding:E1
+        on supplies of different levels are a supply     substrate is clean and lists the
+        short; grounds that meet only through the        pair
+        substrate are listed
+E2      isolbox and schottky_nbl1 derived as the kit's   not built: an hv NMOS in an isolbox, open,
+        LVS derives them, the isolated PWell judged as   clean, floating and on VDDL          plan:finding:E2
+        the isolbox's anode
+E3      a cell with no device below it keeps its well    not built: a ring in a cell of its   open,
+        nets; every stop is a deck error with its place  own gives one well-tie finding       plan:finding:E3
+        in um
+E4      a gate drawn only of filler is fill, counted     not built: the generated chip with   open,
+        and not extracted                                fill gates; a fill gate in a VDDH    plan:finding:E4
+                                                         NWell gives no lv-exposure finding
+E5      an internal error exits 3 with its traceback     not built: a patched deck that       open,
+        in the report                                    raises inside a check exits 3        plan:finding:E5
+E6      the kit's BJTs derived as its LVS derives them;  not built: a pnpMPA bandgap and a    open,
+        an emitter is never a P+ junction; an NWell      schottky_nbl1 on a signal are clean  plan:finding:E6
+        that is a terminal of another device needs no
+        tie
+E7      the kit's metal resistor marks read as plain     not built: the E1 block in an        open,
+        metal                                            isolbox is clean                     plan:finding:E7
+E8      the generated chip carries what real chips       bench-deck, at most 0.07 of the      open,
+        carry and is held to 0.07 of the kit's DRC       kit's DRC: 0.0937 at commit 7539e37  plan:finding:E8
+                                                         (doc/domains.rst)
+E9      a stop about a shape names its place in um, a    not built: the L2 cases' messages    open,
+        stop about something absent names the cell and                                        plan:finding:E9
+        the label or device kind
+======= ================================================ ==================================== ==========
+
+Findings on the Release 2 circuits
+----------------------------------
+
+======= ================================================ ==================================== ==========
+Finding Handled by                                       Shown by                             State
+======= ================================================ ==================================== ==========
+W1      A's complement starts the Wilson mirror and A    not built: signoff's logic check on  open,
+        drives the discharge device, so X = A            the cell                             plan:cell:iface_lsupwm_1
+W2      a keeper and a reset on the Wilson mirror, and   not built: the locked rows           open,
+        rows on its current at rest and after each edge  lsupwm_1_static_vddh and             plan:cell:iface_lsupwm_1
+                                                         lsupwm_1_rest_vddh
+W3      the select-signal shifter makes a VDDH-swing     not built: the locked lssel_1 rows   open,
+        select pair of its own                                                                plan:cell:iface_lssel_1
+W4      one definition of power_down_function, in the    not built: the views deck on a       open,
+        Liberty writer and the views deck                shifter and on the isolation cells   plan:deck:views
 ======= ================================================ ==================================== ==========
 
 Cases of the second review
@@ -230,7 +289,10 @@ Case    What held, and the fix                           Shown by               
         flags a conflict                                 slice pin is flagged); domains: the
                                                          routed block's inputs take VDDL from
                                                          iface_lsup_1's A
-4       the isolation cells need their Liberty           views deck, isolation cells          open,
-        attributes and dont_use                                                               plan:cell:iface_isolo_1,
-                                                                                              plan:deck:views
+4       the isolation cells need their Liberty           pytest, test_char_writer (the        written;
+        attributes and dont_use. The Liberty writer      attributes on iface_isolo_1 alone,   views deck
+        marks iface_isolo_1 as an isolation cell with    from the writer and in the           open,
+        A as its data pin and ISO as its enable, and     committed Liberty of every corner);  plan:deck:views
+        dont_use; the views deck's check of them is      signoff, liberty
+        Release 2
 ======= ================================================ ==================================== ==========

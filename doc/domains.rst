@@ -297,7 +297,7 @@ core                 56 rows of the kit's standard cells, read from the kit's GD
                      wires), and VDD and VSS straps on Metal2 reach every rail.
 slice rows           a 2 by 16 array of rows, each of 40 iface_lsup_1 with their
                      ends and taps
-routed blocks        a 3 by 4 array of iface_routed, as many columns as fit
+routed blocks        a 2 by 4 array of iface_routed, as many columns as fit
                      480 um
 pads                 48 pads on the edges, each the kit's diodevdd_2kv in an N+
                      guard ring tied to the pad's iovdd
@@ -309,35 +309,46 @@ planted findings     a lone sg13g2_inv_1 on iovdd, which gives two lv exposure
                      gives one well tie finding
 ==================== ==========================================================
 
-iface_chip is 1.4 mm on a side and holds 21,186 cells: the kit's standard cells,
-1,568 level shifters, and the ends, taps and fillers of the slices.
-iface_chip_quarter is the same chip on a quarter of the area, with 4,948 cells and
-a 1 by 2 array of iface_routed. Both give exactly the three planted findings.
+iface_chip is 1.4 mm on a side and holds 20,714 cells: the kit's standard cells,
+1,472 level shifters, the routed blocks' isolation slices, and the ends, taps and
+fillers of the slices. iface_chip_quarter is the same chip on a quarter of the area,
+with 5,166 cells and a 1 by 2 array of iface_routed. Both give exactly the three
+planted findings.
 
 The tables give whole-process figures from farm-bench: the median of five runs of
 each command after one warm-up, the deck and the kit's DRC taken in turn on one
 core of a machine of 8, one thread each. The deck and the chip are those of commit
-b39a6f3, and the commands are the ones that ``make bench-deck`` runs.
+7539e37, and the commands are the ones that ``make bench-deck`` runs.
 
 ==================== ========== ============ ============ ==============
 Layout               Deck, s    Kit DRC, s   Deck peak,   Kit DRC peak,
                                              MB           MB
 ==================== ========== ============ ============ ==============
-iface_chip           7.89       82.7         524          893
-iface_chip_quarter   2.35       21.0         200          518
+iface_chip           8.73       94.4         523          868
+iface_chip_quarter   2.60       26.5         200          513
 ==================== ========== ============ ============ ==============
 
-=========================================== =========== ========
-Figure                                      Limit       Result
-=========================================== =========== ========
-deck over kit DRC on iface_chip             at most 0.1 0.0939
-deck over kit DRC on iface_chip_quarter     none        0.1112
-deck on iface_chip over iface_chip_quarter  at most 4.5 3.36
-=========================================== =========== ========
+=========================================== ============ ========= ========
+Figure                                      Limit        Result    State
+=========================================== ============ ========= ========
+deck over kit DRC on iface_chip             at most 0.07 0.0937    not met
+deck over kit DRC on iface_chip_quarter     none         0.0975
+deck on iface_chip over iface_chip_quarter  at most 4.5  3.36      met
+=========================================== ============ ========= ========
 
 Each ratio to the kit DRC is the median of the five ratios of one deck run to the
-kit run beside it. On iface_chip the kit's DRC took from 78.7 s to 86.6 s, and the
-five ratios ran from 0.091 to 0.106. Before the deck
+kit run beside it. On iface_chip the kit's DRC took from 86.1 s to 112.9 s, and the
+five ratios ran from 0.077 to 0.099. ``make bench-deck`` at the same commit gave
+0.105 as the median of its three runs, so the figure moves by a tenth with the
+machine's load.
+
+The plan holds the generated chip to 0.07, because a real shuttle chip ran slower
+against the kit's DRC than this one does (design review E8). The chip does not yet
+carry the fill gates, isolation boxes and many-finger hv power devices that the plan
+asks of it, and the deck does not yet take fill gates as fill. Until both are built,
+the figure stays in signoff/pending as plan:finding:E8.
+
+Before the deck
 kept the hierarchy, it extracted a flat copy. On iface_chip that deck, of commit
 6c1e02b, took 142 s and 1,024 MB beside a kit DRC of 99.5 s, a ratio of 1.42, each
 the median of three runs taken the same way.

@@ -65,14 +65,14 @@ block lays one slice per bit on a fixed pitch.
 Item             Value
 ================ ==============================================================
 Bit pitch P      10 sites, 4.80 um, the width of ``iface_lsup_1``, the widest
-                 Release 1 function slice so far
-Shared by        ``iface_lsup_1``, ``iface_lsup_2`` and ``iface_lsdn_1``, and
-                 ``iface_isolo_1`` once it is drawn
+                 Release 1 function slice
+Shared by        ``iface_lsup_1``, ``iface_lsup_2``, ``iface_lsdn_1`` and
+                 ``iface_isolo_1``
 ================ ==============================================================
 
 The width and area come from signoff's figures ``iface_lsup_1.area_um2``,
-``iface_lsup_2.area_um2`` and ``iface_lsdn_1.area_um2`` (run:
-``signoff run signoff/iface.toml``), 54.43 um2 each.
+``iface_lsup_2.area_um2``, ``iface_lsdn_1.area_um2`` and ``iface_isolo_1.area_um2``
+(run: ``signoff run signoff/iface.toml``), 54.43 um2 each.
 
 ``iface_lsup_1`` reaches this width by sharing diffusion. Its three hv NMOS, whose
 sources are on VSS, form one chain of five gates. MPO and MP1 share their VDDH
@@ -83,6 +83,12 @@ with an output inverter twice as wide.
 ``iface_lsdn_1`` puts its hv PMOS, which runs from VDDL, under an island in the VDDL
 band at the left, and its lv inverter at the right. Y, the hv inverter's output, runs
 up a Metal2 track and crosses the well gap on Metal1.
+
+``iface_isolo_1`` has hv devices alone and leaves the lv bands empty. Its NMOS and
+PMOS rows each hold a chain of three gates (ISO, ISOB and A) from the left edge and
+the output inverter against the right edge, so that each gate meets its partner
+straight across the channel. ISOB and X cross the channel on Metal1, and ISOB and N
+reach their gates on Metal1 straps in the upper half of the channel.
 
 Pins and ports
 --------------

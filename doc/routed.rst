@@ -2,7 +2,8 @@ Routed block
 ============
 
 The routed block shows the slices working in a real block. It places eight bits of
-every row cell that has signal pins in mirrored rows of ``iface_site``, ties every
+every row cell that has signal pins in mirrored rows of ``iface_site``, holds each
+up-shifter's output behind an isolation slice, ties every
 row with its own end and tap slices, fills every gap, and routes the signals with
 OpenROAD. signoff's routed check then runs the kit's maximal DRC deck and LVS on its
 GDS, with every transistor's body compared to the supply that the block gives it.
@@ -27,6 +28,11 @@ Netlist             ``iface_audit.crossing`` writes ``iface_routed``: for each
                     instances and one 8-bit bus for each pin, named as the cell
                     less its ``iface_`` prefix (``lsup_1_A[7:0]``). A new cell
                     joins the block without a change to the flow.
+Isolation           flow/routed/crossing.toml names the bits whose
+                    ``iface_lsup_1`` output drives an ``iface_isolo_1``, every
+                    bit in the committed block. The isolation slice's X takes
+                    the bit of ``lsup_1_X``, and all of them share the block's
+                    one ``ISO`` port. The isolation cell gets no bus of its own.
 Rows                a fixed count of rows, mirrored every other one, so that
                     neighbouring rows share VSS and VDDL. Their length gives the
                     logic slices the share of each row set by ``utilisation``.
@@ -36,7 +42,7 @@ Tap slices          ``iface_tap`` in every row, so that no two consecutive tie
                     slices lie more than 28 um apart, centre to centre
 Logic slices        block pins placed first, then global and detailed placement
                     with one site of padding beside each slice, and the pins
-                    placed again by the slices. Every net joins one slice to one
+                    placed again by the slices. Most nets join one slice to one
                     pin, so the placer has no pull on a slice until its pin is
                     placed.
 Fill                ``iface_fill_4``, ``iface_fill_2`` and ``iface_fill_1`` in
@@ -84,30 +90,31 @@ up to 28.00 um                 none
 Results
 -------
 
-Run ``make routed`` on the four-row block:
+Run ``make routed`` on the four-row block, here at commit 7539e37:
 
 =========================== ===================================================
 Figure                      Value
 =========================== ===================================================
-Block                       126.72 by 45.36 um, 4 rows of 264 sites
-Instances                   265: 8 each of ``iface_lsup_1``, ``iface_lsup_2``
-                            and ``iface_lsdn_1``, 8 ``iface_end``, 16
-                            ``iface_tap``, 162 ``iface_fill_4``, 17
-                            ``iface_fill_2``, 38 ``iface_fill_1``
+Block                       166.56 by 45.36 um, 4 rows of 347 sites
+Instances                   342: 8 each of ``iface_lsup_1``, ``iface_lsup_2``,
+                            ``iface_lsdn_1`` and ``iface_isolo_1``, 8
+                            ``iface_end``, 20 ``iface_tap``, 218
+                            ``iface_fill_4``, 24 ``iface_fill_2``, 40
+                            ``iface_fill_1``
 Detailed routing            no DRC marker and no unrouted net
-Wall time                   3.5 s (median of 5 runs by farm-bench, ``make
+Wall time                   4.4 s (median of 5 runs by farm-bench, ``make
                             routed`` after ``make audit``, 8 cores)
 =========================== ===================================================
 
 Run ``signoff run signoff/iface.toml --only routed``: the block's GDS passes the
-kit's DRC deck with its extra rules (LU.a included) and LVS with 160 devices, each
+kit's DRC deck with its extra rules (LU.a included) and LVS with 224 devices, each
 body on its supply.
 
 ``make routed`` ends with the domains deck on the block's GDS (doc/domains.rst). It
 finds nothing: the ``lsup_1_A`` and ``lsup_2_A`` inputs take VDDL and the
-``lsdn_1_A`` inputs take VDDH from the slice pins that they feed, each well is tied
-to one supply that no P+ region inside it exceeds, and the 48 lv devices reach no
-VDDH.
+``lsdn_1_A`` inputs and ``ISO`` take VDDH from the slice pins that they feed, each
+well is tied to one supply that no P+ region inside it exceeds, and the 48 lv devices
+reach no VDDH.
 
 Outputs
 -------

@@ -12,7 +12,8 @@ from .kit import KIT, KitError, kit_root
 FULL, QUARTER = "iface_chip", "iface_chip_quarter"
 
 # Figures of the deck at chip scale
-DECK_OVER_KIT_MOST = 0.1
+# Hold the generated chip to 0.07 of the kit's DRC, since a real chip ran slower per step than this one.
+DECK_OVER_KIT_MOST = 0.07
 FULL_OVER_QUARTER_MOST = 4.5
 
 WALL = re.compile(r"Elapsed \(wall clock\) time \(h:mm:ss or m:ss\): (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)")

@@ -43,14 +43,14 @@ def results(deck_full, kit_full, deck_quarter):
 
 
 def test_figures_just_within_their_limits_are_met():
-    lines = bench.table(results(10.0, 100.0, 10.0 / 4.5))
+    lines = bench.table(results(7.0, 100.0, 7.0 / 4.5))
     assert lines[-2].endswith(": met") and lines[-1].endswith(": met")
 
 
 def test_figures_just_past_their_limits_are_not_met():
-    lines = bench.table(results(10.01, 100.0, 10.01 / 4.51))
+    lines = bench.table(results(7.01, 100.0, 7.01 / 4.51))
     print("\n".join(lines))
-    assert lines[-2].endswith("at most 0.1: not met")
+    assert lines[-2].endswith("at most 0.07: not met")
     assert lines[-1].endswith("at most 4.5: not met")
 
 

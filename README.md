@@ -9,11 +9,11 @@ iface-audit holds extra KLayout QA decks for dual-supply cells on IHP SG13G2 (1.
 | iface_audit/slices/ | slice drawings that more than one cell shares, such as the DCVSL up-shifter of iface_lsup_1 and iface_lsup_2 |
 | cells/NAME/ | each cell's schematic, layout generator and Verilog |
 | cells/domains.toml | the supplies, kind and pin domains of every cell, for the domains deck |
-| char/ | the characterisation: the simulate step, the Liberty writer, the Verilog model writer, the lowest-VDDL search and the datasheet bench (doc/datasheet.rst) |
+| char/ | the characterisation: the simulate step, the Liberty writer, the Verilog model writer, the lowest-VDDL search, the datasheet bench, and the power and isolation states (doc/datasheet.rst) |
 | char/benches/ | ngspice benches of signoff's spec rows |
 | lef/ | committed LEF abstracts and the site |
 | lib/ | committed Liberty, one file a corner |
-| flow/routed/ | the OpenROAD flow of the routed block |
+| flow/routed/ | the OpenROAD flow of the routed block and its crossing description |
 | signoff/ | configuration, locked specification and the pending list |
 | tests/ | pytest tests, case generators in tests/cases/, planted faults in tests/faults/ |
 | doc/ | frame, domains deck, routed block, datasheet and characterisation, design review |
@@ -36,7 +36,7 @@ Every script sets `PDK=ihp-sg13g2` itself, whatever your environment says.
 |---|---|
 | `make audit` | builds every cell from source, writes its LEF abstract, checks it against the slice frame and runs the domains deck on it (doc/domains.rst) |
 | `make routed` | places and routes a block of every row cell with OpenROAD, streams its GDS (doc/routed.rst) and runs the domains deck on it |
-| `make char` | extracts the cells, simulates them at every corner, writes Liberty to build/lib/ and the Verilog models, and runs the datasheet bench (doc/datasheet.rst) |
+| `make char` | extracts the cells, simulates them at every corner, writes Liberty to build/lib/ and the Verilog models, and runs the datasheet bench and the power and isolation states (doc/datasheet.rst) |
 | `make test` | `make audit`, `make routed`, `make char`, the pytest tests and `signoff run signoff/iface.toml` |
 | `make bench-deck` | writes a chip-sized layout and times the domains deck beside the kit's DRC on it and on a quarter of it (doc/domains.rst). A benchmark of about ten minutes, not a test. |
 
