@@ -126,6 +126,16 @@ def end_track_from():
     return end_strap_x() - END_STRAP_WIDTH / 2
 
 
+def function_slice(layout, name, width):
+    # Create a slice without ties, with both wells, the ThickGateOx band, the supplies and the well ports
+    cell = new_cell(layout, name, width)
+    wells(cell, width)
+    thick_oxide(cell, width)
+    supplies(cell, width)
+    well_ports(cell, width)
+    return cell
+
+
 def signal_pin(cell, name, index, y1, y2, text_y=None):
     # Draw a Metal2 pin on a vertical track
     half = rule("Mn_a") / 2

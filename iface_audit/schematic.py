@@ -64,3 +64,8 @@ def transistors(path, subckt):
     if not devices:
         raise SchematicError(f"{path} has no devices in subcircuit {subckt}")
     return devices
+
+
+def gates(devices, *names):
+    # Give the (length, finger width) of every gate of the named devices, in order
+    return [(devices[name].l, devices[name].finger) for name in names for _ in range(devices[name].ng)]

@@ -8,7 +8,7 @@ from iface_audit.pcells import poly_contact, via1
 from iface_audit.pcells.mos import chain, chain_length
 from iface_audit.pcells.shapes import draw
 from iface_audit.pcells.wires import PAD_HALF, STRIP, VIA_REACH, hline, poly_bar, to_supply, via_pad, vline
-from iface_audit.schematic import transistors
+from iface_audit.schematic import gates, transistors
 
 NAME = "iface_isolo_1"
 SCHEMATIC = Path(__file__).with_name(f"{NAME}.spice")
@@ -33,24 +33,17 @@ HIGH = LOW + INPUT_REACH + rule("M1_b") + STRIP / 2
 def build(layout):
     devices = transistors(SCHEMATIC, NAME)
 
-    def gates(*names):
-        return [(devices[name].l, devices[name].finger) for name in names for _ in range(devices[name].ng)]
-
     width = SITES * frame.SITE
-    cell = frame.new_cell(layout, NAME, width)
-    frame.wells(cell, width)
-    frame.thick_oxide(cell, width)
-    frame.supplies(cell, width)
-    frame.well_ports(cell, width)
+    cell = frame.function_slice(layout, NAME, width)
 
     # hv rows: enable inverter and NAND on the left, output inverter against the right edge
     # NMOS columns ISOB, VSS, M, N and VSS, X; PMOS columns ISOB, VDDH, N, VDDH and VDDH, X
-    n_logic = chain(cell, "sg13_hv_nmos", SIDE, N_TOP, gates("MNE", "MNB", "MNA"), top=True)
-    p_logic = chain(cell, "sg13_hv_pmos", SIDE, P_BOTTOM, gates("MPE", "MPB", "MPA"))
-    n_out_x = width - SIDE - chain_length(gates("MNO"))
-    p_out_x = width - SIDE - chain_length(gates("MPO"))
-    n_out = chain(cell, "sg13_hv_nmos", n_out_x, N_TOP, gates("MNO"), top=True)
-    p_out = chain(cell, "sg13_hv_pmos", p_out_x, P_BOTTOM, gates("MPO"))
+    n_logic = chain(cell, "sg13_hv_nmos", SIDE, N_TOP, gates(devices, "MNE", "MNB", "MNA"), top=True)
+    p_logic = chain(cell, "sg13_hv_pmos", SIDE, P_BOTTOM, gates(devices, "MPE", "MPB", "MPA"))
+    n_out_x = width - SIDE - chain_length(gates(devices, "MNO"))
+    p_out_x = width - SIDE - chain_length(gates(devices, "MPO"))
+    n_out = chain(cell, "sg13_hv_nmos", n_out_x, N_TOP, gates(devices, "MNO"), top=True)
+    p_out = chain(cell, "sg13_hv_pmos", p_out_x, P_BOTTOM, gates(devices, "MPO"))
     n_isob, n_vss, _, n_n = n_logic.columns
     p_isob, p_vddh, p_n, p_vddh_two = p_logic.columns
     n_vss_two, n_x = n_out.columns

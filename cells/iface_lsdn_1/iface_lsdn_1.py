@@ -9,7 +9,7 @@ from iface_audit.pcells.mos import chain, chain_length
 from iface_audit.pcells.shapes import draw
 from iface_audit.pcells.wires import (POLY_HALF, STRIP, VIA_REACH, drop_to_vss, hline, metal2, poly_bar, to_supply,
                                       via_pad, vline)
-from iface_audit.schematic import transistors
+from iface_audit.schematic import gates, transistors
 from iface_audit.slices.inverter import LV_PAD, lv_inverter
 
 NAME = "iface_lsdn_1"
@@ -37,27 +37,20 @@ PMOS_X = ISLAND_LEFT + rule("TGO_a")
 def build(layout):
     devices = transistors(SCHEMATIC, NAME)
 
-    def gates(name):
-        return [(devices[name].l, devices[name].finger)] * devices[name].ng
-
     width = SITES * frame.SITE
-    cell = frame.new_cell(layout, NAME, width)
-    frame.wells(cell, width)
-    frame.thick_oxide(cell, width)
-    frame.supplies(cell, width)
-    frame.well_ports(cell, width)
+    cell = frame.function_slice(layout, NAME, width)
     x_a, x_y, x_x = (frame.track_x(track) for track in (A_TRACK, Y_TRACK, X_TRACK))
 
     # hv PMOS from VDDL in the VDDL band: VDDL, Y, VDDL columns
-    pmos = chain(cell, "sg13_hv_pmos", PMOS_X, P_BOTTOM, gates("MPH"))
+    pmos = chain(cell, "sg13_hv_pmos", PMOS_X, P_BOTTOM, gates(devices, "MPH"))
     draw(cell, "ThickGateOx", ISLAND_LEFT, frame.VDDL_ISLAND[0], pmos.x2 + rule("TGO_a"), frame.VDDL_ISLAND[1])
     p_left, p_y, p_right = pmos.columns
     for column in (p_left, p_right):
         to_supply(cell, column, frame.VDDL_RAIL[0])
 
     # hv NMOS to VSS with its drain column on the Y track
-    nmos_x = x_y + rule("Cnt_a") / 2 + rule("Cnt_c") - chain_length(gates("MNH"))
-    nmos = chain(cell, "sg13_hv_nmos", nmos_x, N_BOTTOM, gates("MNH"))
+    nmos_x = x_y + rule("Cnt_a") / 2 + rule("Cnt_c") - chain_length(gates(devices, "MNH"))
+    nmos = chain(cell, "sg13_hv_nmos", nmos_x, N_BOTTOM, gates(devices, "MNH"))
     n_vss, n_y = nmos.columns
     to_supply(cell, n_vss, 0.0)
 
@@ -72,7 +65,7 @@ def build(layout):
 
     # lv inverter on VDDL, its drain column on the X track
     lv_x = x_x - rule("Cnt_a") / 2 - rule("Cnt_c")
-    lv_n, lv_p = lv_inverter(cell, lv_x, gates("MNX"), gates("MPX"), LV_CONTACT_X, drain=0)
+    lv_n, lv_p = lv_inverter(cell, lv_x, gates(devices, "MNX"), gates(devices, "MPX"), LV_CONTACT_X, drain=0)
 
     # Join the pSD of both PMOS, which would otherwise sit closer than pSD.b
     side = rule("pSD_c")

@@ -9,7 +9,7 @@ from ..pcells.mos import chain, chain_length
 from ..pcells.shapes import draw
 from ..pcells.wires import (PAD_HALF, POLY_HALF, STRIP, VIA_REACH, drop_to_vss, hline, metal2, nearest_track, poly_bar,
                             to_supply, via_pad, vline)
-from ..schematic import transistors
+from ..schematic import gates, transistors
 from .inverter import LV_PAD, lv_inverter
 
 N_TOP, P_BOTTOM = frame.HV_NMOS_BAND[1], frame.HV_PMOS_BAND[0]
@@ -30,24 +30,17 @@ def build(layout, name, schematic):
     # Draw a DCVSL slice whose devices and sizes come from its schematic
     devices = transistors(schematic, name)
 
-    def gates(*names):
-        return [(devices[name].l, devices[name].finger) for name in names for _ in range(devices[name].ng)]
-
     # Width set by the hv NMOS chain: X, VSS, NB, VSS, N, VSS columns
-    n_gates = gates("MNO", "MN1", "MN2")
+    n_gates = gates(devices, "MNO", "MN1", "MN2")
     width = math.ceil((2 * NMOS_SIDE + chain_length(n_gates)) / frame.SITE - 1e-6) * frame.SITE
 
-    cell = frame.new_cell(layout, name, width)
-    frame.wells(cell, width)
-    frame.thick_oxide(cell, width)
-    frame.supplies(cell, width)
-    frame.well_ports(cell, width)
+    cell = frame.function_slice(layout, name, width)
 
     # hv rows: NMOS chain against the channel, PMOS pair on the left and MP2 against the right edge
     nmos = chain(cell, "sg13_hv_nmos", NMOS_SIDE, N_TOP, n_gates, top=True)
-    pair = chain(cell, "sg13_hv_pmos", PMOS_SIDE, P_BOTTOM, gates("MPO", "MP1"))
-    mp2_x = width - PMOS_SIDE - chain_length(gates("MP2"))
-    mp2 = chain(cell, "sg13_hv_pmos", mp2_x, P_BOTTOM, gates("MP2"))
+    pair = chain(cell, "sg13_hv_pmos", PMOS_SIDE, P_BOTTOM, gates(devices, "MPO", "MP1"))
+    mp2_x = width - PMOS_SIDE - chain_length(gates(devices, "MP2"))
+    mp2 = chain(cell, "sg13_hv_pmos", mp2_x, P_BOTTOM, gates(devices, "MP2"))
     x_column, vss_one, nb_column, vss_two, n_column, vss_three = nmos.columns
     mno, mn1_a, mn1_b, mn2_a, mn2_b = nmos.gates
     p_x, p_vddh, p_nb = pair.columns
@@ -98,8 +91,8 @@ def build(layout, name, schematic):
     via_pad(cell, x_ab, ab_bar)
 
     # Input inverter on VDDL over MN2, its drain column on the AB track
-    x_lv = x_ab + rule("Cnt_a") / 2 + rule("Cnt_c") - chain_length(gates("MNI"))
-    lv_n, _ = lv_inverter(cell, x_lv, gates("MNI"), gates("MPI"), x_a, drain=1)
+    x_lv = x_ab + rule("Cnt_a") / 2 + rule("Cnt_c") - chain_length(gates(devices, "MNI"))
+    lv_n, _ = lv_inverter(cell, x_lv, gates(devices, "MNI"), gates(devices, "MPI"), x_a, drain=1)
     via_pad(cell, x_a, LV_PAD)
     lv_middle = (lv_n.y1 + lv_n.y2) / 2
     via1(cell, x_ab, lv_middle, metal1_horizontal=False)
