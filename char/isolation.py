@@ -67,7 +67,6 @@ def floating_deck(cell, corner, header, name="floating.txt"):
 def copy_lines(cell, shifter, corner, history):
     # One shifter driving one isolation cell, on sources of their own; VDDL and the shifter's driver go down
     high, low = volts("VDDH", corner), volts("VDDL", corner)
-    set_at, _, _ = powerstates.times()
     lines = [f"* {HISTORY_LABELS[history]}",
              powerstates.supply_source(f"vddh_{history}", f"vddh_{history}", high, True, False),
              powerstates.supply_source(f"vddh_cell_{history}", f"vddh_cell_{history}", high, True, False),
@@ -86,7 +85,8 @@ def copy_lines(cell, shifter, corner, history):
 
     # The shifter on the live VDDH, the isolation cell on a VDDH source of its own
     shared = {"VSS": "0", "VDDL": f"vddl_{history}"}
-    shifter_nets = {**shared, "VDDH": f"vddh_{history}", "A": f"a_{history}", "X": f"raw_{history}"}
+    shifter_nets = {**shared, "VDDH": f"vddh_{history}", next(iter(shifter.inputs)): f"a_{history}",
+                    next(iter(shifter.outputs)): f"raw_{history}"}
     data, enable = cell.isolation["data"], cell.isolation["enable"]
     cell_nets = {**shared, "VDDH": f"vddh_cell_{history}", data: f"raw_{history}", enable: f"iso_{history}",
                  next(iter(cell.outputs)): f"x_{history}"}
