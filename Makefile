@@ -15,6 +15,7 @@ CONFIG := signoff/iface.toml
 DOMAINS := cells/domains.toml
 ROUTED := build/routed
 BENCH := build/bench
+BUS := iface_bus8
 OPENROAD := openroad -exit -no_init -threads 1
 
 # Run one step of the routed flow, keeping its whole log and printing its steps and errors
@@ -30,7 +31,7 @@ define domains_deck
 	if [ -n "$$failed" ]; then echo "domains deck failed on:$$failed"; exit 1; fi
 endef
 
-.PHONY: all audit test cell gds lef frame domains routed bench-deck extract char lib verilog datasheet powerstates isolation pytest signoff venv clean
+.PHONY: all audit test cell gds lef frame domains bus routed bench-deck extract char lib verilog datasheet powerstates isolation pytest signoff venv clean
 
 all: audit
 
@@ -53,7 +54,13 @@ frame: gds
 domains: gds
 	$(call domains_deck,$(CELLS))
 
-audit: gds lef frame domains
+# Assemble the bus block, run the domains deck on it, then write its LEF
+bus: gds
+	$(PYTHON) -m iface_audit.assemble cells/$(BUS)/$(BUS).toml
+	$(PYTHON) -m iface_audit.decks.domains build/gds/$(BUS).gds $(BUS) --domains build/bus/domains.toml
+	$(PYTHON) -m iface_audit.assemble cells/$(BUS)/$(BUS).toml --abstract build/lef
+
+audit: gds lef frame domains bus
 
 cell: venv
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME"; exit 2; }

@@ -26,8 +26,10 @@ class LibertyError(Exception):
 
 
 def library_cells(config=CONFIG):
-    # Cells of the library, in the sign-off configuration's order
-    return tomllib.loads(Path(config).read_text())["library"]["cells"]
+    # Row cells of the library, in the sign-off configuration's order; a block (row = false) has no Liberty
+    settings = tomllib.loads(Path(config).read_text())
+    blocks = {entry.get("name") for entry in settings.get("cell", []) if entry.get("row", True) is False}
+    return [name for name in settings["library"]["cells"] if name not in blocks]
 
 
 def lef_area(path, name):

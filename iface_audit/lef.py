@@ -68,23 +68,23 @@ def _direction(name, info):
     raise AbstractError(f"label {name} is neither a supply nor a pin of the cell table")
 
 
-def abstract(gds, name):
+def _read(gds, name):
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(name)
     if cell is None:
         raise AbstractError(f"{gds} has no cell {name}")
-    info = cell_info(name)
-    dbu = layout.dbu
     boundary = region(layout, cell, "prBoundary.boundary").bbox()
     if boundary.empty():
         raise AbstractError(f"{name} has no prBoundary")
-    width = boundary.width() * dbu
-    sites = frame.check_width(width)
+    return layout, cell, boundary
 
-    known = set(SUPPLY_USE) | set(info.signals)
+
+def _ports(layout, cell, directions, shape_abutment):
+    # Give the pins in the order of directions, then the obstruction of all other metal
+    name = cell.name
     for metal in METALS:
-        unknown = sorted({text for text, _, _ in texts(layout, cell, f"{metal}.text")} - known)
+        unknown = sorted({text for text, _, _ in texts(layout, cell, f"{metal}.text")} - set(directions))
         if unknown:
             raise AbstractError(f"{name} has labels {', '.join(unknown)} on {metal} that are neither supplies nor pins")
 
@@ -92,9 +92,41 @@ def abstract(gds, name):
     shorted = [pin for pin in pins if "," in pin]
     if shorted:
         raise AbstractError(f"{name} joins labels on one net: {', '.join(shorted)}")
-    missing = [pin for pin in list(SUPPLY_USE) + list(info.signals) if pin not in pins]
+    missing = [pin for pin in directions if pin not in pins]
     if missing:
         raise AbstractError(f"{name} has no metal label for {', '.join(missing)}")
+
+    lines = []
+    covered = {metal: db.Region() for metal in METALS}
+    for pin, (direction, use) in directions.items():
+        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use != "SIGNAL" and shape_abutment:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for metal in METALS:
+            shapes = pins[pin][metal]
+            if shapes.is_empty():
+                continue
+            covered[metal] += shapes
+            lines.append(f"      LAYER {metal} ;")
+            lines += [f"        RECT {rect} ;" for rect in _rects(shapes, layout.dbu)]
+        lines += ["    END", f"  END {pin}"]
+
+    obstruction = []
+    for metal in METALS:
+        rest = region(layout, cell, metal) - covered[metal]
+        if not rest.is_empty():
+            obstruction.append(f"    LAYER {metal} ;")
+            obstruction += [f"      RECT {rect} ;" for rect in _rects(rest, layout.dbu)]
+    return lines, obstruction
+
+
+def abstract(gds, name):
+    layout, cell, boundary = _read(gds, name)
+    info = cell_info(name)
+    sites = frame.check_width(boundary.width() * layout.dbu)
+    order = sorted(set(SUPPLY_USE) | set(info.signals), key=lambda item: (item not in info.signals, item))
+    pins, obstruction = _ports(layout, cell, {pin: _direction(pin, info) for pin in order}, shape_abutment=True)
 
     lines = [
         f"MACRO {name}",
@@ -104,22 +136,8 @@ def abstract(gds, name):
         f"  SIZE {sites * frame.SITE:g} BY {frame.HEIGHT:g} ;",
         "  SYMMETRY X Y ;",
         "  SITE iface_site ;",
+        *pins,
     ]
-    covered = {metal: db.Region() for metal in METALS}
-    for pin in sorted(pins, key=lambda item: (item not in info.signals, item)):
-        direction, use = _direction(pin, info)
-        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if use != "SIGNAL":
-            lines.append("    SHAPE ABUTMENT ;")
-        lines.append("    PORT")
-        for metal in METALS:
-            shapes = pins[pin][metal]
-            if shapes.is_empty():
-                continue
-            covered[metal] += shapes
-            lines.append(f"      LAYER {metal} ;")
-            lines += [f"        RECT {rect} ;" for rect in _rects(shapes, dbu)]
-        lines += ["    END", f"  END {pin}"]
 
     # Give the well and substrate ports as pins without metal, so that the level above can tie them
     if info.well_ports:
@@ -130,12 +148,27 @@ def abstract(gds, name):
         for port, use in WELL_USE.items():
             lines += [f"  PIN {port}", "    DIRECTION INOUT ;", f"    USE {use} ;", f"  END {port}"]
 
-    obstruction = []
-    for metal in METALS:
-        rest = region(layout, cell, metal) - covered[metal]
-        if not rest.is_empty():
-            obstruction.append(f"    LAYER {metal} ;")
-            obstruction += [f"      RECT {rect} ;" for rect in _rects(rest, dbu)]
+    if obstruction:
+        lines += ["  OBS", *obstruction, "  END"]
+    lines.append(f"END {name}")
+    return "\n".join(lines) + "\n"
+
+
+def block_abstract(gds, name, directions):
+    # Write a block's abstract; directions give each pin's (DIRECTION, USE) in the order wanted
+    layout, cell, boundary = _read(gds, name)
+    if boundary.left != 0 or boundary.bottom != 0:
+        raise AbstractError(f"{name} has its prBoundary at {boundary}, not at the origin")
+    pins, obstruction = _ports(layout, cell, directions, shape_abutment=False)
+    lines = [
+        f"MACRO {name}",
+        "  CLASS BLOCK ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {boundary.width() * layout.dbu:g} BY {boundary.height() * layout.dbu:g} ;",
+        "  SYMMETRY X Y ;",
+        *pins,
+    ]
     if obstruction:
         lines += ["  OBS", *obstruction, "  END"]
     lines.append(f"END {name}")

@@ -11,13 +11,13 @@ from iface_audit.kit import kit_root
 FRONT_END = ["no_beol=true", "no_offgrid=true", "no_angle=true", "no_pin=true", "no_forbidden=true"]
 
 
-def run(gds, top, work):
-    # Run the kit's main deck on the front-end layers and count each rule's markers
+def run(gds, top, work, front_end=True):
+    # Run the kit's main deck, on the front-end layers alone unless asked, and count each rule's markers
     deck = kit_root() / "libs.tech" / "klayout" / "tech" / "drc" / "ihp-sg13g2.drc"
     report = Path(work) / f"{top}.lyrdb"
     command = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"topcell={top}",
                "-rd", f"report={report}", "-rd", "run_mode=deep", "-rd", "threads=1"]
-    for option in FRONT_END:
+    for option in FRONT_END if front_end else ():
         command += ["-rd", option]
     result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=600,
                             env={**os.environ, "PDK": "ihp-sg13g2"})

@@ -313,3 +313,9 @@ def test_a_wrong_isolation_entry_fails(tmp_path, entry, message):
     path.write_text(f'[cells.iface_isolo_1]\nfunction = {{X = "A&!ISO"}}\nisolation = {entry}\n')
     with pytest.raises(cells.CellError, match=message):
         cells.load("iface_isolo_1", cells_file=path, netlist=ROOT / "cells" / "iface_isolo_1" / "iface_isolo_1.spice")
+
+
+def test_library_cells_leave_out_blocks(tmp_path):
+    config = tmp_path / "iface.toml"
+    config.write_text('[library]\ncells = ["iface_lsup_1", "iface_bus8"]\n[[cell]]\nname = "iface_bus8"\nrow = false\n')
+    assert liberty.library_cells(config) == ["iface_lsup_1"]
