@@ -365,6 +365,43 @@ inverter conducts. iface_lsup_1 then draws 69.0 uA from VDDH at the fast corner 
 cell holds X at 0 V through it. Set the shifters' inputs low before VDDL goes off,
 or budget that current for each isolated bit.
 
+Bus block
+---------
+
+iface_bus8 (doc/bus.rst) puts eight bits in one block: six up-shifted bits, each
+behind an isolation slice, and two down-shifted bits, with the end, tap and fill
+slices of its two rows. Its area is the size of its LEF, so a bit's share counts the
+isolation, the taps and the ends. A bit of the block sits beside sg13g2_LevelUp's box,
+which holds the kit's up-shifter alone.
+
+================ ============ ==============
+Item             iface_bus8   sg13g2_LevelUp
+================ ============ ==============
+Size (um)        45.60 by     box, see above
+                 22.68
+Area (um2)       1034.21      95.19
+Bits             8            1
+Area a bit (um2) 129.28       95.19
+================ ============ ==============
+
+Run: ``make bus`` at commit 1a5de5e, area from ``lef/iface_bus8.lef``.
+
+The domains deck checks the block in a small share of the time that the kit's DRC
+deck takes on it. The figures are whole-process times, the median of five runs of
+each command after one warm-up, the two taken in turn, one thread each, on a
+machine of 8 cores. The ratio is the median of the five pairs.
+
+============ ============ ============ =======
+Layout       Deck (s)     Kit DRC (s)  Ratio
+============ ============ ============ =======
+iface_bus8   0.39         9.27         0.047
+============ ============ ============ =======
+
+Run: ``make bus`` at commit 1a5de5e, then the deck
+(``python -m iface_audit.decks.domains build/gds/iface_bus8.gds iface_bus8 --domains
+build/bus/domains.toml``) and the kit's deck (``ihp-sg13g2.drc`` with
+``run_mode=deep`` and ``threads=1``) on that GDS.
+
 Characterisation
 ----------------
 

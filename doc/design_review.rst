@@ -15,10 +15,11 @@ signoff     ``signoff run signoff/iface.toml`` (``make test`` runs it)
 pytest      ``make pytest``, the tests in tests/
 frame       ``make audit``, the frame check of every built cell
 domains     ``make audit``, the domains deck (doc/domains.rst) on every built
-            cell, and ``make routed``, the same deck on the routed block
+            cell and on iface_bus8, and ``make routed``, the same deck on the
+            routed block
 faults      signoff's faults check: each planted patch in tests/faults/ must
-            fail ``make domains``, or the check that its entry names after
-            its build
+            fail ``make domains`` or ``make bus``, or the check that its entry
+            names after its build
 char        ``make char`` (doc/datasheet.rst): the simulate step, the write
             step and the datasheet bench
 routed      ``make routed`` and signoff's routed check: the routed block's GDS in
@@ -32,8 +33,8 @@ Findings of the design review
 ======= ================================================ ==================================== ==========
 Finding Handled by                                       Shown by                             State
 ======= ================================================ ==================================== ==========
-O1      supply nets as sources, never conduits           domains: iface_lsup_1 and the        handled
-                                                         routed block clean; pytest,
+O1      supply nets as sources, never conduits           domains: iface_lsup_1, iface_bus8    handled
+                                                         and the routed block clean; pytest,
                                                          test_domains (every built cell
                                                          clean)
 O2      a ThickGateOx band with fixed y edges that       signoff, abutment of every slice     handled
@@ -43,10 +44,13 @@ O2      a ThickGateOx band with fixed y edges that       signoff, abutment of ev
                                                          of its margin fails)
 O3      end slices tie all three, taps in every row      routed: no LU.a marker, every hv     handled
         at most 28 um apart by the flow's own loop       PMOS body on VDDH in LVS; domains:
-                                                         the routed block's well tie check
-                                                         clean; pytest, test_routed (every
-                                                         row of the block keeps the pitch, a
-                                                         row 0.48 um past it gets a tap)
+                                                         the well tie check clean on the
+                                                         routed block and iface_bus8; pytest,
+                                                         test_routed (every row of the block
+                                                         keeps the pitch, a row 0.48 um past
+                                                         it gets a tap) and test_assemble (a
+                                                         bus row 0.01 um past the pitch gets
+                                                         a tap)
 O4      a well with no P+ is tied to its band's supply   pytest, test_domains (an empty       handled
                                                          VDDH band tied to VDDH passes, one
                                                          tied to VDDL is flagged); faults,
@@ -59,8 +63,10 @@ O5      the cross corner, with its own Liberty and       signoff, spec rows lsup
                                                          char, the datasheet's lowest VDDL
                                                          at the typical and cross corners
 L1      fill slices in Release 1, in every gap of the    routed: drc and lvs with VDDH one    handled
-        routed block                                     net; signoff drc and abutment of
-                                                         iface_fill_1, _2 and _4; pytest,
+        routed block and of the bus block                net; signoff drc and abutment of
+                                                         iface_fill_1, _2 and _4, and drc and
+                                                         lvs of iface_bus8, whose bits 6 and
+                                                         7 have fill above them; pytest,
                                                          test_routed (an empty site is found)
 L2      the deck fails on a missing seed                 pytest, test_domains: a supply       handled
                                                          label written VDD_H, a label on no

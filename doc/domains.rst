@@ -44,8 +44,9 @@ order GatPoly, NWell, an isolated PWell, Metal1 to TopMetal2, then the diffusion
 The report's ``steps`` line gives the time of each step of the run.
 
 ``make audit`` and ``make domains`` run the deck on every built cell with
-cells/domains.toml, and ``make cell CELL=NAME`` on one. ``make routed`` runs it on
-the routed block (doc/routed.rst describes the block).
+cells/domains.toml, and ``make cell CELL=NAME`` on one. ``make bus`` runs it on the
+bus block iface_bus8 with the entry that the assembler writes (doc/bus.rst), and
+``make routed`` on the routed block (doc/routed.rst).
 
 The domains file
 ----------------
@@ -255,9 +256,10 @@ The deck stops with code 2, and says why, on any of these:
 Results on the library
 ----------------------
 
-Every built cell and the routed block are clean. The table gives each one's
-whole-process run time beside the kit's DRC deck on the same GDS (main rules,
-default options, one thread). Each time is the median of five runs, the deck and
+Every built cell, iface_bus8 and the routed block are clean. The table gives the
+whole-process run time on the cells and the routed block beside the kit's DRC deck
+on the same GDS (main rules, default options, one thread), and doc/datasheet.rst
+gives it on iface_bus8. Each time is the median of five runs, the deck and
 the kit deck taken in turn on one machine of 8 cores.
 
 ============== =========== ============= ==========

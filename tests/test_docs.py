@@ -1,6 +1,7 @@
 # Guides against the frame
 
 import json
+import re
 
 import docutils.core
 import pytest
@@ -70,3 +71,16 @@ def test_datasheet_gives_the_last_isolation_states():
     text = (build.ROOT / "doc" / "datasheet.rst").read_text()
     assert isolation.tables(json.loads(path.read_text())) in text
     assert "Run: ``python -m char.isolation`` at commit" in text
+
+
+def test_datasheet_gives_the_bus_block_area():
+    # Compare the guide's block area with the committed LEF: 45.60 x 22.68 um over 8 bits
+    text = (build.ROOT / "doc" / "datasheet.rst").read_text()
+    lef = (build.ROOT / "lef" / "iface_bus8.lef").read_text()
+    width, height = (float(value) for value in re.search(r"SIZE (\S+) BY (\S+) ;", lef).groups())
+    area = width * height
+    print(f"iface_bus8 is {width} by {height} um, {area:.2f} um2")
+    assert area == pytest.approx(1034.208)
+    assert f"{width:.2f} by" in text and f"{height:.2f}" in text
+    assert f"Area (um2)       {area:.2f}" in text
+    assert f"Area a bit (um2) {area / 8:.2f}" in text

@@ -4,10 +4,10 @@ iface-audit holds extra KLayout QA decks for dual-supply cells on IHP SG13G2 (1.
 
 | Folder | Holds |
 |---|---|
-| iface_audit/ | the Python package: kit access, PCells, slice frame, cell builder, frame check, LEF writer, crossing netlist and stream of the routed block |
+| iface_audit/ | the Python package: kit access, PCells, slice frame, cell builder, frame check, LEF writer, bus block assembler, crossing netlist and stream of the routed block |
 | iface_audit/decks/ | the decks: the domains deck, its extraction and its domains file reader |
 | iface_audit/slices/ | slice drawings that more than one cell shares, such as the DCVSL up-shifter of iface_lsup_1 and iface_lsup_2 |
-| cells/NAME/ | each cell's schematic, layout generator and Verilog |
+| cells/NAME/ | each cell's schematic, layout generator and Verilog; for iface_bus8, its bus description |
 | cells/domains.toml | the supplies, kind and pin domains of every cell, for the domains deck |
 | char/ | the characterisation: the simulate step, the Liberty writer, the Verilog model writer, the lowest-VDDL search, the datasheet bench, and the power and isolation states (doc/datasheet.rst) |
 | char/benches/ | ngspice benches of signoff's spec rows |
@@ -16,7 +16,7 @@ iface-audit holds extra KLayout QA decks for dual-supply cells on IHP SG13G2 (1.
 | flow/routed/ | the OpenROAD flow of the routed block and its crossing description |
 | signoff/ | configuration, locked specification and the pending list |
 | tests/ | pytest tests, case generators in tests/cases/, planted faults in tests/faults/ |
-| doc/ | frame, domains deck, routed block, datasheet and characterisation, design review |
+| doc/ | frame, domains deck, bus block, routed block, datasheet and characterisation, design review |
 
 ## Tools you need
 
@@ -34,7 +34,8 @@ Every script sets `PDK=ihp-sg13g2` itself, whatever your environment says.
 
 | Command | What it does |
 |---|---|
-| `make audit` | builds every cell from source, writes its LEF abstract, checks it against the slice frame and runs the domains deck on it (doc/domains.rst) |
+| `make audit` | builds every cell from source, writes its LEF abstract, checks it against the slice frame and runs the domains deck on it (doc/domains.rst), then `make bus` |
+| `make bus` | assembles the bus block iface_bus8 from cells/iface_bus8/iface_bus8.toml, runs the domains deck on it and writes its LEF (doc/bus.rst) |
 | `make routed` | places and routes a block of every row cell with OpenROAD, streams its GDS (doc/routed.rst) and runs the domains deck on it |
 | `make char` | extracts the cells, simulates them at every corner, writes Liberty to build/lib/ and the Verilog models, and runs the datasheet bench and the power and isolation states (doc/datasheet.rst) |
 | `make test` | `make audit`, `make routed`, `make char`, the pytest tests and `signoff run signoff/iface.toml` |
@@ -55,4 +56,4 @@ Run `make audit` once, so that every cell's layout is there; signoff's checks re
 | `signoff run signoff/iface.toml --only logic,liberty,arcs` | signoff's checks of Liberty and the Verilog models against fresh ngspice runs |
 | `signoff sim signoff/iface.toml lsup_1 --corner typ_1p20V_3p30V_25C` | one bench at one corner, on the extracted netlist |
 
-After a change of layout, copy build/lef/NAME.lef to lef/ and commit it: signoff compares the committed LEF with the rebuilt one. After `make char`, copy build/lib/*.lib to lib/, run `make verilog`, and commit both.
+After a change of layout, copy build/lef/NAME.lef to lef/ and commit it, for iface_bus8 too: signoff compares the committed LEF with the rebuilt one. After `make char`, copy build/lib/*.lib to lib/, run `make verilog`, and commit both.
