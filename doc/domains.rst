@@ -317,8 +317,8 @@ fillers of the slices. iface_chip_quarter is the same chip on a quarter of the a
 with 5,166 cells and a 1 by 2 array of iface_routed. Both give exactly the three
 planted findings.
 
-The tables give whole-process figures from farm-bench: the median of five runs of
-each command after one warm-up, the deck and the kit's DRC taken in turn on one
+The tables give whole-process figures: the median of five runs of each command
+after one warm-up, the deck and the kit's DRC taken in turn on one
 core of a machine of 8, one thread each. The deck and the chip are those of commit
 7539e37, and the commands are the ones that ``make bench-deck`` runs.
 

@@ -102,7 +102,7 @@ Instances                   342: 8 each of ``iface_lsup_1``, ``iface_lsup_2``,
                             ``iface_fill_4``, 24 ``iface_fill_2``, 40
                             ``iface_fill_1``
 Detailed routing            no DRC marker and no unrouted net
-Wall time                   4.4 s (median of 5 runs by farm-bench, ``make
+Wall time                   4.4 s (median of 5 whole-process runs, ``make
                             routed`` after ``make audit``, 8 cores)
 =========================== ===================================================
 
