@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from iface_audit.crossing import CrossingError, row_cells
+
 from .cells import ROOT, CellError, corners, from_schematic, volts
 from .measure import MeasureError, greatest
 
@@ -27,9 +29,10 @@ class LibertyError(Exception):
 
 def library_cells(config=CONFIG):
     # Row cells of the library, in the sign-off configuration's order; a block (row = false) has no Liberty
-    settings = tomllib.loads(Path(config).read_text())
-    blocks = {entry.get("name") for entry in settings.get("cell", []) if entry.get("row", True) is False}
-    return [name for name in settings["library"]["cells"] if name not in blocks]
+    try:
+        return row_cells(config)
+    except CrossingError as error:
+        raise LibertyError(str(error)) from None
 
 
 def lef_area(path, name):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import bench, libread
 from .cells import ROOT, CellError, from_schematic, names_in
-from .liberty import library_cells
+from .liberty import LibertyError, library_cells
 
 SOURCE = "lib/iface_typ_1p20V_3p30V_25C.lib"
 
@@ -88,7 +88,7 @@ def main(argv=None):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(model(name, library, args.lib))
             print(f"verilog: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
-    except (VerilogError, CellError, libread.LibertyReadError, OSError) as error:
+    except (VerilogError, LibertyError, CellError, libread.LibertyReadError, OSError) as error:
         print(f"verilog: error: {error}", file=sys.stderr)
         return 1
     return 0

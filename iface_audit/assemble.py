@@ -5,6 +5,7 @@ import re
 import sys
 import tomllib
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as db
@@ -35,6 +36,9 @@ JOG_Y = sum(frame.LV_PMOS_BAND) / 2
 ENABLE_TRACK = 2
 STRIPE_TRACKS = {"VSS": 1, "VDDL": 3}
 STRIPE_WIDTH = 0.44
+
+# Read each slice's schematic and characterisation entry once, as every view asks for them again
+_described = lru_cache(maxsize=None)(from_schematic)
 
 # Wires keep the wide-metal space from slice metal of other nets
 SPACE = {"Metal1": rule("M1_e"), "Metal2": rule("Mn_e")}
@@ -107,7 +111,7 @@ def _slice(name, where):
     if info is None or info.kind != "function":
         raise AssemblyError(f"{where}: unknown slice {name!r}: no function slice of that name in {DOMAINS_FILE.name}")
     try:
-        return from_schematic(name)
+        return _described(name)
     except CellError as error:
         raise AssemblyError(f"{where}: {error}") from None
 
@@ -530,8 +534,8 @@ def bit_ports(bus):
     # Give each bit its slice, its isolation slice or None, and the block's ports, named by the pins and the bit
     found = []
     for bit, name in enumerate(bus.slices):
-        source = from_schematic(name)
-        held = from_schematic(bus.isolation.cell) if bus.isolated(bit) else None
+        source = _described(name)
+        held = _described(bus.isolation.cell) if bus.isolated(bit) else None
         found.append(BitPorts(bit, source, held, f"{_only(source.inputs)}{bit}",
                               f"{_only((held or source).outputs)}{bit}"))
     return found
