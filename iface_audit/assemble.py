@@ -462,9 +462,8 @@ def _stripes(block):
     placed = {}
     for supply, track in STRIPE_TRACKS.items():
         x = block.plan.width - frame.track_x(track)
-        line = db.Edge(um(x), 0, um(x), um(block.plan.height))
         landing = [polygon for slot in ends for polygon in block.pins(slot, supply, "Metal1")
-                   if polygon.bbox().left < line.p1.x < polygon.bbox().right]
+                   if polygon.bbox().left < um(x) < polygon.bbox().right]
         ys = sorted({polygon.bbox().center().y * dbu for polygon in landing})
         if not ys:
             raise AssemblyError(f"the {supply} stripe at x = {x:g} um crosses no {supply} pin of the end slices")
