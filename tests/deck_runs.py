@@ -1,5 +1,6 @@
 # Domains deck runner for test cases
 
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -65,3 +66,36 @@ def ignored(report):
     for line in section(report, "ignored text"):
         texts |= set(line.split("): ", 1)[-1].split(", "))
     return texts
+
+
+# Findings by check and place
+
+PLACE = re.compile(r"at \((-?[\d.e+-]+), (-?[\d.e+-]+)\) um")
+TOLERANCE = 0.001
+
+
+def place(message):
+    # Give the first place that a message names, in um
+    found = PLACE.search(message)
+    assert found, f"no place in: {message}"
+    return float(found.group(1)), float(found.group(2))
+
+
+def near(point, expected):
+    return abs(point[0] - expected[0]) <= TOLERANCE and abs(point[1] - expected[1]) <= TOLERANCE
+
+
+def finding(check, point, *words):
+    return check, point, words
+
+
+def assert_findings(found, expected):
+    # Match each expected finding to one found of its check, at its place and with its words, and leave none over
+    print("expected: " + "; ".join(f"{check} at ({x:.4f}, {y:.4f}) um" for check, (x, y), _ in expected))
+    left = list(found)
+    for check, point, words in expected:
+        match = next((item for item in left if item[0] == check and near(place(item[1]), point)
+                      and all(word in item[1] for word in words)), None)
+        assert match is not None, f"no {check} finding at {point} um saying {words} among {left}"
+        left.remove(match)
+    assert left == [], f"findings not expected: {left}"

@@ -4,15 +4,31 @@ import pytest
 
 import deck_runs
 import kit_parts
-from deck_runs import devices, ignored
+from deck_runs import assert_findings, devices, finding, ignored
+from iface_audit import frame
 from iface_audit.decks.domains import CLEAN, FOUND
 
 RESISTORS = [(kit_parts.resistor_path, "rppd"), (kit_parts.rsil_path, "rsil"), (kit_parts.rhigh_path, "rhigh")]
+HIGH = "iovdd (VDDH, 3.6 V)"
 
 
 def run_deck(make, work):
     run = deck_runs.run_deck(make, work, kit_parts.write_domains(work / "kit_parts.toml"))
     return run.code, run.findings, run.report
+
+
+def part(make, name):
+    # Draw a case again and give the one kit PCell of that name that it places, with the layout that owns it
+    layout = frame.new_layout()
+    cell = make(layout)
+    found = [kit_parts.Part(instance.cell, instance.trans) for instance in cell.each_inst()
+             if instance.cell.basic_name() == name]
+    assert len(found) == 1, f"{cell.name} places {len(found)} {name}"
+    return layout, found[0]
+
+
+def centre(box):
+    return box.center().x, box.center().y
 
 
 def test_small_shifter_passes(tmp_path):
@@ -39,8 +55,11 @@ def test_diode_reverse_passes(tmp_path):
 def test_diode_forward_is_flagged_by_well_tie(tmp_path):
     code, findings, report = run_deck(kit_parts.diode_forward, tmp_path)
     assert code == FOUND
-    assert [check for check, _ in findings] == ["well tie"]
-    assert "dpantenna" in findings[0][1] and "above its well's tie" in findings[0][1]
+
+    # Place the finding at the diode's anode, its Activ
+    layout, diode = part(kit_parts.diode_forward, "dpantenna")
+    assert_findings(findings, [finding("well tie", centre(diode.bound("Activ")), "P+ of dpantenna at",
+                                       f"on pad reaches {HIGH}, above its well's tie vdd (VDDL, 1.32 V)")])
 
 
 @pytest.mark.parametrize("make, model", RESISTORS, ids=[model for _, model in RESISTORS])
@@ -48,8 +67,11 @@ def test_resistor_path_is_flagged_by_lv_exposure(make, model, tmp_path):
     # The resistor carries iovdd to the lv gate
     code, findings, report = run_deck(make, tmp_path)
     assert code == FOUND
-    assert [check for check, _ in findings] == ["lv exposure"]
-    assert "gate" in findings[0][1] and "iovdd" in findings[0][1]
+
+    # Place the finding at the nmos's gate over its Activ, where extraction places the device
+    layout, nmos = part(make, "nmos")
+    gate = centre(nmos.gate() & nmos.bound("Activ"))
+    assert_findings(findings, [finding("lv exposure", gate, "sg13_lv_nmos at", "gate on", f"reaches {HIGH}")])
     assert devices(report) == {model: 1, "sg13_lv_nmos": 1}
 
 

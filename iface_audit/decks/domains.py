@@ -15,13 +15,18 @@ import klayout.rdb as rdb
 
 from ..kit import KIT, KitError, layer, layer_name, rule
 from .domainfile import EDGES, DomainsError, read, split_name
-from .extract import (CONDUCTORS, DIODES, LINKS, MOS, P_JUNCTION, P_SIDE_DIODES, RESISTORS, SUBSTRATE_TIE, WELLS,
-                      Extraction, ExtractionError, inner_point, key, label_layers)
+from .extract import (CONDUCTORS, DIODES, LINKS, MOS, P_JUNCTION, P_SIDE_DIODES, RESISTORS, SUBSTRATE_TIE,
+                      WELLS, Extraction, ExtractionError, inner_point, key, label_layers)
+from .kit_devices import ISOLBOX, MODELS as KIT_MODELS, PNP, SCHOTTKY
 
 CHECKS = ["lv exposure", "supply short", "rail use", "well tie", "well spacing"]
 BLOCK_CHECK = "input domain"
 TERMINALS = {"G": "gate", "S": "source", "D": "drain", "B": "bulk"}
 PLUS_KINDS = {P_JUNCTION: "P+ diffusion"}
+P_SIDES = set(P_SIDE_DIODES) | {P_JUNCTION, ISOLBOX}
+
+# Kit devices whose second terminal is an NWell of their own, which needs no supply tie
+WELL_TERMINALS = {PNP: "base of pnpMPA", SCHOTTKY: "cathode of schottky_nbl1"}
 
 # Terminal ids of the kit's MOS, and of diodes and resistors; the source and the anode or A are both the first
 MOS_S, MOS_G, MOS_D, MOS_B = 0, 1, 2, 3
@@ -35,7 +40,7 @@ MARKER_LAYERS = list(CONDUCTORS.values())
 PLACE_LAYERS = MARKER_LAYERS + ["nsd", "psd", "pplus", "ntap", "ptap", "nbody_substrate"]
 
 # Exit codes
-CLEAN, FOUND, CANNOT_RUN = 0, 1, 2
+CLEAN, FOUND, CANNOT_RUN, INTERNAL = 0, 1, 2, 3
 
 
 class DeckError(Exception):
@@ -92,6 +97,8 @@ class Deck:
         self.not_applicable = {}
         self.rails = {}
         self.layer_list = None
+        self.substrate_lines = []
+        self.substrate_shorts = []
 
     # Reading
 
@@ -102,6 +109,7 @@ class Deck:
         self._step("extraction", self._extract)
         for name, step in (("labels", self._labels), ("devices", self._devices), ("domains", self._domains),
                            ("lv exposure", self.check_lv_exposure), ("supply short", self.check_supply_short),
+                           ("substrates", self.check_substrates),
                            ("rail use", self.check_rail_use), ("well tie", self.check_well_tie),
                            ("well spacing", self.check_well_spacing), ("markers", self._markers)):
             self._step(name, step)
@@ -127,11 +135,14 @@ class Deck:
         substrates = len(self.extraction.substrate_nets())
         self.read.append(f"substrate nets: {substrates}, the substrate where something reaches it and each isolated "
                          "PWell")
+        self.read.append(f"fill gates: {self.extraction.fill_gates}, drawn only of filler, counted as fill and not "
+                         "extracted")
 
     def _domains(self):
         self._outline()
         self._net_labels()
         self._input_domains()
+        self._hold_substrates()
         self._propagate()
 
     def _layers(self):
@@ -274,6 +285,7 @@ class Deck:
         self.lv = {}
         self.p_regions = defaultdict(set)
         self.soft = defaultdict(set)
+        self.terminal_wells = {}
         channels, lv, p_regions = self.channels, self.lv, self.p_regions
 
         # Keep this loop lean: it runs once for every device of a chip
@@ -293,18 +305,30 @@ class Deck:
                     well = net_key(device.net_for_terminal(MOS_B))
                     if well is not None:
                         p_regions[well].update((end, model) for end in (first, second) if end is not None)
+            elif model in WELL_TERMINALS:
+                if second is not None:
+                    self.terminal_wells[second] = WELL_TERMINALS[model]
             elif first is None or second is None:
                 continue
             elif model in RESISTORS:
                 channels.append((first, second))
-            elif model in P_SIDE_DIODES or model == P_JUNCTION:
+            elif model in P_SIDES:
                 p_regions[second].add((first, PLUS_KINDS.get(model, model)))
             elif model == SUBSTRATE_TIE:
                 self.soft[second].add(first)
         self.device_counts = {model: count for model, count in counts.items() if model not in LINKS}
-        active = sum(count for model, count in counts.items() if model.endswith("mos") or model in DIODES)
+        active = sum(count for model, count in counts.items()
+                     if model.endswith("mos") or model in DIODES or model in KIT_MODELS)
         if self.cell.kind in ("function", "block") and active == 0:
-            raise DeckError(f"{self.cell.name} is a {self.cell.kind} cell and yields no MOS and no diode")
+            raise DeckError(f"{self.cell.name} is a {self.cell.kind} cell and yields no MOS, no diode and no "
+                            "bipolar transistor")
+        for model, marks in self.extraction.kit_devices.expected.items():
+            flat = db.Region()
+            flat.insert(marks)
+            wanted = flat.merged().count()
+            if counts[model] < wanted:
+                raise DeckError(f"{self.cell.name}: {wanted - counts[model]} of {wanted} {model} recognition "
+                                f"regions yield no {model} device")
         listed = ", ".join(f"{model} {count}" for model, count in sorted(self.device_counts.items())) or "none"
         self.read.append(f"devices: {listed}")
         links = ", ".join(f"{model} {counts.get(model, 0)}" for model in LINKS)
@@ -348,8 +372,8 @@ class Deck:
                 domains = [(f"{self.cell.name} {pin.name}", pin.domain)] if pin.domain else []
                 domains += fed.get(net, [])
                 if not domains:
-                    raise DeckError(f"input {pin.name} has no domain: the file gives none and it feeds no "
-                                    "slice input")
+                    raise DeckError(f"input {pin.name} of {self.cell.name} has no domain: the file gives none and "
+                                    "it feeds no slice input")
                 levels = {supply.level for _, supply in domains}
                 if len(levels) > 1:
                     listed = ", ".join(f"{where} {supply}" for where, supply in domains)
@@ -381,6 +405,64 @@ class Deck:
                             fed[key(net)].append((f"{child.name} {text}", pins[text].domain))
         return fed
 
+    # Substrates
+
+    def _hold_substrates(self):
+        # Hold a substrate tied to a supply net at that supply, with every other net that it ties
+        self.held = {}
+        for substrate, ties in self.soft.items():
+            supplies = dict(self.net_supplies.get(substrate, {}))
+            for tie in ties:
+                supplies.update(self.net_supplies.get(tie, {}))
+            if not supplies:
+                continue
+            if len({supply.level for supply in supplies.values()}) > 1:
+                self.substrate_shorts.append((substrate, ties))
+            for net in ties | {substrate}:
+                if net not in self.net_supplies:
+                    self.held[net] = supplies
+
+    def _substrate_name(self, substrate, names):
+        if substrate == self.extraction.substrate_key():
+            return "the substrate"
+        return "the isolated PWell " + names[substrate].removeprefix("net ")
+
+    def _substrate_report(self):
+        # List each substrate's hold and each pair of nets that meet only through it
+        if not self.soft:
+            return
+        names = self._net_names(set(self.soft) | {tie for ties in self.soft.values() for tie in ties})
+        for substrate in sorted(self.soft, key=lambda net: names[net]):
+            ties = sorted(self.soft[substrate], key=lambda net: (net not in self.net_supplies, names[net]))
+            where = self._substrate_name(substrate, names)
+            held = self.held.get(substrate) or self.net_supplies.get(substrate)
+            if held:
+                listed = ", ".join(str(supply) for supply in sorted(held.values(), key=lambda supply: (
+                    supply.volts, supply.label)))
+                self.substrate_lines.append(f"{where} is held at {listed}")
+            else:
+                self.substrate_lines.append(f"{where} takes the levels of its ties")
+            for other in ties[1:]:
+                self.substrate_lines.append(f"{names[ties[0]]} and {names[other]} meet only through {where}")
+
+    def _substrate_short(self, substrate, ties, names, ptaps):
+        # Name each level that ties the substrate once, by its lowest label and a place of its net
+        carriers = [(supply, net) for net in sorted(ties | {substrate}) for supply in
+                    self.net_supplies.get(net, {}).values()]
+        by_level = {}
+        for supply, net in sorted(carriers, key=lambda item: (item[0].volts, item[0].kind, item[0].label)):
+            by_level.setdefault(supply.level, (supply, net))
+        parts = []
+        for supply, net in by_level.values():
+            if net in ptaps:
+                point = inner_point(first_polygon(ptaps[net]))
+            else:
+                found = min(self.labels_by_net[net], key=lambda label: (label.y, label.x))
+                point = db.Point(found.x, found.y)
+            parts.append(f"{supply} at {self._at_point(point)}")
+        where = self._substrate_name(substrate, names)
+        return f"{where} is tied to " + " and to ".join(parts)
+
     # Propagation
 
     def _propagate(self):
@@ -392,7 +474,8 @@ class Deck:
 
         self.reach = defaultdict(set)
         starts = defaultdict(set)
-        for net, supplies in self.net_supplies.items():
+        self.sources |= set(self.held)
+        for net, supplies in list(self.net_supplies.items()) + list(self.held.items()):
             self.reach[net] = set(supplies.values())
             for supply in supplies.values():
                 starts[supply].add(net)
@@ -413,7 +496,7 @@ class Deck:
                     self.reach[other].add(supply)
                     queue.append(other)
 
-        # The substrate sits at every level of the ties that tap it
+        # A substrate that no supply holds sits at every level of the ties that tap it
         for lower, uppers in self.soft.items():
             if lower not in self.sources:
                 for upper in uppers:
@@ -515,6 +598,18 @@ class Deck:
                 self._find("supply short", f"one net at {self._at(first.x, first.y)} carries {listed}", nets=[net])
         self.notes["supply short"].append(f"{len(self.net_supplies)} labelled nets")
 
+    def check_substrates(self):
+        # Flag ties of different levels in one substrate as a supply short, and list what each substrate ties
+        if self.substrate_shorts:
+            tied = {net for substrate, ties in self.substrate_shorts for net in ties | {substrate}}
+            names = self._net_names(tied)
+            ptaps = self.extraction.net_shapes("ptap", tied)
+            for substrate, ties in self.substrate_shorts:
+                self._find("supply short", self._substrate_short(substrate, ties, names, ptaps),
+                           nets=sorted(ties), layers=["ptap", "Metal1"])
+        self._substrate_report()
+        self.notes["supply short"].append(f"{len(self.soft)} substrates tied by ptap1")
+
     def _edge_box(self, edge):
         y = self.outline.top if edge == "top" else self.outline.bottom
         return db.Region(db.Box(self.outline.left, y - 1, self.outline.right, y + 1))
@@ -571,14 +666,14 @@ class Deck:
     def _p_polygons(self, plus_nets):
         # Give (P+ net, kind, point, well net) of each P+ region on the nets asked for, or on all nets
         found = []
-        for kind, (conductor, region) in self.extraction.plus.items():
+        for kind, (conductor, region, well_layer) in self.extraction.plus.items():
             nets = None if plus_nets is None else {net for net, wanted in plus_nets if wanted == kind}
             if nets == set():
                 continue
             for net, polygons in self.extraction.net_shapes(conductor, nets, region()).items():
                 for polygon in polygons:
                     point = inner_point(polygon)
-                    well = self.extraction.probe_region("nwell", point)
+                    well = self.extraction.probe_region(well_layer, point)
                     if well is None:
                         raise DeckError(f"P+ of {kind} at {self._at_point(point)} has no well")
                     found.append((net, kind, point, key(well)))
@@ -594,7 +689,9 @@ class Deck:
         for net, polygons in wells.items():
             ties = {supply.level: supply for supply in self.net_supplies.get(net, {}).values()}
             if not ties:
-                if self.cell.kind == "fill":
+                if net in self.terminal_wells:
+                    found.append((net, None, f"is the {self.terminal_wells[net]}, which needs no supply tie"))
+                elif self.cell.kind == "fill":
                     found.append((net, None, "untied, left to the row (fill cell)"))
                 else:
                     why = "its ntap1 carries no supply" if net in tapped else "it has no ntap1 and no well port"
@@ -708,6 +805,8 @@ def report_lines(deck, gds, elapsed):
              f"domains file {deck.domains.path}: {deck.cell.kind} cell, "
              f"{'row cell' if deck.cell.row else 'not a row cell'}, kit {KIT}", "", "read:"]
     lines += [f"  {item}" for item in deck.read]
+    lines += ["", "substrate ties:"]
+    lines += [f"  {line}" for line in deck.substrate_lines] or ["  none"]
     lines += ["", "ignored text:"]
     lines += [f"  {sum(texts.values())} on {name} ({where}): {', '.join(sorted(texts))}"
               for (name, where), texts in sorted(deck.ignored.items())] or ["  none"]
@@ -767,6 +866,14 @@ def run(gds, top_name, domains_path, out_dir, kept=None):
         report.write_text("\n".join(lines) + "\n")
         print(f"{top_name}: domains deck cannot run: {error}", file=sys.stderr)
         return CANNOT_RUN
+    except Exception:
+        # Report a deck bug apart from a run that cannot start, with its traceback
+        trace = traceback.format_exc()
+        lines = [f"domains deck on {top_name} in {gds}", "internal error, a bug of the deck:", trace.rstrip(),
+                 "result: internal error, no check passed"]
+        report.write_text("\n".join(lines) + "\n")
+        print(trace + f"{top_name}: domains deck internal error, report {report}", file=sys.stderr)
+        return INTERNAL
     elapsed = time.perf_counter() - start
     report.write_text("\n".join(report_lines(deck, gds, elapsed)) + "\n")
     write_markers(markers, deck)
@@ -791,8 +898,8 @@ def main(argv=None, kept=None):
         return run(args.gds, args.top, args.domains, args.out, kept)
     except Exception:
         traceback.print_exc()
-        print(f"{args.top}: domains deck crashed", file=sys.stderr)
-        return CANNOT_RUN
+        print(f"{args.top}: domains deck internal error", file=sys.stderr)
+        return INTERNAL
 
 
 if __name__ == "__main__":

@@ -3,6 +3,8 @@
 import klayout.db as db
 
 from ..kit import KIT, layer, layer_names
+from . import kit_devices
+from .kit_devices import KitDevices
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
@@ -31,7 +33,10 @@ LINKS = [SUBSTRATE_TIE, P_JUNCTION]
 SUBSTRATE = "substrate"
 
 # Layers that the kit's LVS joins with their filler shapes, and cuts by their slits where the kit has them
-FILLED = ["Activ", "GatPoly"] + METALS
+FILLED = METALS
+
+# Filler of the front end carries no net, since the kit's fill rules keep it off drawn Activ, GatPoly and Cont
+FRONT_FILLER = ["Activ", "GatPoly"]
 
 NET_PROPERTY = "net"
 
@@ -68,6 +73,7 @@ class Extraction:
         self.l2n.threads = 1
         self.regions = {}
         self._outlines = {}
+        self._inputs = {}
         self._derive()
         self._devices()
         self._connect()
@@ -78,7 +84,7 @@ class Extraction:
         netlist = self.l2n.netlist()
         if netlist.circuit_by_name(top.name) is None:
             raise ExtractionError(f"extraction gave no circuit for {top.name}")
-        self._drop_floating(netlist, top.name, set(keep_cells) | self._cells_under(keep_points))
+        self._drop_floating(netlist, top.name, set(keep_cells) | self._cells_under(keep_points) | self._well_cells())
         netlist.flatten()
         self.circuit = netlist.circuit_by_name(top.name)
         self._by_key = None
@@ -94,6 +100,12 @@ class Extraction:
         # Give the cells whose nets lie under the points given, as (conductor, point), before the netlist is flat
         return {net.circuit().name for net in (self.probe(conductor, point.x, point.y) for conductor, point in points)
                 if net is not None}
+
+    def _well_cells(self):
+        # Give the cells with NWell or nBuLay in or below them, whose wells stay nets though they hold no device
+        indexes = [index for index in map(self._present, ("NWell.drawing", "nBuLay.drawing")) if index is not None]
+        return {cell.name for cell in self.layout.each_cell()
+                if any(not cell.bbox(index).empty() for index in indexes)}
 
     @staticmethod
     def _drop_floating(netlist, top_name, keep_cells):
@@ -114,8 +126,11 @@ class Extraction:
         return self.layout.layer(number, datatype)
 
     def _input(self, name):
-        # Read a kit layer, joined with its filler and cut by its slits as the kit's LVS reads it
-        region = self.l2n.make_polygon_layer(self._layer(name), name)
+        # Read a kit layer once, joined with its filler and cut by its slits as the kit's LVS reads it
+        if name in self._inputs:
+            return self._inputs[name]
+        region = self._read(name)
+        self._inputs[name] = region
         if name not in FILLED:
             return region
         filler, slit = (self._present(f"{name}.{purpose}") for purpose in ("filler", "slit"))
@@ -124,6 +139,29 @@ class Extraction:
         if slit is not None:
             region -= self.l2n.make_polygon_layer(slit, f"{name}.slit")
         return region
+
+    def _read(self, name):
+        return self.l2n.make_polygon_layer(self._layer(name), name)
+
+    def texts(self, name):
+        # Read the text of a kit layer, as the kit's LVS reads its device names
+        return self.l2n.make_text_layer(self._layer(name), f"{name}.texts")
+
+    def _fill_gates(self, activ, gatpoly):
+        # Count the gates drawn only of filler, and stop where filler meets a drawn gate layer
+        fillers = [self._present(f"{name}.filler") for name in FRONT_FILLER]
+        if None in fillers:
+            self.fill_gates = 0
+            return
+        activ_filler, poly_filler = (self.l2n.make_polygon_layer(index, f"{name}.filler")
+                                     for index, name in zip(fillers, FRONT_FILLER))
+        stray = (poly_filler & activ) + (activ_filler & gatpoly)
+        if not stray.is_empty():
+            first = min(stray.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+            centre = first.bbox().center().to_dtype(self.layout.dbu)
+            raise ExtractionError(f"Activ or GatPoly filler meets a drawn gate layer at ({centre.x:.6g}, "
+                                  f"{centre.y:.6g}) um, so the gate there is neither fill nor a device")
+        self.fill_gates = (poly_filler & activ_filler).count()
 
     def _present(self, name):
         # Give the index of a kit layer that the layout holds, or None
@@ -144,11 +182,15 @@ class Extraction:
         thick, recog = get("ThickGateOx"), {name: get(name) for name in ("Recog.diode", "Recog.esd")}
         polyres, res_mark, extblock = get("PolyRes"), get("RES"), get("EXTBlock")
 
+        # Count fill gates, which make no device
+        self._fill_gates(activ, gatpoly)
+
         # Wells: a PWell inside an NWell ring over drawn nBuLay is a net of its own, the rest is the substrate
         self._keep("nwell", nwell)
         nbulay_drawn = self._keep("nbulay", get("nBuLay"))
         pwell_block = get("PWell.block")
-        isolated = nbulay_drawn.interacting(nwell.holes() - nwell) if not nbulay_drawn.is_empty() else nbulay_drawn
+        nwell_holes = nwell.holes() - nwell if not nbulay_drawn.is_empty() else nbulay_drawn
+        isolated = nbulay_drawn.interacting(nwell_holes)
         self._keep("pwell", isolated - nwell - pwell_block)
         self.off_substrate = nwell + isolated + pwell_block
         self.off_wells = isolated + pwell_block
@@ -176,29 +218,48 @@ class Extraction:
         # NMOS bodies, which carry the bulk terminal, on the substrate side of the NWell edge
         self._keep("nbody", ngate - nwell)
 
-        # Ties, with each ptap1 a link to the substrate below it
+        # Substrate ties, with each ptap1 a link to the substrate below it
         recog_all = recog["Recog.diode"] + recog["Recog.esd"]
-        self._keep("ntap", nactiv_inside - (recog["Recog.diode"] + gatpoly))
         ptap = self._keep("ptap", pactiv_outside - (pwell_block + recog["Recog.diode"] + gatpoly))
         self._keep(f"{SUBSTRATE_TIE}_p", ptap.dup())
         self._keep(f"{SUBSTRATE_TIE}_n", ptap.dup())
 
-        # P+ in NWell outside MOS, and each diode's P+ once for each of its two layers
+        # The kit's devices under recognition marks, whose N+ may tie a well
         pplus = self._keep("pplus", pdiff.not_interacting(pgate))
+        self.kit_devices = KitDevices(_Layers(self, {
+            "Activ": activ, "GatPoly": gatpoly, "nwell": nwell, "pSD": psd, "nSD.block": nsd_block,
+            "ThickGateOx": thick, "Recog.diode": recog["Recog.diode"], "Recog.esd": recog["Recog.esd"],
+            "PolyRes": polyres, "RES": res_mark, "EXTBlock": extblock, "nBuLay": nbulay_drawn,
+            "PWell.block": pwell_block, "pactiv": pactiv, "nactiv": nactiv, "ptap": ptap, "nwell_holes": nwell_holes,
+            "nactiv_nwell": nactiv_inside, "pactiv_nwell": pactiv_inside,
+            "pwell": self.regions["pwell"], "off_substrate": self.off_substrate, "Cont": get("Cont"),
+            "Metal1": get("Metal1")}), self.texts("TEXT"))
+        self.kit_devices.derive()
+        ntap = nactiv_inside - (recog["Recog.diode"] + gatpoly)
+        for tie in self.kit_devices.well_ties:
+            ntap += tie
+        self._keep("ntap", ntap)
+
+        # P+ in NWell outside MOS and BJT emitters, and each diode's P+ once for each of its two layers
         for model, marker in P_SIDE_DIODES.items():
             self._keep(f"{model}_p", pplus & recog[marker])
             self._keep(f"{model}_n", pplus & recog[marker])
         junction = pplus - recog_all
+        for emitter in self.kit_devices.emitters:
+            junction -= emitter
         self._keep(f"{P_JUNCTION}_p", junction.dup())
         self._keep(f"{P_JUNCTION}_n", junction.dup())
 
         # Keep how to find the P+ regions of each kind apart from the device layers, to which extraction adds
-        # terminals; they are derived only when a check needs their places
-        self.plus = {"sg13_lv_pmos": ("psd", lambda: pdiff.interacting(pgate_lv)),
-                     "sg13_hv_pmos": ("psd", lambda: pdiff.interacting(pgate_hv)),
-                     **{model: ("pplus", lambda marker=marker: pplus & recog[marker])
+        # terminals; they are derived only when a check needs their places. An isolbox's P side is its PWell, over
+        # the nBuLay that joins its ring.
+        self.plus = {"sg13_lv_pmos": ("psd", lambda: pdiff.interacting(pgate_lv), "nwell"),
+                     "sg13_hv_pmos": ("psd", lambda: pdiff.interacting(pgate_hv), "nwell"),
+                     **{model: ("pplus", lambda marker=marker: pplus & recog[marker], "nwell")
                         for model, marker in P_SIDE_DIODES.items()},
-                     "P+ diffusion": ("pplus", lambda: junction)}
+                     "P+ diffusion": ("pplus", lambda: junction, "nwell")}
+        if self.kit_devices.isolated is not None:
+            self.plus[kit_devices.ISOLBOX] = ("pwell", lambda: self.kit_devices.isolated, "nbulay")
 
         # N+ diodes in the substrate, outside every gate; N+ counts only under a recognition mark
         nplus = ((nactiv_outside & recog_all) - gatpoly).not_interacting(ngate)
@@ -241,6 +302,9 @@ class Extraction:
             self.l2n.extract_devices(db.DeviceExtractorResistor(model, 1.0),
                                      {"R": regions[model], "C": regions["poly"]})
 
+        for extractor, layers in self.kit_devices.extractors:
+            self.l2n.extract_devices(extractor, layers)
+
     def _connect(self):
         regions, connect = self.regions, self.l2n.connect
         for name in ["nwell", "pwell", "nbulay", "poly", "nsd", "psd", "pplus", "ntap", "ptap",
@@ -276,6 +340,18 @@ class Extraction:
             outside = self._keep(f"{name}_substrate", regions[name] - self.off_wells)
             connect(regions[name], outside)
             self.l2n.connect_global(outside, SUBSTRATE)
+
+        # Join the kit devices' terminal layers to the conductors they lie on
+        for index, (region, other) in enumerate(self.kit_devices.connections):
+            target = regions[other] if isinstance(other, str) else other
+            for position, part in enumerate((region, target)):
+                self._keep(f"kit_part_{index}_{position}", part)
+            connect(region)
+            connect(target)
+            connect(region, target)
+        for index, region in enumerate(self.kit_devices.globals):
+            self._keep(f"kit_substrate_{index}", region)
+            self.l2n.connect_global(region, SUBSTRATE)
 
     def region(self, name):
         return self.regions[name]
@@ -333,7 +409,8 @@ class Extraction:
         for polygon in flat.merged().each():
             net = self.l2n.probe_net(self.regions[name], inner_point(polygon))
             if net is None:
-                raise ExtractionError(f"{name} at {polygon.bbox().center()} has no net")
+                centre = polygon.bbox().center().to_dtype(self.layout.dbu)
+                raise ExtractionError(f"{name} at ({centre.x:.6g}, {centre.y:.6g}) um has no net")
             found.setdefault(key(net), []).append(polygon)
         return found
 
@@ -357,8 +434,22 @@ class Extraction:
         # Give (mark, polygon) of each Recog.diode or Recog.esd region that holds no device
         devices = self.regions["gate"] + self.regions["dantenna_n"] + self.regions["diodevss_n"] \
             + self.regions["dpantenna_p"] + self.regions["diodevdd_p"]
+        for region in self.kit_devices.expected.values():
+            devices += region
         return [(mark, polygon) for mark, region in self.recognition.items()
                 for polygon in region.merged().not_interacting(devices).each()]
 
     def devices(self):
         return self.circuit.each_device()
+
+
+class _Layers(dict):
+    # Give derived regions by name, and read a kit layer only when a derivation first asks for it
+    def __init__(self, extraction, derived):
+        super().__init__(derived)
+        self.extraction = extraction
+
+    def __missing__(self, name):
+        region = self.extraction._input(name)
+        self[name] = region
+        return region
