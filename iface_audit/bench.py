@@ -70,7 +70,8 @@ def commands(folder, top):
             str(folder / "domains.toml"), "--out", str(folder / "deck")]
     kit_deck = kit_root() / "libs.tech" / "klayout" / "tech" / "drc" / f"{KIT}.drc"
     kit = ["klayout", "-b", "-r", str(kit_deck), "-rd", f"input={gds}", "-rd", f"topcell={top}",
-           "-rd", "threads=1", "-rd", f"run_dir={folder / ('kit_drc_' + top)}"]
+           "-rd", "threads=1", "-rd", f"run_dir={folder / ('kit_drc_' + top)}",
+           "-rd", f"report={folder / ('kit_drc_' + top + '.lyrdb')}"]
     return deck, kit
 
 

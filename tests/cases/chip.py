@@ -2,6 +2,7 @@
 
 import math
 import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -11,12 +12,14 @@ if __name__ == "__main__":
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import foreign  # noqa: E402
+import kit_parts  # noqa: E402
 import writer  # noqa: E402
 from iface_audit.decks.domainfile import entry_text  # noqa: E402
 from iface_audit.kit import layer, rule  # noqa: E402
-from iface_audit.pcells import via1, via2  # noqa: E402
+from iface_audit.pcells import poly_contact, via1, via2  # noqa: E402
 from iface_audit.pcells.shapes import draw, label  # noqa: E402
 from foreign import kit_cell, kit_text, place_cell  # noqa: E402
+from kit_parts import RAIL, TIE, column, place, strap, tie  # noqa: E402
 
 GENERATOR = "tests/cases/chip.py"
 ROUTED_GDS = writer.ROOT / "build" / "routed" / "final.gds"
@@ -71,8 +74,58 @@ RING_CONTACT_PITCH = 1.0
 # Fill tiles of filler shapes, as a fill tool leaves them: arrays of one tile cell
 TILE = 20.0
 FILL_PITCH = 5.0
+FILL_SIZE = 2.0
+FILL_OFFSET = 0.5
 FILL_CLEAR = 3.0
 INTERIOR = 80.0
+FILLED_LAYERS = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+METAL_FILL = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# Over the core, whose wiring stops at Metal3, and over the slices and routed blocks, which stop at Metal4
+CORE_FILL = ["Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+BLOCK_FILL = ["Metal5", "TopMetal1", "TopMetal2"]
+
+# Poly filler squares sit between the Activ squares of tiles without fill gates
+POLY_FILL_SIZE = 1.0
+POLY_FILL_OFFSET = 3.2
+
+# Top metal filler is wider and sparser, by TM1Fil.a and TM1Fil.b
+TOP_METALS = ("TopMetal1", "TopMetal2")
+TOP_FILL_SIZE = 5.0
+TOP_FILL_PITCH = 10.0
+TOP_FILL_OFFSET = 2.5
+
+# Fill gates: a GatPoly filler strip across each Activ filler square, in two tile rows of three
+GATE_WIDTH = 0.7
+GATE_OVERHANG = 0.3
+GATE_ROWS = (True, True, False)
+GATES_PER_TILE = int(TILE // FILL_PITCH) ** 2
+
+# A block of fill gates in an NWell on iovdd, tied by a row of ntap1 on a Metal1 rail along its bottom
+WELL_SIDE = 240.0
+WELL_RAIL_Y = 1.5
+WELL_TAP_PITCH = 10.0
+WELL_FILL_INSET = 1.0
+
+# Hv power clamps: a many-finger nmosHV in a kit isolbox, its drain on the box's ring, its gate and source on vss
+CLAMP = "iso_clamp"
+CLAMP_FINGERS = 20
+CLAMP_FINGER_WIDTH = 4.0
+CLAMP_LENGTH = 0.45
+CLAMP_MARGIN = 2.0
+CLAMP_HEAD_ROOM = 1.5
+CLAMP_HEAD = 1.0
+CLAMP_ABOVE_RAIL = 1.6
+CLAMP_TAP_PITCH = 4.0
+GATE_BAR = 0.4
+DRAIN_BUS = 0.5
+CLAMP_COLUMNS = 3
+CLAMP_ROWS = 4
+CLAMP_GAP = 10.0
+
+# The kit's isolbox of well width 1.05 um puts its ring's Metal1 0.54 um outside the box's inner edge
+ISOLBOX_WELL = 1.05
+RING_METAL_OUT = 0.54
 
 # Planted findings: a lone lv inverter on iovdd, and one pad whose guard ring is left open
 DEFECT_AT = (90.0, 60.0)
@@ -238,39 +291,137 @@ def pad_places(chip_side, width, height):
 
 # Fill
 
-def fill_tile(layout, name, layers, size, offset):
+def squares(cell, kit_layer, size, offset, pitch):
+    # Draw a grid of filler squares over one tile
+    steps = int(TILE // pitch)
+    for i in range(steps):
+        for j in range(steps):
+            x, y = i * pitch + offset, j * pitch + offset
+            draw(cell, f"{kit_layer}.filler", x, y, x + size, y + size)
+
+
+def fill_tile(layout, name, layers, gates=False):
     cell = layout.create_cell(name)
     for kit_layer in layers:
+        if kit_layer in TOP_METALS:
+            squares(cell, kit_layer, TOP_FILL_SIZE, TOP_FILL_OFFSET, TOP_FILL_PITCH)
+        elif kit_layer == "GatPoly":
+            squares(cell, kit_layer, POLY_FILL_SIZE, POLY_FILL_OFFSET, FILL_PITCH)
+        else:
+            squares(cell, kit_layer, FILL_SIZE, FILL_OFFSET, FILL_PITCH)
+
+    # Cross each Activ square with one GatPoly strip, as fill flows that fill both layers together leave them
+    if gates:
         steps = int(TILE // FILL_PITCH)
+        left = FILL_OFFSET + (FILL_SIZE - GATE_WIDTH) / 2
         for i in range(steps):
             for j in range(steps):
-                x, y = i * FILL_PITCH + offset, j * FILL_PITCH + offset
-                draw(cell, f"{kit_layer}.filler", x, y, x + size, y + size)
+                x, y = i * FILL_PITCH + left, j * FILL_PITCH + FILL_OFFSET
+                draw(cell, "GatPoly.filler", x, y - GATE_OVERHANG, x + GATE_WIDTH, y + FILL_SIZE + GATE_OVERHANG)
     return cell
 
 
-def fill(top, tile, area, keep_out):
-    # Cover the area with runs of whole tiles clear of the keep-out, one array a run
+def filler_shapes(cell):
+    # Count a tile's filler shapes on each filled layer
+    layout = cell.layout()
+    found = {}
+    for name in FILLED_LAYERS:
+        index = layout.find_layer(*layer(f"{name}.filler"))
+        if index is not None and cell.shapes(index).size():
+            found[name] = cell.shapes(index).size()
+    return found
+
+
+def fill(top, rows, area, keep_out):
+    # Cover the area with runs of whole tiles clear of the keep-out, one array a run and tile cell; tile row r
+    # takes the tile cells rows[r % len(rows)]. Give the placements of each tile cell, and the tile sites as sites.
     blocked = db.Region([box.enlarged(FILL_CLEAR, FILL_CLEAR).to_itype(0.001) for box in keep_out])
     columns = int(area.width() // TILE)
-    rows = int(area.height() // TILE)
-    tiles = 0
-    for row in range(rows):
+    row_count = int(area.height() // TILE)
+    placed = Counter()
+    for row in range(row_count):
         y = area.bottom + row * TILE
         start = None
-        for column in range(columns + 1):
-            x = area.left + column * TILE
-            free = column < columns and not blocked.interacting(
+        for column_index in range(columns + 1):
+            x = area.left + column_index * TILE
+            free = column_index < columns and not blocked.interacting(
                 db.Region(db.DBox(x, y, x + TILE, y + TILE).to_itype(0.001))).count()
             if free and start is None:
-                start = column
+                start = column_index
             elif not free and start is not None:
-                run = column - start
-                top.insert(db.DCellInstArray(tile.cell_index(), db.DTrans(area.left + start * TILE, y),
-                                             db.DVector(TILE, 0), db.DVector(0, TILE), run, 1))
-                tiles += run
+                run = column_index - start
+                for tile in rows[row % len(rows)]:
+                    top.insert(db.DCellInstArray(tile.cell_index(), db.DTrans(area.left + start * TILE, y),
+                                                 db.DVector(TILE, 0), db.DVector(0, TILE), run, 1))
+                    placed[tile.name] += run
+                placed["sites"] += run
                 start = None
-    return tiles
+    return placed
+
+
+# Fill gates in an iovdd well
+
+def iovdd_well(layout, well_side):
+    cell = layout.create_cell("iovdd_well")
+    draw(cell, "NWell", 0.0, 0.0, well_side, well_side)
+
+    # Tie the well along its bottom, a Metal1 rail over a row of ntap1
+    x = WELL_TAP_PITCH / 2
+    while x + TIE < well_side - WELL_TAP_PITCH / 2:
+        tie(cell, "ntap1", x, WELL_RAIL_Y)
+        x += WELL_TAP_PITCH
+    rail_box = db.DBox(WELL_TAP_PITCH / 2, WELL_RAIL_Y - RAIL / 2, x - WELL_TAP_PITCH + TIE, WELL_RAIL_Y + RAIL / 2)
+    draw(cell, "Metal1", rail_box.left, rail_box.bottom, rail_box.right, rail_box.top)
+
+    # Leave the fill inside the well by AFil.d, and clear of the ties
+    fill_area = db.DBox(WELL_FILL_INSET, WELL_RAIL_Y + TIE / 2 + WELL_FILL_INSET,
+                        well_side - WELL_FILL_INSET, well_side - WELL_FILL_INSET)
+    return cell, rail_box, fill_area
+
+
+# Hv power clamps in isolation boxes
+
+def iso_clamp(layout):
+    cell = layout.create_cell(CLAMP)
+
+    # Place the nmos above the vss rail, and the box around it
+    rail_y = CLAMP_MARGIN + TIE / 2
+    nmos_x = CLAMP_MARGIN + CLAMP_HEAD_ROOM
+    nmos = place(cell, "nmosHV", nmos_x, rail_y + CLAMP_ABOVE_RAIL, w=f"{CLAMP_FINGERS * CLAMP_FINGER_WIDTH:g}u",
+                 l=f"{CLAMP_LENGTH:g}u", ng=str(CLAMP_FINGERS))
+    activ = nmos.bound("Activ")
+    inner = db.DBox(0.0, 0.0, activ.right + CLAMP_MARGIN, activ.top + CLAMP_MARGIN)
+    place(cell, "isolbox", 0.0, 0.0, l=f"{inner.width() + 2 * ISOLBOX_WELL:g}u",
+          w=f"{inner.height() + 2 * ISOLBOX_WELL:g}u", cont_ring="O")
+
+    # Tie the isolated PWell to the vss rail with a row of ptap1
+    right = inner.right - CLAMP_MARGIN
+    kit_parts.rail(cell, "vss", CLAMP_MARGIN, right, rail_y)
+    x = CLAMP_MARGIN
+    while x + TIE <= right:
+        tie(cell, "ptap1", x, rail_y)
+        x += CLAMP_TAP_PITCH
+
+    # Join the gates by a poly bar below the fingers, and take its head down to the rail
+    fingers = nmos.boxes("GatPoly")
+    bar_top = fingers[0].bottom
+    head_x = nmos_x - CLAMP_HEAD
+    draw(cell, "GatPoly", head_x, bar_top - GATE_BAR, fingers[-1].right, bar_top)
+    poly_contact(cell, head_x, bar_top - GATE_BAR / 2, metal_horizontal=False)
+    strap(cell, head_x, rail_y, bar_top - GATE_BAR / 2)
+
+    # Run the sources down to the rail, and the drains by a Metal2 bus to the ring on the right
+    terminals = nmos.metal()
+    for source in terminals[0::2]:
+        column(cell, source, rail_y)
+    drain_y = activ.center().y
+    for drain in terminals[1::2]:
+        via1(cell, drain.center().x, drain_y, metal1_horizontal=False)
+    ring_x = inner.right + RING_METAL_OUT
+    draw(cell, "Metal2", terminals[1].center().x, drain_y - DRAIN_BUS / 2, ring_x, drain_y + DRAIN_BUS / 2)
+    via1(cell, ring_x, drain_y, metal1_horizontal=False)
+    label(cell, "Metal1.text", "iovdd", ring_x, drain_y)
+    return cell
 
 
 # Chip
@@ -314,8 +465,30 @@ def chip_cell(layout, name, scale):
     top.insert(db.DCellInstArray(routed.cell_index(), db.DTrans(routed_origin.x, routed_origin.y),
                                  db.DVector(column_pitch, 0), db.DVector(0, ROUTED_PITCH),
                                  routed_columns, routed_rows))
-    keep_out.append(db.DBox(routed_origin.x, routed_origin.y - 1.0, routed_origin.x + routed_columns * column_pitch,
-                            routed_origin.y + routed_rows * ROUTED_PITCH))
+    routed_box = db.DBox(routed_origin.x, routed_origin.y - 1.0, routed_origin.x + routed_columns * column_pitch,
+                         routed_origin.y + routed_rows * ROUTED_PITCH)
+    keep_out.append(routed_box)
+
+    # Put the iovdd well of fill gates right of the slices, and label its rail
+    well_side = WELL_SIDE * linear
+    well_cell, rail_box, well_fill = iovdd_well(layout, well_side)
+    well_origin = db.DPoint(slices_box.right + INTERIOR / 2, slices_box.bottom)
+    place_cell(top, well_cell, well_origin.x, well_origin.y)
+    label(top, "Metal1.text", "iovdd", well_origin.x + rail_box.center().x, well_origin.y + rail_box.center().y)
+    well_box = db.DBox(0.0, 0.0, well_side, well_side).moved(well_origin - db.DPoint())
+    keep_out.append(well_box)
+
+    # Array the clamps above the well, three to a row and rows in proportion to the chip's area
+    clamp = iso_clamp(layout)
+    clamp_box = clamp.dbbox()
+    clamp_rows = max(1, round(CLAMP_ROWS * scale))
+    clamp_origin = db.DPoint(well_box.left - clamp_box.left, well_box.top + INTERIOR / 2 - clamp_box.bottom)
+    clamp_pitch = db.DVector(clamp_box.width() + CLAMP_GAP, clamp_box.height() + CLAMP_GAP)
+    top.insert(db.DCellInstArray(clamp.cell_index(), db.DTrans(clamp_origin.x, clamp_origin.y),
+                                 db.DVector(clamp_pitch.x, 0), db.DVector(0, clamp_pitch.y), CLAMP_COLUMNS, clamp_rows))
+    clamps = CLAMP_COLUMNS * clamp_rows
+    keep_out.append(db.DBox(clamp_box.left, clamp_box.bottom, clamp_box.left + CLAMP_COLUMNS * clamp_pitch.x,
+                            clamp_box.bottom + clamp_rows * clamp_pitch.y).moved(clamp_origin - db.DPoint()))
 
     # Ring the chip with pads, the first with its guard ring open
     tied, open_pad = pad(layout, "chip_pad", True), pad(layout, "chip_pad_open", False)
@@ -335,16 +508,32 @@ def chip_cell(layout, name, scale):
         label(top, "Metal1.text", text, DEFECT_AT[0] + point.x, DEFECT_AT[1] + point.y)
     keep_out.append(inverter.dbbox().moved(*DEFECT_AT))
 
-    # Fill the free interior, and put upper-metal fill over the core
-    lower = ["Activ", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-    upper = ["Metal4", "Metal5"]
-    full_tile = fill_tile(layout, "fill_tile", lower, 2.0, 0.5)
-    poly_tile = fill_tile(layout, "fill_poly", ["GatPoly"], 1.0, 3.2)
-    upper_tile = fill_tile(layout, "fill_upper", upper, 2.0, 0.5)
+    # Fill the free interior on every layer, with fill gates in the tile rows that GATE_ROWS marks
+    full_tile = fill_tile(layout, "fill_tile", ["Activ"] + METAL_FILL)
+    poly_tile = fill_tile(layout, "fill_poly", ["GatPoly"])
+    gate_tile = fill_tile(layout, "fill_gate", ["Activ"] + METAL_FILL, gates=True)
     interior = db.DBox(INTERIOR, INTERIOR, chip_side - INTERIOR, chip_side - INTERIOR)
-    tiles = fill(top, full_tile, interior, keep_out)
-    fill(top, poly_tile, interior, keep_out)
-    tiles += fill(top, upper_tile, core_box, [])
+    rows_of_tiles = [[gate_tile] if gated else [full_tile, poly_tile] for gated in GATE_ROWS]
+    placed = fill(top, rows_of_tiles, interior, keep_out)
+
+    # Fill the iovdd well with fill gates only
+    in_well = fill(top, [[gate_tile]], well_fill.moved(well_origin - db.DPoint()), [])
+    placed += in_well
+
+    # Put upper-metal fill over the core, the slices and the routed blocks
+    upper_tile = fill_tile(layout, "fill_upper", CORE_FILL)
+    top_tile = fill_tile(layout, "fill_top", BLOCK_FILL)
+    placed += fill(top, [[upper_tile]], core_box, [])
+    for box in (slices_box, routed_box):
+        placed += fill(top, [[top_tile]], box, [])
+
+    # Count filler shapes on each layer, and fill gates
+    shapes = Counter()
+    for tile in (full_tile, poly_tile, gate_tile, upper_tile, top_tile):
+        for kit_layer, count in filler_shapes(tile).items():
+            shapes[kit_layer] += count * placed[tile.name]
+    fill_gates = placed[gate_tile.name] * GATES_PER_TILE
+    listed = ", ".join(f"{kit_layer} {shapes[kit_layer]}" for kit_layer in FILLED_LAYERS)
 
     # Count the kit's cells, the level shifters, and every placed cell with the slices' ends, taps and fillers
     routed_cells = [instance.cell.name for instance in routed.each_inst()]
@@ -353,7 +542,10 @@ def chip_cell(layout, name, scale):
     shifter_count = columns * rows * shifters + copies * sum(routed_cells.count(name) for name in LEVEL_SHIFTERS)
     total = gates + columns * rows * row_cells + copies * len(routed_cells)
     print(f"{name}: {chip_side:g} um side, {gates} kit standard cells with {wires} wires, {shifter_count} level "
-          f"shifters, {total} cells in all, {len(places)} pads, {tiles} fill tiles")
+          f"shifters, {total} cells in all, {len(places)} pads, {placed['sites']} fill tiles")
+    print(f"{name}: {clamps} isolation boxes, each an nmosHV of {CLAMP_FINGERS} fingers ({clamps * CLAMP_FINGERS} "
+          f"in all), {fill_gates} fill gates, {in_well[gate_tile.name] * GATES_PER_TILE} of them in the iovdd well")
+    print(f"{name}: filler shapes: {listed}")
     return top
 
 
@@ -371,13 +563,14 @@ def _entry(name):
     slices = [f"{SHIFTER}/{supply}" for supply in ("VSS", "VDDL", "VDDH")]
     routed = [f"{ROUTED}/{supply}" for supply in ("VSS", "VDDL", "VDDH")]
     pads = [f"{pad_name}/{supply}" for pad_name in ("chip_pad", "chip_pad_open") for supply in ("vss", "iovdd")]
+    clamps = [f"{CLAMP}/{supply}" for supply in ("vss", "iovdd")]
     pins = [(f"{pad_name}/pad", "input", "iovdd") for pad_name in ("chip_pad", "chip_pad_open")]
     pins += [(f"{SHIFTER}/A", "input", "VDDL"), (f"{SHIFTER}/X", "output", "VDDH")]
     pins += [(f"{SHIFTER}/{port}", direction, domain) for port, direction, domain in writer.well_ports(
         "VNWL", "VNWH", "VSUB")]
     for index in range(ROUTED_INPUTS):
         pins += [(f"{ROUTED}/lsup_1_A[{index}]", "input", "VDDL"), (f"{ROUTED}/lsup_1_X[{index}]", "output", "VDDH")]
-    return entry_text(name, "block", ["vss", "vdd", "iovdd"] + slices + routed + pads, pins, row=False)
+    return entry_text(name, "block", ["vss", "vdd", "iovdd"] + slices + routed + pads + clamps, pins, row=False)
 
 
 DOMAINS = writer.domains_file(SUPPLIES, [_entry("iface_chip"), _entry("iface_chip_quarter")], GENERATOR)
