@@ -222,39 +222,61 @@ Findings of the second run on layouts drawn elsewhere
 ------------------------------------------------------
 
 The held-out probe of the chip-scale deck (E1 to E4) and its reviewer (E5 to E9)
-found these. None is built yet, and each names its row in signoff/pending.
+found these. Each case is drawn by tests/cases/grounds.py or
+tests/cases/kit_devices.py. E8's figure is not met and names its row in
+signoff/pending.
 
 ======= ================================================ ==================================== ==========
 Finding Handled by                                       Shown by                             State
 ======= ================================================ ==================================== ==========
-E1      a substrate with a tie on a supply is held at    not built: the block whose ground    open,
-        that supply and passes no other level on; ties   meets VSS only through the           plan:finding:E1
-        on supplies of different levels are a supply     substrate is clean and lists the
-        short; grounds that meet only through the        pair
-        substrate are listed
-E2      isolbox and schottky_nbl1 derived as the kit's   not built: an hv NMOS in an isolbox, open,
-        LVS derives them, the isolated PWell judged as   clean, floating and on VDDL          plan:finding:E2
-        the isolbox's anode
-E3      a cell with no device below it keeps its well    not built: a ring in a cell of its   open,
-        nets; every stop is a deck error with its place  own gives one well-tie finding       plan:finding:E3
-        in um
-E4      a gate drawn only of filler is fill, counted     not built: the generated chip with   open,
-        and not extracted                                fill gates; a fill gate in a VDDH    plan:finding:E4
-                                                         NWell gives no lv-exposure finding
-E5      an internal error exits 3 with its traceback     not built: a patched deck that       open,
-        in the report                                    raises inside a check exits 3        plan:finding:E5
-E6      the kit's BJTs derived as its LVS derives them;  not built: a pnpMPA bandgap and a    open,
-        an emitter is never a P+ junction; an NWell      schottky_nbl1 on a signal are clean  plan:finding:E6
-        that is a terminal of another device needs no
-        tie
-E7      the kit's metal resistor marks read as plain     not built: the E1 block in an        open,
-        metal                                            isolbox is clean                     plan:finding:E7
-E8      the generated chip carries what real chips       bench-deck, at most 0.07 of the      open,
-        carry and is held to 0.07 of the kit's DRC       kit's DRC: 0.0937 at commit 7539e37  plan:finding:E8
-                                                         (doc/domains.rst)
-E9      a stop about a shape names its place in um, a    not built: the L2 cases' messages    open,
-        stop about something absent names the cell and                                        plan:finding:E9
-        the label or device kind
+E1      a substrate with a tie on a supply is held at    pytest, test_grounds (the block      handled
+        that supply and passes no other level on, and    whose ground meets vss only through
+        so is every other net it ties; ties on           the substrate is clean and lists the
+        supplies of different levels are a supply        pair; ptap1 ties on vdd and vss are
+        short; grounds that meet only through the        a supply short, in both orders; a
+        substrate are listed                             substrate with no tie on a supply
+                                                         takes iovdd to an lv bulk)
+E2      isolbox and schottky_nbl1 derived as the kit's   pytest, test_kit_devices (an hv      handled
+        LVS derives them, the isolated PWell judged as   NMOS in an isolbox with its ring on
+        the isolbox's anode                              iovdd is clean, with the ring
+                                                         floating gives one well-tie finding,
+                                                         with the ring on vdd and the PWell
+                                                         on iovdd is flagged; device counts
+                                                         equal the kit's LVS extraction)
+E3      a cell with no device below it keeps its well    pytest, test_grounds (a ring in a    handled
+        nets; every stop is a deck error with its place  cell of its own gives one well-tie
+        in um                                            finding); test_domains and
+                                                         test_foreign (each stop about a
+                                                         shape matched with its place)
+E4      a gate drawn only of filler is fill, counted     pytest, test_kit_devices (a fill     handled
+        and not extracted                                gate in a VDDH NWell gives no
+                                                         finding and is counted; filler over
+                                                         drawn Activ stops at its place);
+                                                         test_chip (fill gates in the
+                                                         generated chip)
+E5      an internal error exits 3 with its traceback     pytest, test_deck_errors (a patched  handled
+        in the report; a test of a finding matches the   copy that raises inside a check
+        rule and the place                               exits 3); faults, check_raises;
+                                                         test_domains, test_foreign and
+                                                         test_kit_parts (each finding by
+                                                         rule and place)
+E6      the kit's BJTs derived as its LVS derives them;  pytest, test_kit_devices (a pnpMPA   handled
+        an emitter is never a P+ junction; an NWell      with its base on vss and its emitter
+        that is a terminal of another device needs no    on vdd, and a schottky_nbl1 on
+        tie                                              signals, are clean; an npn13G2 is
+                                                         extracted)
+E7      the kit's metal resistor marks read as plain     pytest, test_grounds (the E1 block   handled
+        metal                                            in an isolbox, its ground joined to
+                                                         vss under a Metal1.res mark, is
+                                                         clean)
+E8      the generated chip carries what real chips       bench-deck (doc/domains.rst): 0.0935 open,
+        carry and is held to 0.07 of the kit's DRC       of the kit's DRC on the chip with    plan:finding:E8
+                                                         fill gates and isolation boxes, deck
+                                                         of commit 7cfd575
+E9      a stop about a shape names its place in um, a    pytest, test_domains (each stop      handled
+        stop about something absent names the cell and   about a missing label, pin, domain
+        the label or device kind                         or device names the cell and what
+                                                         it expected)
 ======= ================================================ ==================================== ==========
 
 Findings on the Release 2 circuits

@@ -21,9 +21,9 @@ File           What it holds
 ============== ===============================================================
 TOP.lyrdb      a KLayout marker database with one category per check. Open it
                over the layout in KLayout's marker browser.
-TOP.txt        the report: what the deck read, the text it ignored, each check
-               with its state, and every finding. A run that cannot go on
-               writes only the report, with the reason.
+TOP.txt        the report: what the deck read, what each substrate ties, the
+               text it ignored, each check with its state, and every finding.
+               A run that cannot go on writes only the report, with the reason.
 ============== ===============================================================
 
 It prints the verdict and each finding, and exits with one of these codes:
@@ -35,6 +35,8 @@ Code Meaning
 1    every check that applies ran, and at least one found something
 2    the deck could not run. The report and the message say why. No check
      counts as passed.
+3    the deck failed inside, a bug of the deck. The report holds the
+     traceback. No check counts as passed, and nothing was found.
 ==== ======================================================================
 
 Every finding names its place in um, in the printed line, in the report and in
@@ -146,9 +148,11 @@ What the deck reads
 The deck extracts the layout with its hierarchy, so that a cell placed many times,
 an array or a fill cell is extracted once, and then flattens the netlist. It reads
 every layer by its name from the kit's KLayout layer file. As the kit's LVS does,
-it joins each layer's filler shapes to Activ, GatPoly and the metals, and cuts the
-metals by their slits. It reads NW.b1 from the kit's rule-value file by its key,
-with no default.
+it joins each metal's filler shapes to the metal and cuts the metals by their slits.
+Filler on Activ and GatPoly carries no net, because the kit's fill rules keep it off
+drawn Activ, GatPoly and Cont. A gate drawn only of filler, GatPoly filler over Activ
+filler, is a fill gate: the report counts them and extracts none. It reads NW.b1 from
+the kit's rule-value file by its key, with no default.
 
 =============== ===============================================================
 It extracts     from
@@ -161,18 +165,42 @@ dantenna,       N+ Activ in the substrate or P+ Activ in an NWell, outside every
 dpantenna       gate, under Recog.diode
 diodevss,       the same under Recog.esd: the kit's ESD diodes diodevss and
 diodevdd        diodevdd in all their variants. Their ties are read as ties.
+isolbox         the kit's isolation box, named by its ``isolbox`` text, as the
+                kit's LVS derives it: its PWell, its nBuLay with the NWell ring,
+                and the substrate outside. The ring's N+ ties the ring, though
+                it lies under Recog.diode.
+schottky_nbl1   the kit's Schottky diode, as the kit's LVS derives it. Its
+                cathode is the NWell ring's N+ port.
+pnpMPA,         the kit's bipolar transistors, as the kit's LVS derives them
+npn13G2,
+npn13G2l,
+npn13G2v
 rsil, rppd,     gate poly under PolyRes and EXTBlock, as two-terminal devices.
-rhigh           Metal resistor marks read as plain metal.
+rhigh           Metal resistor marks read as plain metal, so two names on one
+                metal net are one net.
 wells           NWell, joined to metal through N+ ties (ntap1) and to other
                 NWells through drawn nBuLay. The kit's DRC deck also joins
                 the nBuLay that the process generates under wide NWells, but
                 that lies inside its own NWell and joins nothing more.
 substrate       one net outside NWell, under NWell rings too. A PWell inside an
                 NWell ring over drawn nBuLay is a net of its own. Each P+ tie
-                (ptap1) is a one-way link to the substrate below it: the
-                substrate takes the levels of its ties, and two grounds that
-                both tap it stay two nets.
+                (ptap1) is a one-way link to the substrate below it, and two
+                grounds that both tap it stay two nets.
 =============== ===============================================================
+
+A substrate, the global one or an isolated PWell, with a tie on a supply net is held
+at that supply. It passes no other level on, and every other net that it ties is held
+at the same level, because a ground that meets VSS only through the substrate is still
+a ground. A substrate with no tie on a supply net takes the levels of its ties. The
+report's ``substrate ties`` section gives each substrate's hold and lists each pair of
+nets that meet only through it, as KLayout reports nets that meet only through a soft
+connection:
+
+.. code-block:: text
+
+   substrate ties:
+     the substrate is held at vss (VSS, 0 V)
+     vss and net at (1.2, 0.15) um meet only through the substrate
 
 Two kinds of link are extracted as devices, so that they join no nets:
 ``substrate_tie`` for each ptap1 and ``p_junction`` for each P+ region in an
@@ -197,7 +225,8 @@ ptap1.
 A cell that holds no device anywhere below it, such as a fill or via cell, keeps
 only the nets that connect to its parent, so that flattening the netlist does not
 copy each fill shape once for every placement. A cell whose label the entry names
-keeps all its nets.
+keeps all its nets, and so does a cell with NWell or nBuLay in or below it, so that
+a guard ring drawn in a cell of its own is judged.
 
 Checks
 ------
@@ -205,25 +234,28 @@ Checks
 The deck seeds each supply label at its own level, each well port at its domain and
 each input at its domain. A level then reaches every net that a chain of MOS
 channels (source to drain) or resistors leads to, through nets that carry no supply
-label. A supply net is a source at its own level and never passes another level on.
-Gates and diodes pass nothing.
+label. A supply net is a source at its own level and never passes another level on,
+and so is a net that a held substrate ties. Gates, diodes and bipolar transistors pass
+nothing.
 
 ============== ==============================================================
 Check          Flags
 ============== ==============================================================
 lv exposure    an sg13_lv device whose gate, source, drain or bulk is on a net
                that can reach a VDDH supply
-supply short   a net that carries labels of different supplies or voltages
+supply short   a net that carries labels of different supplies or voltages, and
+               a substrate whose ptap1 ties or labels hold it at different
+               levels
 rail use       on row cells, a Metal1 rail on the outline's bottom or top edge
                that carries another supply than the entry gives that edge, or
                no supply at all
 well tie       an NWell net tied to no supply, whether it has no ntap1 or its
                ntap1 carries no supply, or tied to more than one. Any P+ region
                inside an NWell and outside every gate (a PMOS source or drain,
-               a dpantenna or diodevdd anode, or plain P+) that reaches a level
-               above its well's tie. On row cells, a P+ region whose highest
-               level lies below its band's supply, and a well with no P+ tied
-               to another supply than its band's.
+               a dpantenna or diodevdd anode, or plain P+) and any isolbox
+               PWell that reaches a level above its well's tie. On row cells,
+               a P+ region whose highest level lies below its band's supply,
+               and a well with no P+ tied to another supply than its band's.
 well spacing   NWells on different supplies closer than NW.b1
 input domain   on blocks, an input whose slice pins have different domains
 ============== ==============================================================
@@ -236,6 +268,11 @@ row, whose ties the deck checks on the block.
 
 The band rule flags every P+ region below its band's supply, a diode anode on VSS
 in the VDDH band of a row cell included. Give such a cell ``row = false``.
+
+A bipolar transistor's emitter is forward-biased by design, so the well tie check
+never judges it as a P+ region. An NWell that is the base of a pnpMPA or the cathode
+of a schottky_nbl1 is that device's terminal. It needs no supply tie, and the
+report's note says so.
 
 When the deck cannot run
 ------------------------
@@ -250,8 +287,16 @@ The deck stops with code 2, and says why, on any of these:
   its ignore list. The message names the first such label and counts the rest.
 * a label that lies on no shape of its layer
 * an input with no domain
-* a Recog.diode or Recog.esd region that yields no device
-* a function or block cell with no MOS device and no diode
+* a Recog.diode or Recog.esd region that yields no device, or an isolbox or
+  schottky_nbl1 region that the kit's derivation finds but that yields no device.
+  The message names the cell and the device kind.
+* Activ or GatPoly filler over a drawn gate layer, at its place, since such a gate
+  is neither fill nor a device
+* a function or block cell with no MOS device, no diode and no bipolar transistor
+
+A stop about a shape names its place in um, and a stop about something absent names
+the cell and the label or device kind that it expected. Any other failure inside the
+deck ends the run with code 3 and writes the traceback into the report.
 
 Results on the library
 ----------------------
@@ -303,9 +348,15 @@ routed blocks        a 2 by 4 array of iface_routed, as many columns as fit
                      480 um
 pads                 48 pads on the edges, each the kit's diodevdd_2kv in an N+
                      guard ring tied to the pad's iovdd
-fill                 filler shapes of Activ, GatPoly and Metal1 to Metal5 in
+isolation boxes      12 hv power NMOS of 20 fingers, each in the kit's isolbox
+                     with its ring on iovdd and its PWell tied to vss
+iovdd well           an NWell block tied to iovdd, filled with fill gates only
+fill                 filler shapes of Activ, GatPoly and Metal1 to TopMetal2 in
                      20 um tiles over the free area, placed as arrays, and Metal4
-                     and Metal5 fill over the core
+                     to TopMetal2 fill over the core and the blocks. On two tile
+                     rows in three each Activ filler square carries a GatPoly
+                     filler strip, one fill gate a square: 28,336 fill gates,
+                     1,936 of them in the iovdd well
 planted findings     a lone sg13g2_inv_1 on iovdd, which gives two lv exposure
                      findings, and one pad whose guard ring is left open, which
                      gives one well tie finding
@@ -314,41 +365,43 @@ planted findings     a lone sg13g2_inv_1 on iovdd, which gives two lv exposure
 iface_chip is 1.4 mm on a side and holds 20,714 cells: the kit's standard cells,
 1,472 level shifters, the routed blocks' isolation slices, and the ends, taps and
 fillers of the slices. iface_chip_quarter is the same chip on a quarter of the area,
-with 5,166 cells and a 1 by 2 array of iface_routed. Both give exactly the three
-planted findings.
+with 5,166 cells, a 1 by 2 array of iface_routed, 3 isolation boxes and 3,744 fill
+gates. Both give exactly the three planted findings. The deck extracts 65,241 lv
+NMOS, 65,241 lv PMOS, 7,600 hv NMOS, 4,608 hv PMOS, 48 diodevdd and 12 isolbox from
+iface_chip, and no fill gate.
 
 The tables give whole-process figures: the median of five runs of each command
-after one warm-up, the deck and the kit's DRC taken in turn on one
-core of a machine of 8, one thread each. The deck and the chip are those of commit
-7539e37, and the commands are the ones that ``make bench-deck`` runs.
+after one warm-up, the deck and the kit's DRC taken in turn on a machine of 8 cores,
+one thread each. The deck is that of commit 7cfd575 and the chip that of commit
+d40069a, and the commands are the ones that ``make bench-deck`` runs.
 
 ==================== ========== ============ ============ ==============
 Layout               Deck, s    Kit DRC, s   Deck peak,   Kit DRC peak,
                                              MB           MB
 ==================== ========== ============ ============ ==============
-iface_chip           8.73       94.4         523          868
-iface_chip_quarter   2.60       26.5         200          513
+iface_chip           8.13       85.4         528          870
+iface_chip_quarter   2.76       26.9         201          515
 ==================== ========== ============ ============ ==============
 
 =========================================== ============ ========= ========
 Figure                                      Limit        Result    State
 =========================================== ============ ========= ========
-deck over kit DRC on iface_chip             at most 0.07 0.0937    not met
-deck over kit DRC on iface_chip_quarter     none         0.0975
-deck on iface_chip over iface_chip_quarter  at most 4.5  3.36      met
+deck over kit DRC on iface_chip             at most 0.07 0.0935    not met
+deck over kit DRC on iface_chip_quarter     none         0.0974
+deck on iface_chip over iface_chip_quarter  at most 4.5  2.95      met
 =========================================== ============ ========= ========
 
 Each ratio to the kit DRC is the median of the five ratios of one deck run to the
-kit run beside it. On iface_chip the kit's DRC took from 86.1 s to 112.9 s, and the
-five ratios ran from 0.077 to 0.099. ``make bench-deck`` at the same commit gave
-0.105 as the median of its three runs, so the figure moves by a tenth with the
-machine's load.
+kit run beside it. On iface_chip the kit's DRC took from 82.0 s to 86.9 s, and the
+five ratios ran from 0.090 to 0.106.
 
 The plan holds the generated chip to 0.07, because a real shuttle chip ran slower
-against the kit's DRC than this one does (design review E8). The chip does not yet
-carry the fill gates, isolation boxes and many-finger hv power devices that the plan
-asks of it, and the deck does not yet take fill gates as fill. Until both are built,
-the figure stays in signoff/pending as plan:finding:E8.
+against the kit's DRC than this one does (design review E8). The chip now carries
+the fill gates, isolation boxes and many-finger hv power devices of such a chip, and
+the deck takes fill gates as fill, but the figure is not met. A profile of one run
+on iface_chip puts 1.8 s in the netlist extraction, 2.2 s in the layer derivations,
+0.8 s in flattening the netlist and about 2.5 s in the passes over the flat netlist
+of 143,000 devices. The figure stays in signoff/pending as plan:finding:E8.
 
 Before the deck
 kept the hierarchy, it extracted a flat copy. On iface_chip that deck, of commit
@@ -378,6 +431,23 @@ tests/cases/kit_parts.py and tests/cases/foreign.py draw:
   label on an island in a cell with no device, and child text counted once for
   every placement
 
+tests/test_grounds.py and tests/test_kit_devices.py run it on the cases of
+tests/cases/grounds.py and tests/cases/kit_devices.py, drawn with the kit's PCells:
+
+* a block whose analog ground meets vss only through the substrate, with a
+  resistor divider and a pass device from iovdd down to it and lv logic beside it,
+  which is clean and lists the pair; the same block in an isolbox with its ground
+  joined to vss under a Metal1.res mark; ptap1 ties on vdd and vss in one
+  substrate, in both orders; a substrate with no tie on a supply
+* an isolation ring in a cell of its own with no device
+* an hv NMOS in an isolbox with its ring on iovdd, floating, and on vdd with the
+  PWell on iovdd; a pnpMPA with its emitter on vdd and its base on vss; a
+  schottky_nbl1 and an npn13G2 on signals. Their device counts equal those of the
+  kit's own LVS extraction (its run_lvs.py with --net_only).
+* a fill gate in an NWell on iovdd, and GatPoly filler over drawn Activ
+
+Every test of an expected finding matches its check and its place.
+
 tests/test_chip.py writes iface_chip_quarter, holds the deck to its three planted
 findings, and compares its extraction with that of a flattened copy: the same
 devices and links, the same number of nets that devices use, and the same labels
@@ -386,7 +456,7 @@ on each net.
 The test of device counts holds the deck's extraction of every cell to the netlist
 that ``signoff extract`` writes.
 
-Three faults planted in a copy of the project must each fail ``make domains``
+Four faults planted in a copy of the project must each fail ``make domains``
 in signoff's faults check:
 
 ====================== ================================================ ============
@@ -395,7 +465,11 @@ Fault                  What the patch in tests/faults/ does             Caught b
 lv_pmos_on_vddh        draws iface_lsup_1's MP2 without ThickGateOx     lv exposure
 vddh_well_on_vddl      ties iface_tap's VDDH well to the VDDL rail      well tie
 vddh_on_shared_rail    puts VDDH on the shared top rail of every slice  rail use
+check_raises           makes the well spacing check raise, as a bug of  exit 3, an
+                       the deck would                                   internal error
 ====================== ================================================ ============
 
 A test also applies vddh_on_shared_rail to a copy of the sources and draws an hv
-slice that lists no VDDL supply: rail use catches it there too.
+slice that lists no VDDL supply: rail use catches it there too. tests/test_deck_errors.py
+applies check_raises to a copy of the package and holds the run to exit 3, with the
+traceback in the report and no marker database.
