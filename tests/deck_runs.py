@@ -6,7 +6,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
+
 from iface_audit import frame
+from iface_audit.kit import layer
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -99,3 +102,17 @@ def assert_findings(found, expected):
         assert match is not None, f"no {check} finding at {point} um saying {words} among {left}"
         left.remove(match)
     assert left == [], f"findings not expected: {left}"
+
+
+# Places read from a case's layout by the deck's own rules
+
+def region(cell, name):
+    index = cell.layout().find_layer(*layer(name))
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def inner_points(cell, polygons):
+    # Take the centre of each polygon's first trapezoid, as the deck does, lowest first
+    dbu = cell.layout().dbu
+    points = [polygon.decompose_trapezoids()[0].bbox().center().to_dtype(dbu) for polygon in polygons.each()]
+    return sorted(((point.x, point.y) for point in points), key=lambda point: (point[1], point[0]))

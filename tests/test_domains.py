@@ -16,7 +16,7 @@ import domain_cases
 import well_gap
 from iface_audit import build, frame
 from iface_audit.decks import domainfile
-from deck_runs import PLACE, TOLERANCE, assert_findings, finding, near, place
+from deck_runs import PLACE, TOLERANCE, assert_findings, finding, inner_points, near, place, region
 from iface_audit.decks.domainfile import DomainsError, Supply
 from iface_audit.decks.domains import CANNOT_RUN, CHECKS, CLEAN, FOUND, Deck, Label, first_polygon
 from iface_audit.kit import layer, rule
@@ -98,18 +98,6 @@ def band(well, width=domain_cases.WIDTH):
 
 
 # Places read from a case's layout by the deck's own rules
-
-def region(cell, name):
-    index = cell.layout().find_layer(*layer(name))
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def inner_points(cell, polygons):
-    # Take the centre of each polygon's first trapezoid, as the deck does, lowest first
-    dbu = cell.layout().dbu
-    points = [polygon.decompose_trapezoids()[0].bbox().center().to_dtype(dbu) for polygon in polygons.each()]
-    return sorted(((point.x, point.y) for point in points), key=lambda point: (point[1], point[0]))
-
 
 def channels(cell, model):
     # Give the channel centres of one MOS kind, cut from gate poly over Activ as extraction cuts them

@@ -8,7 +8,7 @@ import pytest
 import deck_runs
 import foreign
 import kit_parts
-from deck_runs import assert_findings, devices, finding, ignored, near, place, section
+from deck_runs import assert_findings, devices, finding, ignored, inner_points, near, place, region, section
 from iface_audit import frame
 from iface_audit.decks import domainfile
 from iface_audit.decks.domains import CANNOT_RUN, CLEAN, FOUND, Deck
@@ -65,18 +65,6 @@ def shifter_wells(cell):
     lv = foreign.union(*[part.bound("NWell") for part in parts(cell, "pmos") + [lv_tap]])
     hv = foreign.union(*[part.bound("NWell") for part in parts(cell, "pmosHV") + [hv_tap]])
     return lv, hv
-
-
-def region(cell, name):
-    index = cell.layout().find_layer(*layer(name))
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def inner_points(cell, polygons):
-    # Take the centre of each polygon's first trapezoid, as the deck does, lowest first
-    dbu = cell.layout().dbu
-    points = [polygon.decompose_trapezoids()[0].bbox().center().to_dtype(dbu) for polygon in polygons.each()]
-    return sorted(((point.x, point.y) for point in points), key=lambda point: (point[1], point[0]))
 
 
 def channels(cell, model):
