@@ -129,7 +129,7 @@ class Extraction:
         # Read a kit layer once, joined with its filler and cut by its slits as the kit's LVS reads it
         if name in self._inputs:
             return self._inputs[name]
-        region = self._read(name)
+        region = self.l2n.make_polygon_layer(self._layer(name), name)
         self._inputs[name] = region
         if name not in FILLED:
             return region
@@ -139,9 +139,6 @@ class Extraction:
         if slit is not None:
             region -= self.l2n.make_polygon_layer(slit, f"{name}.slit")
         return region
-
-    def _read(self, name):
-        return self.l2n.make_polygon_layer(self._layer(name), name)
 
     def texts(self, name):
         # Read the text of a kit layer, as the kit's LVS reads its device names

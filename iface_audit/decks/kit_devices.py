@@ -13,8 +13,6 @@ MODELS = [ISOLBOX, SCHOTTKY] + BJTS
 
 # Terminals of the kit's isolbox: its PWell, its nBuLay and ring, and the substrate outside
 ISOLBOX_TERMINALS = ("S", "I", "Bn")
-ISOLBOX_S, ISOLBOX_I = 0, 1
-BJT_C, BJT_B, BJT_E = 0, 1, 2
 
 NM = 1
 
