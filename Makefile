@@ -85,14 +85,15 @@ bench-deck: routed
 	$(PYTHON) -m iface_audit.bench $(BENCH)
 
 # Extract the cells and the kit's cells of the datasheet, the kit's I/O cells from copies of their layout
-extract: gds
-	signoff extract $(CONFIG) $(LOGIC) sg13g2_buf_1 sg13g2_and2_1
+extract: bus
+	signoff extract $(CONFIG) $(LOGIC) $(BUS) sg13g2_buf_1 sg13g2_and2_1
 	$(PYTHON) -m char.kit_gds build/kit
 	signoff extract signoff/kit.toml sg13g2_LevelUp sg13g2_LevelDown_core
 
-# Simulate, then write Liberty and the Verilog models; CELL=NAME simulates one cell
+# Simulate, time the bus block from its slices, then write Liberty and the Verilog models; CELL=NAME simulates one cell
 char: extract
 	$(PYTHON) -m char.simulate $(or $(CELL),$(LOGIC))
+	$(PYTHON) -m char.block cells/$(BUS)/$(BUS).toml
 	$(MAKE) --no-print-directory lib verilog
 	$(if $(CELL),,$(MAKE) --no-print-directory datasheet powerstates isolation)
 

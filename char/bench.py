@@ -70,7 +70,10 @@ def vectors(cell, used):
 def table_deck(cell, corner, arc, header, netlist, points):
     # One process sweeps the whole table: an input rise then fall at every slew and load
     used, supplies = supply_sources(cell, corner)
-    lines = [f"* {cell.name} {arc.related} to {arc.pin} at {corner['name']}", header.rstrip(),
+    # Damp the trapezoidal rule a little (xmu 0.45 against its 0.5). Undamped, it rings from point to point after
+    # a fast ramp's corners, and the standing current read at each window's end turns that ringing into tens of fJ.
+    # Gear's method damps it too, but reads a 24 fJ edge 2% low at the 5 ps step.
+    lines = [f"* {cell.name} {arc.related} to {arc.pin} at {corner['name']}", header.rstrip(), ".option xmu=0.45",
              f".include {netlist}", f".param ramp=50p load=10f start={START:g} half=10n",
              *supplies, *input_sources(cell, corner, arc), instance(cell)]
     lines += [f"Cload_{pin.lower()} {pin.lower()} 0 {{load}}" for pin in cell.outputs]
@@ -86,12 +89,12 @@ def table_deck(cell, corner, arc, header, netlist, points):
     return "\n".join(lines) + "\n", used
 
 
-def leakage_deck(cell, corner, header, netlist):
-    # An operating point in every input state, printing each source's current and each output
+def leakage_deck(cell, corner, header, netlist, states=None):
+    # An operating point in every input state, or in those given, printing each source's current and each output
     used, supplies = supply_sources(cell, corner)
     lines = [f"* {cell.name} leakage at {corner['name']}", header.rstrip(), f".include {netlist}",
              *supplies, *input_sources(cell, corner), instance(cell), ".control"]
-    for state in cell.states():
+    for state in states or cell.states():
         for pin, level in state.items():
             lines.append(f"alterparam level_{pin.lower()}={volts(cell.inputs[pin], corner) if level else 0:g}")
         lines += ["reset", "op", f"print {' '.join(vectors(cell, used)[len(cell.inputs):])}"]

@@ -7,14 +7,17 @@ import sys
 import tomllib
 from pathlib import Path
 
+from iface_audit import assemble, powerdown
 from iface_audit.cells import ROOT, CellError, from_schematic
 from iface_audit.crossing import CrossingError, row_cells
 
+from . import smooth
 from .corners import corners, volts
 from .measure import MeasureError, greatest
 
 CONFIG = ROOT / "signoff" / "iface.toml"
 LEF = ROOT / "lef"
+BUS = ROOT / "build" / "bus"
 
 # Units of the library
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
@@ -29,11 +32,50 @@ class LibertyError(Exception):
 
 
 def library_cells(config=CONFIG):
-    # Row cells of the library, in the sign-off configuration's order; a block (row = false) has no Liberty
+    # Row cells of the library, in the sign-off configuration's order
     try:
         return row_cells(config)
     except CrossingError as error:
         raise LibertyError(str(error)) from None
+
+
+def block_cells(config=CONFIG):
+    # Blocks of the library (row = false), in the configuration's order
+    try:
+        settings = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LibertyError(f"cannot read {config}: {error}") from None
+    blocks = {entry["name"] for entry in settings.get("cell", []) if entry.get("row", True) is False}
+    return [name for name in settings.get("library", {}).get("cells", []) if name in blocks]
+
+
+def describe(name, bus_folder=BUS):
+    # A library cell from its schematic, or a block from its bus description; with the schematic its supplies come from
+    description = ROOT / "cells" / name / f"{name}.toml"
+    if description.is_file():
+        try:
+            bus = assemble.description(description)
+        except assemble.AssemblyError as error:
+            raise LibertyError(str(error)) from None
+        schematic = Path(bus_folder) / f"{name}.spice"
+        return assemble.block_cell(bus, schematic), schematic
+    cell = from_schematic(name)
+    return cell, cell.netlist
+
+
+def supply_views(cell, schematic):
+    # The supply ports that the cell draws from, and each output's power_down_function
+    try:
+        devices = powerdown.channels(schematic, cell.name)
+        ports = set(cell.supplies)
+        grounds = {port for port, supply in cell.supplies.items() if supply == "VSS"}
+        order = sorted(ports, key=lambda port: ("VDDL", "VDDH", "VSS").index(cell.supplies[port]))
+        down = {pin: powerdown.function_text(powerdown.supplies_of(devices, ports, cell.inputs, pin,
+                                                                   cell.clamps.get(pin)), order, grounds)
+                for pin in cell.outputs}
+        return powerdown.drawn(devices, ports), down
+    except (powerdown.PowerDownError, CellError) as error:
+        raise LibertyError(f"{cell.name}: {error}") from None
 
 
 def lef_area(path, name):
@@ -134,6 +176,7 @@ def header(corner, slews, loads, every):
               "    variable_2 : total_output_net_capacitance;", *axes, "  }"]
     lines += ["  power_lut_template (energy_5x5) {", "    variable_1 : input_transition_time;",
               "    variable_2 : total_output_net_capacitance;", *axes, "  }"]
+    lines += ["  power_lut_template (passive_energy_5) {", "    variable_1 : input_transition_time;", axes[0], "  }"]
     return lines
 
 
@@ -162,10 +205,13 @@ def port_of(cell, supply):
     raise LibertyError(f"{cell.name} has no port on {supply}")
 
 
-def logic_cell(cell, figures, corner, slews, loads, every, cell_area):
+def logic_cell(cell, figures, corner, slews, loads, every, cell_area, drawn, down):
+    # Write groups only for the supplies that the cell draws from: OpenSTA adds cell_leakage_power
+    # once more for a supply whose leakage groups are all zero
+    used = {cell.supplies[port] for port in drawn}
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(cell_area)};"]
     states = figures["leakage"]
-    totals = [sum(entry["power"].values()) for entry in states]
+    totals = [sum(watts for supply, watts in entry["power"].items() if supply in used) for entry in states]
     lines.append(f"    cell_leakage_power : {number(sum(totals) / len(totals) / PW)};")
     if cell.shifter:
         input_range = ranges(next(iter(cell.inputs.values())), every)
@@ -182,9 +228,12 @@ def logic_cell(cell, figures, corner, slews, loads, every, cell_area):
     # Leakage in each input state, from each supply
     for entry in states:
         for supply, watts in entry["power"].items():
-            lines += ["    leakage_power () {", f"      value : {number(watts / PW)};",
-                      f'      when : "{when_of(entry["state"])}";',
-                      f"      related_pg_pin : {port_of(cell, supply)};", "    }"]
+            if supply not in used:
+                continue
+            lines += ["    leakage_power () {", f"      value : {number(watts / PW)};"]
+            if entry["state"]:
+                lines.append(f'      when : "{when_of(entry["state"])}";')
+            lines += [f"      related_pg_pin : {port_of(cell, supply)};", "    }"]
 
     # Inputs
     arcs = figures["arcs"]
@@ -201,13 +250,32 @@ def logic_cell(cell, figures, corner, slews, loads, every, cell_area):
                   f"      rise_capacitance : {number(rise / PF)};",
                   f"      max_transition : {number(slews[-1] / NS)};",
                   f"      related_ground_pin : {ground};",
-                  f"      related_power_pin : {port_of(cell, domain)};"]
+                  f"      related_power_pin : {port_of(cell, domain)};",
+                  f"      input_signal_level : {domain};"]
         if cell.shifter:
-            lines += [f"      input_signal_level : {domain};", "      level_shifter_data_pin : true;"]
+            lines.append("      level_shifter_data_pin : true;")
         if pin == cell.isolation.get("data"):
             lines.append("      isolation_cell_data_pin : true;")
         if pin == cell.isolation.get("enable"):
             lines.append("      isolation_cell_enable_pin : true;")
+
+        # Energy of the input's edges in the states where no output moves
+        for entry in figures.get("hidden", []):
+            if entry["pin"] != pin:
+                continue
+            energy = {(supply, edge): [[value] for value in entry["energy"][edge][supply]]
+                      for edge in ("rise", "fall") for supply in entry["energy"][edge] if supply in used}
+            smooth_or_stop(cell, f"{pin} when {entry['when'] or 'any'}", energy, slews, corner)
+            for supply in dict.fromkeys(supply for supply, _ in energy):
+                lines += ["      internal_power () {"]
+                if entry["when"]:
+                    lines.append(f'        when : "{entry["when"]}";')
+                lines.append(f"        related_pg_pin : {port_of(cell, supply)};")
+                for edge in ("rise", "fall"):
+                    values = entry["energy"][edge][supply]
+                    lines += [f"        {edge}_power (passive_energy_5) {{", f"          values ({row(values, PJ)});",
+                              "        }"]
+                lines.append("      }")
         lines.append("    }")
 
     # Outputs, with the worst side state at every point
@@ -218,6 +286,7 @@ def logic_cell(cell, figures, corner, slews, loads, every, cell_area):
         lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{cell.function[pin]}";',
                   f"      max_capacitance : {number(loads[-1] / PF)};",
                   f"      max_transition : {number(greatest(transitions)[1] / NS)};",
+                  f'      power_down_function : "{down[pin]}";',
                   f"      related_ground_pin : {ground};",
                   f"      related_power_pin : {port_of(cell, domain)};"]
         for related in cell.inputs:
@@ -235,19 +304,38 @@ def logic_cell(cell, figures, corner, slews, loads, every, cell_area):
 
             # Energy from each supply, less the load's on the output's rise
             swing = volts(domain, corner)
+            energy = {}
             for supply in group[0]["energy"]["rise"]:
-                lines += ["      internal_power () {", f'        related_pin : "{related}";',
-                          f"        related_pg_pin : {port_of(cell, supply)};"]
+                if supply not in used:
+                    continue
                 for edge in ("rise", "fall"):
                     values = worst(group, lambda arc: arc["energy"][edge][supply])
                     if edge == "rise" and supply == domain:
                         values = [[joules - load * swing ** 2 for joules, load in zip(values_row, loads)]
                                   for values_row in values]
-                    table(lines, f"{edge}_power", "energy_5x5", values, PJ, 8)
+                    energy[supply, edge] = values
+            smooth_or_stop(cell, f"{related} to {pin}", energy, slews, corner)
+            for supply in dict.fromkeys(supply for supply, _ in energy):
+                lines += ["      internal_power () {", f'        related_pin : "{related}";',
+                          f"        related_pg_pin : {port_of(cell, supply)};"]
+                for edge in ("rise", "fall"):
+                    table(lines, f"{edge}_power", "energy_5x5", energy[supply, edge], PJ, 8)
                 lines.append("      }")
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+def smooth_or_stop(cell, arc, energy, slews, corner):
+    # Stop on a power table that changes sign or jumps between neighbouring slews, judged against its arc's greatest
+    floor = smooth.SHARE * max((abs(value) for values in energy.values() for row in values for value in row), default=0.0)
+    for (supply, edge), values in energy.items():
+        try:
+            problem = smooth.rough(values, slews, floor)
+        except smooth.SmoothError as error:
+            problem = str(error)
+        if problem:
+            raise LibertyError(f"{cell.name}: {arc} {edge}_power from {supply} at {corner['name']}: {problem}")
 
 
 def worst(group, tables):
@@ -270,15 +358,17 @@ def plain_cell(cell, cell_area, kind):
     return lines
 
 
-def write(corner, data, names, kinds, every, out, lef=LEF):
+def write(corner, data, names, kinds, every, out, lef=LEF, bus_folder=BUS):
     slews, loads = data["slews"], data["loads"]
     lines = header(corner, slews, loads, every)
     for name in names:
-        cell = from_schematic(name)
+        cell, schematic = describe(name, bus_folder)
         if cell.logic:
             if name not in data["cells"]:
-                raise LibertyError(f"no figures of {name} at {corner['name']}; run the simulate step")
-            lines += logic_cell(cell, data["cells"][name], corner, slews, loads, every, area(name, lef))
+                raise LibertyError(f"no figures of {name} at {corner['name']}; run the simulate step, "
+                                   "and the block step for a block")
+            drawn, down = supply_views(cell, schematic)
+            lines += logic_cell(cell, data["cells"][name], corner, slews, loads, every, area(name, lef), drawn, down)
         else:
             lines += plain_cell(cell, area(name, lef), kinds.get(name, ""))
     lines.append("}")
@@ -298,7 +388,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         every = corners()
-        names = library_cells()
+        names = library_cells() + block_cells()
         kinds = kinds_of(ROOT / "cells" / "domains.toml")
         args.out.mkdir(parents=True, exist_ok=True)
         for corner in every:

@@ -24,6 +24,9 @@ SETTLED = 0.01
 # Close each window this long before the next edge, which ngspice may place a rounding off its time
 GUARD = 10e-12
 
+# An output that no arc moves stays within this share of its swing of its level
+HIDDEN_SWING = 0.1
+
 
 class CharError(Exception):
     pass
@@ -96,14 +99,48 @@ def table_task(task):
             "sense": arc.sense, "when": arc.when, "tables": tables, "energy": energy, "capacitance": capacitance}
 
 
+def hidden_task(task):
+    # Energy of an input's edges in a state where no output moves, over the slews at the lightest load
+    cell, corner, arc, folder = task
+    header = spice.header(corner)
+    names = [(f"hidden_{i}.txt", (slew, bench.LOADS[0])) for i, slew in enumerate(bench.SLEWS)]
+    deck, used = bench.table_deck(cell, corner, arc, header, cell.netlist, names)
+    spice.run(folder, deck)
+    energy = {edge: {supply: [None] * len(bench.SLEWS) for supply in used if supply != "VSS"} for edge in (RISE, FALL)}
+    held = {pin: evaluate(cell.function[pin], dict(arc.side) | {arc.related: 0}) for pin in cell.outputs}
+    for i, (name, (slew, load)) in enumerate(names):
+        waves = spice.read_table(Path(folder) / name)
+        time_axis = waves["time"]
+        half = bench.settle_time(bench.ramp_of(slew * 1e-9), load * 1e-12)
+        for edge, start in ((RISE, bench.START), (FALL, bench.START + half)):
+            stop = start + half - GUARD
+            for pin, level in held.items():
+                swing = volts(cell.outputs[pin], corner)
+                values = waves[f"v({pin.lower()})"]
+                inside = [value for t, value in zip(time_axis, values) if start <= t <= stop]
+                if not inside or max(abs(value - level * swing) for value in inside) > HIDDEN_SWING * swing:
+                    raise CharError(f"{cell.name}: {pin} moves on the {edge} of {arc.related} when {arc.when} "
+                                    f"at {corner['name']}, slew {slew} ns")
+            for supply in energy[edge]:
+                energy[edge][supply][i] = -volts(supply, corner) * charge(time_axis, waves[f"i(v{supply.lower()})"],
+                                                                          start, stop)
+    shutil.rmtree(folder)
+    return {"kind": "hidden", "cell": cell.name, "corner": corner["name"], "pin": arc.related, "when": arc.when,
+            "energy": energy}
+
+
 def leakage_task(task):
-    # Power from each supply in every input state, at the operating point
     cell, corner, folder = task
-    deck, used = bench.leakage_deck(cell, corner, spice.header(corner), cell.netlist)
+    return {"kind": "leakage", "cell": cell.name, "corner": corner["name"],
+            "states": leakage_run(cell, corner, folder, cell.states())}
+
+
+def leakage_run(cell, corner, folder, states):
+    # Power from each supply in each input state, at the operating point
+    deck, used = bench.leakage_deck(cell, corner, spice.header(corner), cell.netlist, states)
     text = spice.run(folder, deck)
     names = bench.vectors(cell, used)[len(cell.inputs):]
     found = spice.printed(text, [name.lower() for name in names])
-    states = cell.states()
     for name, values in found.items():
         if len(values) != len(states):
             raise CharError(f"{cell.name} at {corner['name']}: ngspice printed {name} {len(values)} times "
@@ -116,13 +153,13 @@ def leakage_task(task):
                   for pin, level in state.items()}
         results.append({"state": state, "power": power, "inputs": inputs, "outputs": outputs})
     shutil.rmtree(folder)
-    return {"kind": "leakage", "cell": cell.name, "corner": corner["name"], "states": results}
+    return results
 
 
 def run_task(task):
     kind, *rest = task
     try:
-        return table_task(rest) if kind == "table" else leakage_task(rest)
+        return {"table": table_task, "hidden": hidden_task, "leakage": leakage_task}[kind](rest)
     except (spice.SpiceError, MeasureError, CharError) as error:
         return {"kind": "error", "error": str(error)}
 
@@ -148,6 +185,8 @@ def simulate(names, corner_list, out, jobs):
                 continue
             for k, arc in enumerate(cell.arcs()):
                 tasks.append(("table", cell, corner, arc, out / "runs" / corner["name"] / cell.name / f"arc{k}"))
+            for k, arc in enumerate(cell.hidden()):
+                tasks.append(("hidden", cell, corner, arc, out / "runs" / corner["name"] / cell.name / f"hidden{k}"))
             tasks.append(("leakage", cell, corner, out / "runs" / corner["name"] / cell.name / "leakage"))
     if not tasks:
         raise CharError("no cell with logic to characterise")
@@ -174,13 +213,15 @@ def simulate(names, corner_list, out, jobs):
                 continue
             mine = [r for r in results if r["corner"] == corner["name"] and r["cell"] == cell.name]
             tables = sorted((r for r in mine if r["kind"] == "table"), key=lambda r: (r["pin"], r["related"], r["when"]))
+            hidden = sorted((r for r in mine if r["kind"] == "hidden"), key=lambda r: (r["pin"], r["when"]))
             leakage = [r for r in mine if r["kind"] == "leakage"][0]["states"]
             check_leakage(cell, corner, leakage)
-            data["cells"][cell.name] = {"arcs": tables, "leakage": leakage, "runs": len(mine),
+            data["cells"][cell.name] = {"arcs": tables, "hidden": hidden, "leakage": leakage, "runs": len(mine),
                                         "points": len(tables) * len(bench.SLEWS) * len(bench.LOADS)}
         path.write_text(json.dumps(data, indent=1) + "\n")
         print(f"simulate: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
-    points_run = sum(len(bench.SLEWS) * len(bench.LOADS) for task in tasks if task[0] == "table")
+    points_run = sum(len(bench.SLEWS) * (len(bench.LOADS) if task[0] == "table" else 1)
+                     for task in tasks if task[0] != "leakage")
     print(f"simulate: {len(tasks)} runs, {points_run} transient points, {seconds:.1f} s wall on {jobs} workers")
     return len(tasks), seconds
 

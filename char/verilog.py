@@ -5,10 +5,10 @@ import re
 import sys
 from pathlib import Path
 
-from iface_audit.cells import ROOT, CellError, from_schematic, names_in
+from iface_audit.cells import ROOT, CellError, names_in
 
 from . import bench, libread
-from .liberty import LibertyError, library_cells
+from .liberty import LibertyError, block_cells, describe, library_cells
 
 SOURCE = "lib/iface_typ_1p20V_3p30V_25C.lib"
 
@@ -41,8 +41,10 @@ def reference(library, cell, pin, related):
 
 
 def title(name):
-    # The title of the cell's schematic, such as '* iface_lsup_1 DCVSL up-shifter'
+    # The title of the cell's schematic, such as '* iface_lsup_1 DCVSL up-shifter', or of the block's
     path = ROOT / "cells" / name / f"{name}.spice"
+    if not path.is_file() and (ROOT / "cells" / name / f"{name}.toml").is_file():
+        path = ROOT / "build" / "bus" / f"{name}.spice"
     first = path.read_text().split("\n", 1)[0] if path.is_file() else ""
     words = first.lstrip("* ").split(None, 1)
     if len(words) != 2 or words[0] != name:
@@ -51,7 +53,7 @@ def title(name):
 
 
 def model(name, library, source):
-    cell = from_schematic(name)
+    cell, _ = describe(name)
     outputs, inputs = list(cell.outputs), list(cell.inputs)
     lines = [f"// {title(name)}",
              f"// Written by char/verilog.py from {source}, typical corner, at a 50 ps input edge into 10 fF",
@@ -82,8 +84,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         library = libread.read(ROOT / args.lib)
-        for name in library_cells():
-            if not from_schematic(name).logic:
+        for name in library_cells() + block_cells():
+            if not describe(name)[0].logic:
                 continue
             path = args.out / name / f"{name}.v"
             path.parent.mkdir(parents=True, exist_ok=True)

@@ -82,17 +82,17 @@ Building
 and writes its LEF. ``make audit`` runs it too. Commit ``lef/iface_bus8.lef`` after
 a change, as for the slices.
 
-=============================== ==============================================
-Output                          Written from
-=============================== ==============================================
-``build/gds/iface_bus8.gds``    the slices' GDS, placed as the description says
-``build/bus/iface_bus8.spice``  the description and the slices' schematics
-``build/bus/iface_bus8.v``      the description and the slices' functions in
-                                ``cells/cells.toml``; no timing
-``build/bus/domains.toml``      ``cells/domains.toml`` with the block's entry
-``build/lef/iface_bus8.lef``    the block's GDS, CLASS BLOCK, as in `Placing the
-                                block in a chip`_
-=============================== ==============================================
+=================================== ==============================================
+Output                              Written from
+=================================== ==============================================
+``build/gds/iface_bus8.gds``        the slices' GDS, placed as the description says
+``build/bus/iface_bus8.spice``      the description and the slices' schematics
+``build/bus/iface_bus8_netlist.v``  the description, as a Verilog netlist of the
+                                    slices for the block's timing
+``build/bus/domains.toml``          ``cells/domains.toml`` with the block's entry
+``build/lef/iface_bus8.lef``        the block's GDS, CLASS BLOCK, as in `Placing
+                                    the block in a chip`_
+=================================== ==============================================
 
 Every GDS that the build writes holds one top cell, named as the file. The writer
 stops on a second one, and the assembler leaves out the slices that no gap needs.
@@ -255,16 +255,75 @@ no whole number of bands, bits that do not split evenly over the bands, an isola
 with no enable, an isolation slice that takes its data on another supply than the bit
 drives, a port name used twice, an unknown key and a file that is no TOML.
 
+Timing and power
+----------------
+
+iface_bus8 is a cell of each corner's Liberty in lib/, beside the slices, so your
+flow times and powers a path through it as through a slice. ``make char`` writes it
+in a block step (``python -m char.block``) between the simulate step and the write
+step, and ``python -m char.verilog`` writes its Verilog model,
+``cells/iface_bus8/iface_bus8.v``, with specify delays from the typical Liberty.
+
+========== ========== ====================== ==================== ===================
+Pin        Direction  related_power_pin and  power_down_function  Arcs
+                      input_signal_level
+========== ========== ====================== ==================== ===================
+A0 to A5   input      VDDL                                        to its X
+A6, A7     input      VDDH                                        to its X
+ISO        input      VDDH                                        to X0 to X5
+X0 to X5   output     VDDH                   ``!VDDH + VSS``
+X6, X7     output     VDDL                   ``!VDDL + VSS``
+========== ========== ====================== ==================== ===================
+
+X0 to X5 name only VDDH and VSS, because ISO holds them at 0 whatever VDDL does: only
+the isolation slice's stages lie on the clamp's path (doc/datasheet.rst,
+Characterisation).
+
+The block's tables come from the slices' own Liberty and the block's wiring, never
+from a transient of the whole block:
+
+==================== =====================================================================
+Figure               How the block step makes it
+==================== =====================================================================
+Wiring               each net's capacitance in the block's extraction less that of the
+                     slice pins on it: 1.1 to 1.4 fF between a shifter and its isolation
+                     slice, 6.1 fF on the ISO line
+Delay                OpenSTA's ``write_timing_model`` over the block's slices
+                     (``build/bus/iface_bus8_netlist.v``, written by the assembler), the
+                     slices' Liberty of the corner and the wiring on each net, one model
+                     at each input slew of the tables
+Transition           the last slice's table, read at the slew that reaches it and its
+                     load, because OpenSTA's model gives one transition an output
+                     whatever the arc
+Pin capacitance      the slice pins' and the net's wiring
+Energy of an arc     each slice's energy, read at the slew that reaches it and its load;
+                     the wiring between two slices is charged inside the block
+Energy of ISO        every isolation slice's enable stage moves on each edge of ISO, so
+                     ISO carries that energy as a group of its own and each ISO arc the
+                     rest of its isolation slice's
+Energy of A0 to A5   the shifter switches while ISO holds X: a group with ``when : "ISO"``
+Leakage              four operating points of the block's extraction in ngspice, every A
+                     low and every A high with ISO low and high. Each bit leaks on its own,
+                     so the mean of the two is the mean over every state of the A inputs,
+                     given for ISO low and for ISO high
+==================== =====================================================================
+
+The step makes two runs a corner, one OpenSTA session and one ngspice run, and prints
+their count and wall time. signoff's liberty and arcs checks judge the block against
+fresh ngspice runs on its extraction as they judge a slice. Three of signoff's energy
+items on the block stay open in signoff/pending: an output's energy from ISO, whose
+side states move several outputs at once. ``tests/test_char_block.py`` runs ISO on the
+extraction with none, one and six outputs moving, and each time the block's energy is
+ISO's own group and one ISO arc for each moving output, within 3%.
+
 Sign-off
 --------
 
 signoff/iface.toml lists iface_bus8 as a cell with ``row = false``. signoff's drc,
-lvs, pex, lef, original and logic checks judge it, and its drc proves the slices'
-abutment as built. The logic check drives A6, A7 and ISO from VDDH and judges X0 to X5
-against VDDH, by the cell's ``levels``. The block has no Liberty, so its Verilog
-model has no timing, and signoff's liberty and arcs checks leave it out. The
-``[[rebuilt]]`` entry for ``lef/*.lef`` compares its committed LEF with the one just
-built.
+lvs, pex, lef, original, logic, liberty and arcs checks judge it, and its drc proves
+the slices' abutment as built. The logic check drives A6, A7 and ISO from VDDH and
+judges X0 to X5 against VDDH, by the cell's ``levels``. The ``[[rebuilt]]`` entries
+compare its committed LEF and Liberty with the ones just built.
 
 The three planted faults of the domains deck are each caught on the block too, by
 ``make bus`` (faults ``lv_pmos_on_vddh_bus``, ``vddh_well_on_vddl_bus`` and

@@ -411,9 +411,10 @@ You characterise from the project's root, after ``make audit``:
 ============================== ============================================================
 Command                        What it does
 ============================== ============================================================
-``make char``                  extracts the cells, simulates every logic cell at every
-                               corner, writes Liberty and the Verilog models, and runs the
-                               datasheet bench, the power states and the isolation states
+``make char``                  extracts the cells and iface_bus8, simulates every logic cell
+                               at every corner, makes the bus block's figures, writes
+                               Liberty and the Verilog models, and runs the datasheet bench,
+                               the power states and the isolation states
 ``make char CELL=NAME``        the same for one cell, without the datasheet, the power
                                states and the isolation states
 ``make lib``                   the write step alone: Liberty from the last simulation, in
@@ -428,7 +429,9 @@ The simulate step (``python -m char.simulate``) runs the benches on the netlist 
 own folder under build/char/runs/ and one ngspice thread, and a pool runs one run a
 core. One ngspice process sweeps a whole table. Each run's folder is deleted once it is
 parsed, and kept when a run fails. The step writes build/char/CORNER.json and prints its
-run count and wall time.
+run count and wall time. The block step (``python -m char.block``) then adds
+iface_bus8's figures from the slices' and the block's wiring (doc/bus.rst, Timing and
+power), and prints its own.
 
 The characterisation must stay within 20 minutes on 2 cores. On 2 cores
 (``taskset -c 0,1 make char`` at commit 7539e37) it took 180 s in all, extraction
@@ -453,19 +456,53 @@ Delay, slew       5 input slews (0.01 to 1 ns, 20% to 80%) by 5 loads (1 to
                   of the output's swing
 Energy            each supply's charge over an edge's window, less its standing
                   current at the window's end, times its voltage
+Energy where no   the same, for an input's edges in each state where no output
+output moves      moves, over the 5 slews at 1 fF
 Pin capacitance   the input source's charge over its swing, at 30 ps and 1 fF
 Leakage           each supply's power at the operating point, in every input state
 ================= ==============================================================
 
+The table bench integrates by the trapezoidal rule with a little damping
+(``.option xmu=0.45``). Undamped, the rule rings from point to point after the corners
+of a 10 ps edge, and the standing current read at the window's end was then off by up
+to 0.8 uA, which made iface_isolo_1's power rows at that slew erratic.
+
 The write step (``python -m char.liberty``) turns the JSON into build/lib/iface_CORNER.lib.
 Each file has a voltage_map and pg_pin entries for VDDL, VDDH and VSS and for the wells
 (VNWL and VNWH as nwell, VSUB as pwell, each supply naming its well as
-related_bias_pin), related_power_pin and related_ground_pin on every signal pin, and
-is_level_shifter, level_shifter_type, input_voltage_range, input_signal_level and
-level_shifter_data_pin on shifters, and is_isolation_cell, isolation_cell_data_pin,
-isolation_cell_enable_pin and dont_use on isolation cells. Internal power comes from each supply as its own
-group. The output's own supply gives its energy less the load's C times that supply's
-voltage squared on X's rise. Tap, end and fill slices have area, pg_pin entries and dont_use only.
+related_bias_pin), related_power_pin, related_ground_pin and input_signal_level on every
+signal pin, power_down_function on every output, is_level_shifter, level_shifter_type,
+input_voltage_range and level_shifter_data_pin on shifters, and is_isolation_cell,
+isolation_cell_data_pin, isolation_cell_enable_pin and dont_use on isolation cells. Tap,
+end and fill slices have area, pg_pin entries and dont_use only.
+
+Leakage and internal power come from each supply as its own group, and only from a
+supply that the cell draws, one that a transistor's channel in its schematic reaches:
+iface_lsdn_1 has no VDDH group and iface_isolo_1 no VDDL group. OpenSTA adds a cell's
+leakage once more for a supply whose groups are all zero. The output's own supply gives
+its energy less the load's C times that supply's voltage squared on X's rise. An input's
+energy where no output moves is an internal_power group of the input pin with that
+state as its ``when``, as iface_isolo_1's ISO with A low.
+
+An output's power_down_function names the supplies that its net reaches through
+channels and those of every stage that drives a gate on the way from the inputs. An
+output that an enable can clamp names only the stages on the clamp's path, because the
+clamp holds while VDDL is off:
+
+=============================== =========================
+Output                          power_down_function
+=============================== =========================
+X of iface_lsup_1, iface_lsup_2 ``!VDDL + !VDDH + VSS``
+X of iface_lsdn_1               ``!VDDL + VSS``
+X of iface_isolo_1              ``!VDDH + VSS``
+=============================== =========================
+
+The write step stops on a power table that changes sign, or whose figures part by more
+than 4 times, between neighbouring slews at one load. Crowbar current lets a real table
+climb 3.5 times from 0.3 to 1 ns (iface_isolo_1's ISO at the fast corner). A pair is
+judged only where its larger figure is at least 5% of the greatest energy of its arc,
+so that a small figure near zero, such as a shifter's VDDL energy on A's rise, may
+cross it.
 
 After a change, copy ``build/lib/*.lib`` to lib/ and commit them: signoff compares the
 committed Liberty with the rebuilt one within 1%. ``python -m char.verilog`` then

@@ -20,8 +20,8 @@ domains     ``make audit``, the domains deck (doc/domains.rst) on every built
 faults      signoff's faults check: each planted patch in tests/faults/ must
             fail ``make domains`` or ``make bus``, or the check that its entry
             names after its build
-char        ``make char`` (doc/datasheet.rst): the simulate step, the write
-            step and the datasheet bench
+char        ``make char`` (doc/datasheet.rst): the simulate step, the block
+            step, the write step and the datasheet bench
 routed      ``make routed`` and signoff's routed check: the routed block's GDS in
             the kit's DRC deck with its extra rules (LU.a included) and in LVS,
             every transistor's body on its supply
@@ -292,24 +292,37 @@ W2      a keeper and a reset on the Wilson mirror, and   not built: the locked r
                                                          lsupwm_1_rest_vddh
 W3      the select-signal shifter makes a VDDH-swing     not built: the locked lssel_1 rows   open,
         select pair of its own                                                                plan:cell:iface_lssel_1
-W4      one definition of power_down_function, in the    not built: the views deck on a       open,
-        Liberty writer and the views deck                shifter and on the isolation cells   plan:deck:views
+W4      one definition of power_down_function, in the    pytest, test_char_block (each        writer handled;
+        Liberty writer and the views deck                slice's and the block's outputs from views deck
+                                                         their schematics, and in the         open,
+                                                         committed Liberty); the views deck   plan:deck:views
+                                                         on a shifter and on the isolation
+                                                         cells, not built
 ======= ================================================ ==================================== ==========
 
 Findings on the bus block in a chip
 -----------------------------------
 
-iface_bus8 placed as a macro in a small OpenROAD-flow-scripts run (C1 to C8) and
-the review of the library's views (V3, V4) found these. The real routed block of
-the plan, not built yet, shows C2, C3, C5 and C7 again in a chip's flow, and names
-its row in signoff/pending. The chip cases of C2 to C6 are drawn by
+iface_bus8 placed as a macro in a small OpenROAD-flow-scripts run (C1 to C8), the
+review of the library's views (V1 to V4) and of the budgets (S2) found these. The real
+routed block of the plan, not built yet, shows C2, C3, C5 and C7 again in a chip's
+flow, and names its row in signoff/pending. The chip cases of C2 to C6 are drawn by
 tests/cases/bus_chip.tcl and tests/cases/bus_neighbours.py.
 
 ======= ================================================ ==================================== ==========
 Finding Handled by                                       Shown by                             State
 ======= ================================================ ==================================== ==========
-C1      the block as a Liberty cell at every corner      not built: signoff's liberty and     open,
-                                                         arcs on iface_bus8                   plan:view:iface_bus8_liberty
+C1      the block as a cell of each corner's Liberty,    signoff, liberty and arcs on         handled;
+        its tables from the slices' Liberty and its      iface_bus8 at all four corners;      three energy
+        wiring (doc/bus.rst, Timing and power)           pytest, test_bus_timing (OpenSTA     items open,
+                                                         times a kit flop through A0 to X0 at iface:arcs
+                                                         the kit's three corners, the block's
+                                                         delay its table's within 1%),
+                                                         test_char_block (the block's delays
+                                                         the sum of its slices' tables within
+                                                         0.5%, ISO's energy in ngspice with
+                                                         none, one and six outputs moving
+                                                         within 3%)
 C2      flow/bus/hookup.tcl ties VDDL to the core net    pytest, test_bus_chip (VDD, VSS and  handled;
         and VDDH to a net and pin of its own, under      VDDH all connected, each block pin   real block open,
         Metal3 straps over the block                     on its own net; a design without the plan:block:routed
@@ -343,6 +356,20 @@ C7      no port buffers on the block's VDDH-domain nets, not built: the real blo
 C8      one top cell in every GDS that the build writes: pytest, test_bus_views (a second top handled
         the writer stops on a second, and the assembler  cell and a missing one are refused;
         drops the slices no gap needs                    every GDS in build/ holds one)
+V1      a leakage or internal power group only for a     pytest, test_char_power              handled
+        supply that a channel of the cell's schematic    (report_power on one instance of
+        reaches                                          every cell at every corner within 1%
+                                                         of its Liberty leakage; OpenSTA
+                                                         doubles the leakage of a cell with
+                                                         all-zero groups of another supply,
+                                                         and a report 1.01% off fails)
+V2      the table bench damps the trapezoidal rule,      pytest, test_char_smooth (steps just handled
+        whose ringing after a 10 ps edge threw the       under and past 4 times in both
+        standing current at a window's end; the write    orders, a sign change over and under
+        step stops on a power table that changes sign or the floor, the erratic tables of
+        jumps past 4 times between neighbouring slews    commit e4711f3 fail, every committed
+                                                         table passes), test_char_second (the
+                                                         bench's energy beside a plain deck)
 V3      ANTENNAGATEAREA and ANTENNADIFFAREA on every     pytest, test_bus_views               handled
         signal pin of every slice and of the block,      (iface_lsup_1's A and
         measured from the layout                         iface_isolo_1's X against a hand
@@ -353,6 +380,11 @@ V3      ANTENNAGATEAREA and ANTENNADIFFAREA on every     pytest, test_bus_views 
 V4      the cell descriptions in iface_audit/cells.py    pytest, test_structure (no module of handled
         and their data in cells/cells.toml, which char/  iface_audit imports char)
         reads through the package
+S2      the block step: OpenSTA over the slices'         char: the block step prints its      handled
+        Liberty and the block's wiring, energy from the  runs and wall time, two a corner, in
+        slices, leakage from four operating points; no   the CI log; signoff, arcs on
+        transient of the whole block                     iface_bus8 against fresh ngspice
+                                                         runs
 ======= ================================================ ==================================== ==========
 
 Cases of the second review

@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import frame, gds, lef
-from .cells import CellError, from_schematic
+from .cells import Cell, CellError, from_schematic
 from .decks.domainfile import entry_text, read
 from .kit import layer, rule, um
 from .library import CELLS, DOMAINS_FILE, SUPPLY_USE
@@ -587,23 +587,58 @@ def _substitute(function, names):
     return re.sub(r"[A-Za-z_]\w*", lambda match: names.get(match.group(0), match.group(0)), function)
 
 
-def verilog(bus):
-    # Compose each bit's function from its slices' functions in cells/cells.toml
-    inputs, outputs = ports(bus)
-    assigns = []
+def functions(bus):
+    # Compose each output's Liberty function from its slices' functions in cells/cells.toml
+    found = {}
     for port in bit_ports(bus):
         source, held = port.source, port.held
         function = _substitute(source.function[_only(source.outputs)], {_only(source.inputs): port.input})
         if held:
             function = _substitute(held.function[_only(held.outputs)],
                                    {bus.isolation.data: f"({function})", bus.isolation.enable_pin: bus.isolation.enable})
-        assigns.append(f"\tassign {port.output} = {function.replace('!', '~')};")
-    lines = [f"// {bus.name} bus block of {bus.bits} bits",
-             f"// Written by iface_audit.assemble from {_shown(bus.source)}; the functions of its slices, "
-             "with no timing",
-             "`timescale 1ns/1ps", f"module {bus.name} ({', '.join(outputs + inputs)});", ""]
+        found[port.output] = function
+    return found
+
+
+def domains(bus):
+    # Give each input the domain of the slice pins it feeds, and each output its slice's
+    inputs, outputs = {}, {}
+    for port in bit_ports(bus):
+        inputs[port.input] = port.source.inputs[_only(port.source.inputs)]
+        last = port.held or port.source
+        outputs[port.output] = last.outputs[_only(last.outputs)]
+    if bus.isolation:
+        inputs[bus.isolation.enable] = _described(bus.isolation.cell).inputs[bus.isolation.enable_pin]
+    return inputs, outputs
+
+
+def block_cell(bus, netlist=None):
+    # Describe the block as a cell, its ports in the schematic's order
+    inputs, outputs = domains(bus)
+    names = ports(bus)
+    clamps = {port.output: bus.isolation.enable for port in bit_ports(bus) if port.held}
+    return Cell(bus.name, names[0] + names[1] + list(SUPPLIES), inputs, outputs,
+                {supply: supply for supply in SUPPLIES}, function=functions(bus), netlist=netlist, clamps=clamps)
+
+
+def structural(bus):
+    # Write the slices and their wiring as a Verilog netlist, for static timing
+    inputs, outputs = ports(bus)
+    lines = [f"// {bus.name} bus block of {bus.bits} bits, its slices and their wiring",
+             f"// Written by iface_audit.assemble from {_shown(bus.source)}; do not edit",
+             f"module {bus.name} ({', '.join(outputs + inputs)});", ""]
     lines += [f"\toutput {name};" for name in outputs] + [f"\tinput {name};" for name in inputs]
-    lines += ["", *assigns, "", "endmodule"]
+    raw = [f"{_only(port.source.outputs)}{port.bit}_raw" for port in bit_ports(bus) if port.held]
+    lines += [f"\twire {name};" for name in raw] + [""]
+    for port in bit_ports(bus):
+        source, held = port.source, port.held
+        output = f"{_only(source.outputs)}{port.bit}_raw" if held else port.output
+        lines.append(f"\t{source.name} bit{port.bit} (.{_only(source.inputs)}({port.input}), "
+                     f".{_only(source.outputs)}({output}));")
+        if held:
+            lines.append(f"\t{held.name} iso{port.bit} (.{bus.isolation.data}({output}), "
+                         f".{bus.isolation.enable_pin}({bus.isolation.enable}), .{_only(held.outputs)}({port.output}));")
+    lines += ["", "endmodule"]
     return "\n".join(lines) + "\n"
 
 
@@ -642,7 +677,7 @@ def assemble(description_path, gds_dir, out_dir):
     layout, widths = read_slices(gds_dir, names)
     layout_plan = plan(bus, widths)
     build_layout(layout_plan, layout, widths)
-    texts = {f"{bus.name}.spice": schematic(bus), f"{bus.name}.v": verilog(bus),
+    texts = {f"{bus.name}.spice": schematic(bus), f"{bus.name}_netlist.v": structural(bus),
              "domains.toml": DOMAINS_FILE.read_text() + domains_entry(bus)}
 
     # Drop the slices that the plan leaves out, such as a fill slice no gap needs

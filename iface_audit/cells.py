@@ -115,6 +115,8 @@ class Cell:
     netlist: Path = None
     config: str = "signoff/iface.toml"
     isolation: dict = field(default_factory=dict)
+    # Outputs that an enable can clamp, each with its enable
+    clamps: dict = field(default_factory=dict)
 
     @property
     def logic(self):
@@ -138,6 +140,18 @@ class Cell:
                     if low != high:
                         sense = "positive_unate" if high else "negative_unate"
                         found.append(Arc(pin, related, sense, tuple(sorted(side.items()))))
+        return found
+
+    def hidden(self):
+        # Each input and side state in which the input switches no output: energy that no arc carries
+        found = []
+        for related in self.inputs:
+            others = [name for name in self.inputs if name != related]
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                if all(evaluate(expression, side | {related: 0}) == evaluate(expression, side | {related: 1})
+                       for expression in self.function.values()):
+                    found.append(Arc("", related, "", tuple(sorted(side.items()))))
         return found
 
     def node(self, port):
@@ -231,5 +245,6 @@ def load(name, cells_file=CELLS, domains_file=DOMAINS, extracted=EXTRACTED, netl
                 raise CellError(f"{name}: the isolation {role} pin {pin} is no input")
         if isolation["data"] == isolation["enable"]:
             raise CellError(f"{name}: the isolation data and enable pins are both {isolation['data']}")
+    clamps = {pin: isolation["enable"] for pin in outputs} if isolation else {}
     return Cell(name, ports, inputs, outputs, supplies, wells, function, entry.get("shifter", ""), netlist,
-                entry.get("config", "signoff/iface.toml"), isolation)
+                entry.get("config", "signoff/iface.toml"), isolation, clamps)

@@ -1,5 +1,6 @@
 # Bus block assembler
 
+import re
 import shutil
 import subprocess
 import sys
@@ -197,8 +198,12 @@ def test_bus8_views_follow_the_description(bus8):
     assert "Xiso0 X0_raw ISO X0 VDDL VDDH VSS VDDL VDDH VSS iface_isolo_1" in spice
     assert "Xbit7 A7 X7 VDDL VDDH VSS VDDL VDDH VSS iface_lsdn_1" in spice
     assert spice.count("\nX") == 14
-    verilog = (work / "out" / "iface_bus8.v").read_text()
-    assert "assign X0 = (A0)&~ISO;" in verilog and "assign X6 = A6;" in verilog
+    netlist = (work / "out" / "iface_bus8_netlist.v").read_text()
+    assert "iface_lsup_1 bit0 (.A(A0), .X(X0_raw));" in netlist
+    assert "iface_isolo_1 iso0 (.A(X0_raw), .ISO(ISO), .X(X0));" in netlist
+    assert "iface_lsdn_1 bit7 (.A(A7), .X(X7));" in netlist
+    assert len(re.findall(r"^\tiface_\w+ (?:bit|iso)\d+ ", netlist, re.MULTILINE)) == 14
+    assert assemble.functions(bus)["X0"] == "(A0)&!ISO" and assemble.functions(bus)["X6"] == "A6"
     domains = (work / "out" / "domains.toml").read_text()
     assert 'pins."X0" = {direction = "output", domain = "VDDH"}' in domains
     assert 'pins."X6" = {direction = "output", domain = "VDDL"}' in domains

@@ -250,7 +250,7 @@ def test_liberty_without_the_reference_point_has_no_model(axis, changed):
 def test_committed_liberty_names_every_library_cell(corner):
     library = libread.read(ROOT / "lib" / f"iface_{corner['name']}.lib")
     assert library.name == f"iface_{corner['name']}"
-    assert sorted(group.name for group in library.all("cell")) == sorted(liberty.library_cells())
+    assert sorted(group.name for group in library.all("cell")) == sorted(liberty.library_cells() + liberty.block_cells())
     assert float(library.attributes["nom_voltage"]) == corner["vdd"]
 
 
@@ -316,7 +316,8 @@ def test_a_wrong_isolation_entry_fails(tmp_path, entry, message):
         load("iface_isolo_1", cells_file=path, netlist=ROOT / "cells" / "iface_isolo_1" / "iface_isolo_1.spice")
 
 
-def test_library_cells_leave_out_blocks(tmp_path):
+def test_library_cells_and_blocks_apart(tmp_path):
     config = tmp_path / "iface.toml"
     config.write_text('[library]\ncells = ["iface_lsup_1", "iface_bus8"]\n[[cell]]\nname = "iface_bus8"\nrow = false\n')
     assert liberty.library_cells(config) == ["iface_lsup_1"]
+    assert liberty.block_cells(config) == ["iface_bus8"]

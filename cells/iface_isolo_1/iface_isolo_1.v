@@ -16,7 +16,7 @@ module iface_isolo_1 (X, A, ISO);
 
 	specify
 		(A => X) = (0.146, 0.146);
-		(ISO => X) = (0.222, 0.200);
+		(ISO => X) = (0.222, 0.199);
 	endspecify
 
 endmodule

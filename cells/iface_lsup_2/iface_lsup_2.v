@@ -14,7 +14,7 @@ module iface_lsup_2 (X, A);
 	// Timing
 
 	specify
-		(A => X) = (0.272, 0.398);
+		(A => X) = (0.272, 0.397);
 	endspecify
 
 endmodule

@@ -7,10 +7,10 @@ iface-audit holds extra KLayout QA decks for dual-supply cells on IHP SG13G2 (1.
 | iface_audit/ | the Python package: kit access, PCells, slice frame, cell descriptions, cell builder, GDS writer, frame check, LEF writer with pin antenna areas, bus block assembler, crossing netlist and stream of the routed block |
 | iface_audit/decks/ | the decks: the domains deck, its extraction and its domains file reader |
 | iface_audit/slices/ | slice drawings that more than one cell shares, such as the DCVSL up-shifter of iface_lsup_1 and iface_lsup_2 |
-| cells/NAME/ | each cell's schematic, layout generator and Verilog; for iface_bus8, its bus description |
+| cells/NAME/ | each cell's schematic, layout generator and Verilog; for iface_bus8, its bus description and Verilog |
 | cells/domains.toml | the supplies, kind and pin domains of every cell, for the domains deck |
 | cells/cells.toml | the logic function, shifter kind and isolation pins of each library cell, and the kit cells that the datasheet simulates |
-| char/ | the characterisation: the simulate step, the Liberty writer, the Verilog model writer, the lowest-VDDL search, the datasheet bench, and the power and isolation states (doc/datasheet.rst) |
+| char/ | the characterisation: the simulate step, the bus block step, the Liberty writer, the Verilog model writer, the lowest-VDDL search, the datasheet bench, and the power and isolation states (doc/datasheet.rst) |
 | char/benches/ | ngspice benches of signoff's spec rows |
 | lef/ | committed LEF abstracts and the site |
 | lib/ | committed Liberty, one file a corner |
@@ -40,7 +40,7 @@ Every script sets `PDK=ihp-sg13g2` itself, whatever your environment says.
 | `make audit` | builds every cell from source, writes its LEF abstract, checks it against the slice frame and runs the domains deck on it (doc/domains.rst), then `make bus` |
 | `make bus` | assembles the bus block iface_bus8 from cells/iface_bus8/iface_bus8.toml, runs the domains deck on it and writes its LEF (doc/bus.rst) |
 | `make routed` | places and routes a block of every row cell with OpenROAD, streams its GDS (doc/routed.rst) and runs the domains deck on it |
-| `make char` | extracts the cells, simulates them at every corner, writes Liberty to build/lib/ and the Verilog models, and runs the datasheet bench and the power and isolation states (doc/datasheet.rst) |
+| `make char` | extracts the cells and iface_bus8, simulates the cells at every corner, times iface_bus8 from its slices and wiring, writes Liberty to build/lib/ and the Verilog models, and runs the datasheet bench and the power and isolation states (doc/datasheet.rst) |
 | `make test` | `make audit`, `make routed`, `make char`, the pytest tests and `signoff run signoff/iface.toml` |
 | `make bench-deck` | writes a chip-sized layout and times the domains deck beside the kit's DRC on it and on a quarter of it (doc/domains.rst). A benchmark of about ten minutes, not a test. |
 
