@@ -116,10 +116,10 @@ Cell                  tplh tphl Area   Lowest   Lowest
                                        (V)      (V)
 ===================== ==== ==== ====== ======== ==========
 iface_lsup_1          294  407  54.43  0.88     0.95
-iface_lsup_2          272  398  54.43  0.89     0.95
+iface_lsup_2          272  397  54.43  0.89     0.95
 iface_lsdn_1          87   371  54.43  0.61     0.65
 iface_isolo_1         146  146  54.43
-sg13g2_buf_1          78   78   7.26
+sg13g2_buf_1          77   77   7.26
 sg13g2_and2_1         93   79   9.07
 sg13g2_LevelUp        526  612  95.19  0.92     0.99
 sg13g2_LevelDown_core 46   307  152.39 0.61     0.65
@@ -130,17 +130,17 @@ Cell                  X rise X rise X fall X fall A low A low A high A high
                       VDDL   VDDH   VDDL   VDDH   VDDL  VDDH  VDDL   VDDH
                       (fJ)   (fJ)   (fJ)   (fJ)   (pW)  (pW)  (pW)   (pW)
 ===================== ====== ====== ====== ====== ===== ===== ====== ======
-iface_lsup_1          -0.6   236.8  14.3   94.3   30.8  1.7   49.4   1.5
-iface_lsup_2          -0.6   265.7  14.3   119.2  30.8  1.9   49.4   1.7
+iface_lsup_1          -0.6   236.8  14.3   94.4   30.8  1.7   49.4   1.5
+iface_lsup_2          -0.6   265.8  14.3   119.3  30.8  1.9   49.4   1.7
 iface_lsdn_1          12.4   -0.5   15.5   0.5    68.0  0.0   30.8   0.0
-iface_isolo_1         -0.2   149.0  0.2    83.9   0.0   1.3   0.0    1.6
-sg13g2_buf_1          18.4          7.7           104.9       80.4
+iface_isolo_1         -0.2   149.1  0.2    84.0   0.0   1.3   0.0    1.6
+sg13g2_buf_1          18.5          7.7           104.9       80.4
 sg13g2_and2_1         18.3          7.9           107.7       123.4
-sg13g2_LevelUp        -3.9   449.0  24.4   309.2  190.0 2.3   184.9  1.8
+sg13g2_LevelUp        -3.9   449.0  24.4   309.4  190.0 2.3   184.9  1.8
 sg13g2_LevelDown_core 13.5          44.3          296.8       190.1
 ===================== ====== ====== ====== ====== ===== ===== ====== ======
 
-Run: ``make char`` at commit 7539e37. A negative energy means that the supply takes
+Run: ``make char`` at commit 5f98a43. A negative energy means that the supply takes
 charge back over that edge. iface_lsdn_1 and sg13g2_LevelDown_core draw nothing from
 VDDH, and iface_isolo_1 nothing from VDDL but its well's junction.
 
@@ -163,22 +163,22 @@ Cell          Corner                 tplh (ps) tphl (ps) A (fF) Leakage (pW)
 iface_lsup_1  typ_1p20V_3p30V_25C    294       407       10.05  41.7
 iface_lsup_1  slow_1p08V_3p00V_125C  682       720       9.57   387.4
 iface_lsup_1  fast_1p32V_3p60V_m40C  172       268       10.69  43.6
-iface_lsup_1  cross_1p08V_3p60V_m40C 610       494       9.81   8.4
-iface_lsup_2  typ_1p20V_3p30V_25C    272       398       10.06  41.9
-iface_lsup_2  slow_1p08V_3p00V_125C  675       707       9.58   407.3
-iface_lsup_2  fast_1p32V_3p60V_m40C  147       262       10.69  44.2
+iface_lsup_1  cross_1p08V_3p60V_m40C 611       493       9.81   8.4
+iface_lsup_2  typ_1p20V_3p30V_25C    272       397       10.06  41.9
+iface_lsup_2  slow_1p08V_3p00V_125C  674       707       9.58   407.3
+iface_lsup_2  fast_1p32V_3p60V_m40C  147       262       10.70  44.2
 iface_lsup_2  cross_1p08V_3p60V_m40C 653       485       9.82   8.5
 iface_lsdn_1  typ_1p20V_3p30V_25C    87        371       4.73   49.4
 iface_lsdn_1  slow_1p08V_3p00V_125C  132       629       4.59   265.5
 iface_lsdn_1  fast_1p32V_3p60V_m40C  60        216       4.92   88.4
-iface_lsdn_1  cross_1p08V_3p60V_m40C 83        487       4.75   9.7
+iface_lsdn_1  cross_1p08V_3p60V_m40C 83        488       4.75   9.7
 iface_isolo_1 typ_1p20V_3p30V_25C    146       146       4.74   1.3
-iface_isolo_1 slow_1p08V_3p00V_125C  222       221       4.55   152.9
-iface_isolo_1 fast_1p32V_3p60V_m40C  105       107       4.95   4.2
-iface_isolo_1 cross_1p08V_3p60V_m40C 116       120       4.76   0.9
+iface_isolo_1 slow_1p08V_3p00V_125C  222       221       4.56   152.9
+iface_isolo_1 fast_1p32V_3p60V_m40C  105       107       4.96   4.2
+iface_isolo_1 cross_1p08V_3p60V_m40C 116       119       4.76   0.9
 ============= ====================== ========= ========= ====== ============
 
-Run: ``make char`` at commit 7539e37. The cross corner (mos_sf, VDDL 1.08 V, VDDH
+Run: ``make char`` at commit 5f98a43. The cross corner (mos_sf, VDDL 1.08 V, VDDH
 3.60 V, -40 C) pits the weakest pull-down from VDDL against the strongest hv PMOS, and
 gives the slowest rise after the slow corner. signoff's stretch rows bisect the lowest
 VDDL again on their own netlists, ``lsup_1_lowest_vddl`` at all four corners and
@@ -433,17 +433,18 @@ run count and wall time. The block step (``python -m char.block``) then adds
 iface_bus8's figures from the slices' and the block's wiring (doc/bus.rst, Timing and
 power), and prints its own.
 
-The characterisation must stay within 20 minutes on 2 cores. On 2 cores
-(``taskset -c 0,1 make char`` at commit 7539e37) it took 180 s in all, extraction
-included:
+The characterisation must stay within 20 minutes on 2 cores, and the bus block's step
+within 5 of them. On 2 cores (``taskset -c 0,1 make char`` at commit 5f98a43) it took
+148 s in all, extraction included:
 
 ================= ===== ================ ==========
 Step              Runs  Transient points Wall time
 ================= ===== ================ ==========
-simulate          36    500              131.9 s
-datasheet bench   26                     32.7 s
-power states      12                     8.2 s
-isolation states  8                      2.1 s
+simulate          44    540              107.3 s
+bus block         8                      2.3 s
+datasheet bench   26                     24.9 s
+power states      12                     6.6 s
+isolation states  8                      1.6 s
 ================= ===== ================ ==========
 
 Ten of the datasheet's runs are bisections, which start ngspice once a trial.
