@@ -15,6 +15,7 @@ from pathlib import Path
 
 from iface_audit import assemble
 from iface_audit.cells import ROOT, CellError, subckt_ports
+from iface_audit.schematic import SchematicError, subckt_lines
 
 from . import liberty, libread, spice
 from .corners import corners
@@ -53,25 +54,18 @@ def net_caps(path, subckt):
     path = Path(path)
     if not path.is_file():
         raise BlockError(f"no extracted netlist {path}; run make extract")
-    found, inside, seen = {}, False, False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = words[1] == subckt
-            seen = seen or inside
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("c"):
+    found = {}
+    try:
+        for number, words in subckt_lines(path, subckt):
+            if not words[0].lower().startswith("c"):
+                continue
             if len(words) < 4:
                 raise BlockError(f"{path}:{number}: a capacitor needs two nodes and a value")
             value = farads(words[3], f"{path}:{number}")
             for net in {words[1].lower(), words[2].lower()}:
                 found[net] = found.get(net, 0.0) + value
-    if not seen:
-        raise BlockError(f"{path} has no .subckt {subckt}")
+    except SchematicError as error:
+        raise BlockError(str(error)) from None
     return found
 
 

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from .cells import subckt_ports
-from .schematic import SchematicError, transistors
+from .schematic import SchematicError, subckt_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -12,52 +12,32 @@ class PowerDownError(Exception):
     pass
 
 
-def _instances(path, subckt):
-    # Read the subcircuit instances of one subcircuit: (name, nodes, cell)
-    found, inside = [], False
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = words[1] == subckt
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("x"):
-            found.append((words[0], words[1:-1], words[-1]))
-    return found
-
-
 def channels(path, subckt, schematics=ROOT / "cells"):
     # Give every MOS channel of a schematic as (drain, gate, source), flattening instances of the library's cells
     path = Path(path)
-    if not path.is_file():
-        raise PowerDownError(f"no schematic at {path}")
-    if subckt not in subckt_names(path):
-        raise PowerDownError(f"{path} has no .subckt {subckt}")
     devices = []
     try:
-        devices += [(t.drain, t.gate, t.source) for t in transistors(path, subckt).values()]
+        lines = list(subckt_lines(path, subckt))
     except SchematicError as error:
-        if "has no devices" not in str(error):
-            raise PowerDownError(str(error)) from None
-    for name, nodes, cell in _instances(path, subckt):
-        child = Path(schematics) / cell / f"{cell}.spice"
-        ports = subckt_ports(child, cell)
-        if len(ports) != len(nodes):
-            raise PowerDownError(f"{path}: {name} gives {len(nodes)} nodes to {cell}, which has {len(ports)} ports")
-        names = dict(zip(ports, nodes))
-        for drain, gate, source in channels(child, cell, schematics):
-            devices.append(tuple(names.get(net, f"{name}/{net}") for net in (drain, gate, source)))
+        raise PowerDownError(str(error)) from None
+    for number, words in lines:
+        head = words[0].lower()
+        if head.startswith("m"):
+            if len(words) < 6:
+                raise PowerDownError(f"{path}:{number}: a transistor needs four nodes and a model")
+            devices.append((words[1], words[2], words[3]))
+        elif head.startswith("x"):
+            name, nodes, cell = words[0], words[1:-1], words[-1]
+            child = Path(schematics) / cell / f"{cell}.spice"
+            ports = subckt_ports(child, cell)
+            if len(ports) != len(nodes):
+                raise PowerDownError(f"{path}: {name} gives {len(nodes)} nodes to {cell}, which has {len(ports)} ports")
+            names = dict(zip(ports, nodes))
+            for terminals in channels(child, cell, schematics):
+                devices.append(tuple(names.get(net, f"{name}/{net}") for net in terminals))
     if not devices:
         raise PowerDownError(f"{path} has no devices in {subckt}")
     return devices
-
-
-def subckt_names(path):
-    return {line.split()[1] for line in Path(path).read_text().splitlines()
-            if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"}
 
 
 def drawn(devices, supplies):

@@ -36,12 +36,12 @@ def _length(text, where):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def transistors(path, subckt):
-    # Read the MOS devices of one subcircuit, by name
+def subckt_lines(path, subckt):
+    # Give the number and words of each line inside one subcircuit; comments and blank lines are left out
     path = Path(path)
     if not path.is_file():
         raise SchematicError(f"no schematic at {path}")
-    devices, inside = {}, False
+    inside = seen = False
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -49,9 +49,21 @@ def transistors(path, subckt):
         head = words[0].lower()
         if head == ".subckt":
             inside = words[1] == subckt
+            seen = seen or inside
         elif head == ".ends":
             inside = False
-        elif inside and head.startswith("m"):
+        elif inside:
+            yield number, words
+    if not seen:
+        raise SchematicError(f"{path} has no .subckt {subckt}")
+
+
+def transistors(path, subckt):
+    # Read the MOS devices of one subcircuit, by name
+    path = Path(path)
+    devices = {}
+    for number, words in subckt_lines(path, subckt):
+        if words[0].lower().startswith("m"):
             where = f"{path.name}:{number}"
             params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
             if "m" in params:
