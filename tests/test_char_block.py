@@ -244,3 +244,56 @@ def test_enable_energy_is_its_pin_and_each_moving_output(tmp_path, ones):
     found = enable_energy(corner, ones, tmp_path / "run")
     print(f"{len(ones)} outputs moving: ngspice {found / FJ:.1f} fJ, Liberty {pin / FJ:.1f} + {arcs / FJ:.1f} fJ")
     assert found == pytest.approx(pin + arcs, rel=0.03)
+
+
+# OpenSTA's timing model
+
+MODEL = """library (iface_bus8) {
+  time_unit : "1ns";
+  capacitive_load_unit (1,pF);
+  cell ("iface_bus8") {
+    pin("X0") {
+      direction : output;
+      timing() {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        cell_rise(template_1) {
+          index_1("0.001, 0.005, 0.01, 0.03, 0.1");
+          values("0.3, 0.31, 0.32, 0.35, 0.45");
+        }
+        cell_fall(template_1) {
+          index_1("0.001, 0.005, 0.01, 0.03, 0.1");
+          values("0.5, 0.51, 0.52, 0.55, 0.65");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_model_tables_read_in_seconds(tmp_path):
+    path = tmp_path / "model.lib"
+    path.write_text(MODEL)
+    sense, tables = block.model_tables(path, "iface_bus8", LOADS)[("X0", "A0")]
+    assert sense == "positive_unate"
+    assert tables["cell_rise"][2] == pytest.approx(320 * PS) and tables["cell_fall"][0] == pytest.approx(500 * PS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (('index_1("0.001, 0.005, 0.01, 0.03, 0.1");\n          values("0.3', 'index_1("0.001, 0.005, 0.02, 0.03, 0.1");\n          values("0.3'), "runs over loads"),
+    (('values("0.5, 0.51, 0.52, 0.55, 0.65")', 'values("0.5, 0.51, 0.52, 0.55")'), "4 values for 5 loads"),
+    (('time_unit : "1ns"', 'time_unit : "1ps"'), "not in ns and pF"),
+    (("timing_sense : positive_unate;", ""), "no related pin or unate sense"),
+], ids=["other-loads", "short-row", "other-unit", "no-sense"])
+def test_garbled_model_fails(tmp_path, change, message):
+    path = tmp_path / "model.lib"
+    assert change[0] in MODEL
+    path.write_text(MODEL.replace(*change))
+    with pytest.raises(BlockError, match=message):
+        block.model_tables(path, "iface_bus8", LOADS)
+
+
+def test_opensta_error_stops_the_step(tmp_path):
+    with pytest.raises(BlockError, match="OpenSTA reported"):
+        block.run_sta(tmp_path, f"read_liberty {tmp_path / 'absent.lib'}\n")
