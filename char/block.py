@@ -240,26 +240,35 @@ def compose(stages, slews, loads, wire_out):
     return energy, transitions
 
 
+def bit_stages(data, wires, port, isolation):
+    # A bit's shifter arc, and with isolation its isolation arc and the load between the two by edge
+    source, held = port.source, port.held
+    data_in, data_out = next(iter(source.inputs)), next(iter(source.outputs))
+    first = slice_arc(data, source.name, data_in, data_out)
+    if not held:
+        return first, None, None
+    second = slice_arc(data, held.name, isolation.data, next(iter(held.outputs)))
+    middle = {edge: wires[f"{data_out}{port.bit}_raw"] + second["capacitance"][edge] for edge in (RISE, FALL)}
+    return first, second, middle
+
+
 def chains(bus, data, wires):
     # Each arc of the block as its slice stages, with the capacitance its input pin sees
     found = []
-    enable_caps = {RISE: wires.get(bus.isolation.enable, 0.0), FALL: wires.get(bus.isolation.enable, 0.0)} \
-        if bus.isolation else {}
+    isolated = [port for port in assemble.bit_ports(bus) if port.held]
+    if isolated:
+        enabled = [slice_arc(data, port.held.name, bus.isolation.enable_pin, next(iter(port.held.outputs)))
+                   for port in isolated]
+        enable_caps = {edge: wires[bus.isolation.enable] + sum(arc["capacitance"][edge] for arc in enabled)
+                       for edge in (RISE, FALL)}
     for port in assemble.bit_ports(bus):
-        source, held = port.source, port.held
-        data_in, data_out = next(iter(source.inputs)), next(iter(source.outputs))
-        first = slice_arc(data, source.name, data_in, data_out)
+        first, second, middle = bit_stages(data, wires, port, bus.isolation)
         pin_cap = {edge: first["capacitance"][edge] + wires[port.input] for edge in (RISE, FALL)}
-        if held:
-            out = next(iter(held.outputs))
-            second = slice_arc(data, held.name, bus.isolation.data, out)
-            middle = {edge: wires[f"{data_out}{port.bit}_raw"] + second["capacitance"][edge] for edge in (RISE, FALL)}
+        if second:
             found.append((port.output, port.input, [{"arc": first, "load": middle}, {"arc": second, "load": None}],
                           pin_cap))
-            enabled = slice_arc(data, held.name, bus.isolation.enable_pin, out)
-            found.append((port.output, bus.isolation.enable, [{"arc": enabled, "load": None}], enable_caps))
-            for edge in (RISE, FALL):
-                enable_caps[edge] += enabled["capacitance"][edge]
+            arc = enabled[isolated.index(port)]
+            found.append((port.output, bus.isolation.enable, [{"arc": arc, "load": None}], enable_caps))
         else:
             found.append((port.output, port.input, [{"arc": first, "load": None}], pin_cap))
     return found
@@ -291,13 +300,9 @@ def hidden_energy(bus, data, wires, arcs):
 
     # Switch each data input's shifter while the enable holds its output
     data_stage = slice_hidden(data, held, bus.isolation.data)
-    when = data_stage["when"].replace(bus.isolation.enable_pin, enable)
+    when = re.sub(rf"\b{bus.isolation.enable_pin}\b", enable, data_stage["when"])
     for port in isolated:
-        source = port.source
-        data_in, data_out = next(iter(source.inputs)), next(iter(source.outputs))
-        first = slice_arc(data, source.name, data_in, data_out)
-        pin_cap = slice_arc(data, held, bus.isolation.data, next(iter(port.held.outputs)))["capacitance"]
-        middle = {edge: wires[f"{data_out}{port.bit}_raw"] + pin_cap[edge] for edge in (RISE, FALL)}
+        first, _, middle = bit_stages(data, wires, port, bus.isolation)
         energy = {}
         for in_edge in (RISE, FALL):
             mid = in_edge if first["sense"] == "positive_unate" else flip(in_edge)
