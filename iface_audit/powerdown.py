@@ -72,31 +72,26 @@ class Stages:
         # Stages whose nets drive a gate of this stage
         return {self.find(net) for net in self.gates.get(stage, ()) if net not in inputs and net not in self.supplies}
 
+    def upstream(self, stage, inputs):
+        # The stage and every stage that drives a gate on the way to it from the inputs
+        seen, todo = {stage}, [stage]
+        while todo:
+            for driver in self.drivers(todo.pop(), inputs):
+                if driver not in seen:
+                    seen.add(driver)
+                    todo.append(driver)
+        return seen
+
     def before(self, output, inputs):
         # Every stage from the inputs to an output, the output's own included
         start = self.find(output)
         if start not in self.rails:
             raise PowerDownError(f"{output} is driven by no channel")
-        seen, todo = {start}, [start]
-        while todo:
-            for stage in self.drivers(todo.pop(), inputs):
-                if stage not in seen:
-                    seen.add(stage)
-                    todo.append(stage)
-        return seen
+        return self.upstream(start, inputs)
 
     def reach(self, stage, inputs, target):
         # Whether a stage's gates lead back to the target input
-        seen, todo = {stage}, [stage]
-        while todo:
-            current = todo.pop()
-            if target in self.gates.get(current, ()):
-                return True
-            for driver in self.drivers(current, inputs):
-                if driver not in seen:
-                    seen.add(driver)
-                    todo.append(driver)
-        return False
+        return any(target in self.gates.get(found, ()) for found in self.upstream(stage, inputs))
 
 
 def supplies_of(devices, supplies, inputs, output, enable=None):
