@@ -17,7 +17,9 @@ The up-shifters are the conventional cross-coupled shifter of "High Performance
 Energy Efficient CMOS Voltage Level Shifters", section 1.5. An lv inverter on VDDL
 drives the gates of two hv NMOS pull-downs, whose drains are held up by a
 cross-coupled pair of hv PMOS on VDDH, and an hv inverter on VDDH drives the output.
-iface_lsup_2 drives 20 fF as fast as iface_lsup_1 drives 10 fF.
+iface_lsup_2 at 20 fF is up to 14% slower than iface_lsup_1 at 10 fF, because the
+latch sets most of the delay. The figure compares each corner's Liberty at a 30 ps
+input slew (``make char`` at commit 5f98a43).
 
 The down-shifter is the conventional down-shifter of the same thesis, section 1.6.
 An hv inverter on VDDL takes A, which swings to VDDH, and an lv inverter on VDDL
@@ -153,7 +155,12 @@ from that corner's Liberty in lib/. The locked spec rows hold the up-shifters to
 600 ps from A and from ISO, and signoff measures them again on its own benches. The
 isolation cell's worst row, 341 ps from ISO falling to X rising at the slow corner,
 comes from the bench isolo_1 in ``signoff run signoff/iface.toml --only spec`` at
-commit 7539e37.
+commit 7539e37. The spec rows and each corner's Liberty hold at the four corners
+alone, which do not bound every crossing of the supply ranges with -40 to 125 C. At
+mos_ss, VDDL 1.08 V and -40 C, iface_lsdn_1 falls more slowly than at the slow corner
+and fails its row, because its first inverter's hv PMOS runs from VDDL near its
+threshold. At VDDH 3.60 V and 125 C the up-shifters rise more slowly than at any of
+the four corners.
 
 .. The table below is printed by python -m char.datasheet --tables.
 
@@ -179,8 +186,8 @@ iface_isolo_1 cross_1p08V_3p60V_m40C 116       119       4.76   0.9
 ============= ====================== ========= ========= ====== ============
 
 Run: ``make char`` at commit 5f98a43. The cross corner (mos_sf, VDDL 1.08 V, VDDH
-3.60 V, -40 C) pits the weakest pull-down from VDDL against the strongest hv PMOS, and
-gives the slowest rise after the slow corner. signoff's stretch rows bisect the lowest
+3.60 V, -40 C) pits a slow pull-down from VDDL against a fast hv PMOS, and gives the
+slowest rise after the slow corner. signoff's stretch rows bisect the lowest
 VDDL again on their own netlists, ``lsup_1_lowest_vddl`` at all four corners and
 ``lsup_2_lowest_vddl`` and ``lsdn_1_lowest_vddl`` at the typical and cross corners.
 

@@ -56,9 +56,9 @@ O4      a well with no P+ is tied to its band's supply   pytest, test_domains (a
                                                          tied to VDDL is flagged); faults,
                                                          vddh_well_on_vddl
 O5      the cross corner, with its own Liberty and       signoff, spec rows lsup_1_tplh and   handled
-        the lowest-VDDL search run there                 lsup_1_tphl, liberty and arcs at
-                                                         all four corners, the cross corner
-                                                         included; the stretch row
+        the lowest-VDDL search run there. It is not the  lsup_1_tphl, liberty and arcs at
+        worst contest, and the datasheet's At each       all four corners, the cross corner
+        corner says what the four corners do not bound   included; the stretch row
                                                          lsup_1_lowest_vddl at all four;
                                                          char, the datasheet's lowest VDDL
                                                          at the typical and cross corners
